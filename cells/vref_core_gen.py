@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Types out cells/vref_core.sch, the reference core with its resistor strings and trim trees.
+
+The strings and switch trees are regular, so the schematic is written by this script
+rather than drawn. Run it after any change here: python3 cells/vref_core_gen.py
+"""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+PORTS = ["VDD", "VSS", "PG", "NG", "A", "TAP", "E", "F", "VREF", "NBIAS",
+         "SLOPE0", "SLOPE1", "SLOPE2", "SLOPE3", "MAG0", "MAG1", "MAG2", "MAG3", "MAG4"]
+
+# rppd 0.5 um wide: a tap unit 3.6 um long (1.97 kOhm at tt), a strip of five units'
+# length (9.28 kOhm) and a magnitude step 8.4 um long (4.41 kOhm)
+WIDTH = "0.5e-6"
+LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
+
+# string makeup as (strips, units)
+R1 = (35, 1)
+R2_BELOW_TAP0 = (21, 1)
+R3_BELOW_TAP0 = (38, 2)
+
+SYMBOLS = {
+    "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
+    "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}),
+    "rppd": ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)}),
+    "wire": ("sg13g2_pr/cap_cpara.sym", {"c0": (0, -30), "c1": (0, 30)}),
+}
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+        self.x = 0
+        self.y = 0
+        self.column_height = 0
+
+    def place(self, kind, name, pins, params, note=None):
+        symbol, offsets = SYMBOLS[kind]
+        x, y = self.x, self.y
+        fields = " ".join(f"{key}={value}" for key, value in params.items())
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {fields}}}")
+        for pin, net in pins.items():
+            dx, dy = offsets[pin]
+            self.labels += 1
+            flip = 1 if dx >= 0 else 0
+            self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{self.labels} lab={net}}}")
+        if note:
+            self.lines.append(f"T {{{note}}} {x + 60} {y - 20} 0 0 0.2 0.2 {{}}")
+        self.y += 120
+        if self.y > 2400:
+            self.next_column()
+
+    def next_column(self):
+        self.x += 400
+        self.y = 0
+
+    def text(self):
+        head = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        ports = []
+        for index, port in enumerate(PORTS):
+            kind = "opin.sym" if port in ("PG", "NG", "VREF", "A", "TAP", "E", "F", "NBIAS") else "iopin.sym" if port in ("VDD", "VSS") else "ipin.sym"
+            ports.append(f"C {{{kind}}} -400 {index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
+        return "\n".join(head + ports + self.lines) + "\n"
+
+
+def nmos(sheet, name, d, g, s, w, l, note=None, ng=1):
+    sheet.place("nmos", name, {"D": d, "G": g, "S": s, "B": "VSS"},
+                {"l": l, "w": w, "ng": ng, "m": 1, "model": "sg13_lv_nmos", "spiceprefix": "X"}, note)
+
+
+def pmos(sheet, name, d, g, s, w, l, note=None, ng=1, bulk="VDD"):
+    sheet.place("pmos", name, {"S": s, "G": g, "D": d, "B": bulk},
+                {"l": l, "w": w, "ng": ng, "m": 1, "model": "sg13_lv_pmos", "spiceprefix": "X"}, note)
+
+
+def unit(sheet, name, top, bottom, note=None, kind="unit"):
+    sheet.place("rppd", name, {"P": top, "M": bottom},
+                {"w": WIDTH, "l": LENGTH[kind], "model": "rppd", "body": "VSS", "spiceprefix": "X", "b": 0, "m": 1}, note)
+
+
+def wire(sheet, name, net, farads):
+    sheet.place("wire", name, {"c0": net, "c1": "VSS"}, {"model": "cparasitic", "C": farads, "spiceprefix": "X"})
+
+
+def string(sheet, prefix, top, bottom, makeup, note=None):
+    """strips then units in series from top to bottom; inner nets are prefix_1, prefix_2 .."""
+    kinds = ["strip"] * makeup[0] + ["unit"] * makeup[1]
+    nets = [top] + [f"{prefix}_{index}" for index in range(1, len(kinds))] + [bottom]
+    for index, kind in enumerate(kinds):
+        unit(sheet, f"R{prefix}_{index}", nets[index], nets[index + 1], note if index == 0 else None, kind)
+
+
+def transmission_gate(sheet, name, a, b, on_high, on_low, wn, wp, note=None):
+    nmos(sheet, f"{name}n", a, on_high, b, wn, "0.13u", note)
+    pmos(sheet, f"{name}p", a, on_low, b, wp, "0.13u")
+
+
+def tree(sheet, prefix, leaves, root, bits, switch):
+    """binary tree, one level a bit, LSB at the leaves; switch(name, child, parent, bit, value)"""
+    level = leaves
+    for depth, bit in enumerate(bits):
+        parents = [root] if len(level) == 2 else [f"{prefix}{depth}_{index}" for index in range(len(level) // 2)]
+        for index, parent in enumerate(parents):
+            for value in (0, 1):
+                switch(f"{prefix}{depth}_{2 * index + value}", level[2 * index + value], parent, bit, value)
+        level = parents
+
+
+def build():
+    sheet = Sheet()
+
+    # mirror
+    pmos(sheet, "MP1", "F", "PG", "VDD", "2u", "8u", "mirror, long for matching and low gm/I against ripple")
+    pmos(sheet, "MP2", "F2", "PG", "VDD", "2u", "8u")
+    pmos(sheet, "MP3", "E", "PG", "VDD", "2u", "8u")
+    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", "1u", "8u", "half-width leg, 0.5 uA amplifier bias")
+
+    # cascodes
+    pmos(sheet, "MPC1", "A", "vcp", "F", "4u", "1u", "wide cascode, weak inversion keeps VSG low")
+    pmos(sheet, "MPC2", "B", "vcp", "F2", "4u", "1u")
+    pmos(sheet, "MPC3", "X", "NG", "E", "4u", "1u", "regulated cascode, gate from ota_n")
+
+    # cascode and amplifier bias
+    pmos(sheet, "MPB", "vcp", "vcp", "VDD", "0.5u", "10u", "narrow diode, VSG exceeds the cascode's by about 0.25 V")
+    nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", "1u", "4u", "0.5 uA sink, copy of NBIAS")
+    nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", "1u", "4u", "bias diode, the amplifiers mirror it")
+
+    # diodes
+    sheet.next_column()
+    nmos(sheet, "M1", "A", "A", "VSS", "4u", "6u", "24 um2 unit, weak inversion at 0.4 uA, VGS above 0.15 V when hot")
+    for index in range(8):
+        nmos(sheet, f"M2_{index}", "d2", "d2", "VSS", "4u", "6u", "eight units of M1, repeated for mismatch" if index == 0 else None)
+
+    # wire loads
+    for net, farads in (("A", "10f"), ("B", "10f"), ("d2", "5f"), ("F", "5f"), ("F2", "5f"), ("E", "5f"),
+                        ("X", "10f"), ("PG", "20f"), ("NG", "5f"), ("TAP", "10f"), ("VREF", "10f"),
+                        ("vcp", "5f"), ("NBIAS", "10f")):
+        wire(sheet, f"Cw_{net.lower()}", net, farads)
+
+    # r1a and r1b
+    sheet.next_column()
+    string(sheet, "r1a", "A", "VSS", R1, "R1a, 1.55 R2 from the core temperature sweep")
+    sheet.next_column()
+    string(sheet, "r1b", "B", "VSS", R1, "R1b, equal to R1a")
+
+    # r2 string, tap 15 at B
+    sheet.next_column()
+    slope_taps = [f"ts{index}" for index in range(16)]
+    slope_taps[15] = "B"
+    for index in range(15, 0, -1):
+        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one unit a slope step, 1.07% of R2" if index == 15 else None)
+    string(sheet, "r2", slope_taps[0], "d2", R2_BELOW_TAP0, "R2 below tap 0, code 8 gives the nominal R2")
+
+    # r3 string
+    sheet.next_column()
+    mag_taps = [f"tm{index}" for index in range(32)]
+    for index in range(31, 0, -1):
+        unit(sheet, f"Rstep{index}", mag_taps[index], mag_taps[index - 1],
+             "one step, 1.07% of R3 at code 13" if index == 31 else None, "step")
+    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.86 of R3 at code 13, so codes 0 and 31 give -14% and +19%")
+
+    # bit inverters
+    sheet.next_column()
+    for bit in [f"SLOPE{index}" for index in range(4)] + [f"MAG{index}" for index in range(5)]:
+        inverse = bit.lower() + "_b"
+        note = "minimum inverter, static pins draw no current" if bit == "SLOPE0" else None
+        pmos(sheet, f"MI{bit}p", inverse, bit, "VDD", "0.3u", "0.13u", note)
+        nmos(sheet, f"MI{bit}n", inverse, bit, "VSS", "0.3u", "0.13u")
+
+    # slope sense tree, tap index is the inverse of the code
+    sheet.next_column()
+
+    def slope_switch(name, child, parent, bit, value):
+        gate = f"slope{bit}_b" if value else f"SLOPE{bit}"
+        nmos(sheet, f"MS{name}", parent, gate, child, "0.5u", "0.13u",
+             "nmos only, taps sit below 0.35 V" if name.endswith("0_0") else None)
+
+    tree(sheet, "s", slope_taps, "TAP", range(4), slope_switch)
+
+    # magnitude force tree
+    sheet.next_column()
+
+    def force_switch(name, child, parent, bit, value):
+        high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
+        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "2u", "4u",
+                          "complementary, 5 in series under 60 mV at ss_cold" if name.endswith("0_0") else None)
+
+    tree(sheet, "f", mag_taps, "X", range(5), force_switch)
+
+    # magnitude sense tree
+    sheet.next_column()
+
+    def sense_switch(name, child, parent, bit, value):
+        high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
+        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "0.3u", "0.3u",
+                          "small, carries no dc current" if name.endswith("0_0") else None)
+
+    tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)
+
+    return sheet.text()
+
+
+if __name__ == "__main__":
+    (HERE / "vref_core.sch").write_text(build())

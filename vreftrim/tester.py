@@ -1,0 +1,206 @@
+import ctypes
+import math
+import os
+import re
+from pathlib import Path
+
+from .design import DESIGN
+
+LIBRARY = "/usr/local/lib/libngspice.so"
+
+# ngspice reports trouble only as text, so every command's output is scanned for these
+TROUBLE = re.compile(r"error|abort|fail|singular|too small|no convergence|not converge|unknown|cannot|can't|could not", re.IGNORECASE)
+HARMLESS = re.compile(r"transient op finished successfully|gmin stepping completed|source stepping completed", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("real", ctypes.POINTER(ctypes.c_double)),
+        ("complex", ctypes.c_void_p),
+        ("length", ctypes.c_int),
+    ]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def osdi_files(pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    spiceinit = Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise SimulationError(f"{spiceinit} is missing")
+    files = []
+    for line in spiceinit.read_text().splitlines():
+        match = re.match(r"\s*osdi\s+'?([^']+?)'?\s*$", line)
+        if match:
+            path = match.group(1).replace("$PDK_ROOT", root).replace("$PDK", "ihp-sg13g2")
+            if not Path(path).is_file():
+                raise SimulationError(f"OSDI file {path} is missing")
+            files.append(path)
+    if not files:
+        raise SimulationError(f"{spiceinit} lists no OSDI file")
+    return files
+
+
+class Ngspice:
+    """libngspice in this process. The library holds global state, so one instance serves a process."""
+
+    _instance = None
+
+    def __new__(cls, library=LIBRARY):
+        if cls._instance is None:
+            cls._instance = super().__new__(cls)
+            cls._instance._start(library)
+        return cls._instance
+
+    def _start(self, library):
+        self.lib = ctypes.CDLL(library)
+        self.lines = []
+        self.exited = None
+        self.loaded = False
+        self.operating_points = 0
+
+        def send_char(text, ident, user):
+            self.lines.append(text.decode(errors="replace"))
+            return 0
+
+        def send_stat(text, ident, user):
+            return 0
+
+        def controlled_exit(status, unload, quit_request, ident, user):
+            self.exited = status
+            return 0
+
+        def background(running, ident, user):
+            return 0
+
+        # keep the callbacks referenced, ngspice calls them until the process ends
+        self.callbacks = (SEND_CHAR(send_char), SEND_STAT(send_stat), CONTROLLED_EXIT(controlled_exit), BACKGROUND(background))
+        self.lib.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT, ctypes.c_void_p, ctypes.c_void_p, BACKGROUND, ctypes.c_void_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.lib.ngSpice_Init(*self.callbacks[:3], None, None, self.callbacks[3], None)
+
+        self.command("set num_threads=1")
+        self.command("set ng_nomodcheck")
+        for path in osdi_files():
+            self.command(f"osdi '{path}'")
+
+    def command(self, text, allow=HARMLESS):
+        self.lines.clear()
+        status = self.lib.ngSpice_Command(text.encode())
+        output = list(self.lines)
+        trouble = [line for line in output if TROUBLE.search(line) and not allow.search(line)]
+        if status != 0 or trouble or self.exited is not None:
+            detail = "; ".join(line.strip() for line in trouble[:5]) or f"status {status}, exit {self.exited}"
+            raise SimulationError(f"ngspice '{text}': {detail}")
+        return output
+
+    def plot(self):
+        return self.lib.ngSpice_CurPlot().decode()
+
+    def load(self, deck):
+        deck = Path(deck)
+        if not deck.is_file():
+            raise SimulationError(f"deck {deck} is missing")
+        if self.loaded:
+            self.command("remcirc")
+        self.command("destroy all")
+        self.command(f"source {deck}")
+        self.loaded = True
+
+    def operating_point(self, nodes):
+        before = self.plot()
+        self.command("op")
+        after = self.plot()
+        if after == before or not after.startswith("op"):
+            raise SimulationError("the operating point produced no result")
+        self.operating_points += 1
+        values = {node: self.vector(node) for node in nodes}
+        self.command(f"destroy {after}")
+        return values
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length != 1:
+            raise SimulationError(f"no operating point value for {name}")
+        value = info.contents.real[0]
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        return value
+
+
+class SpiceTester:
+    """A part on the production tester, simulated: one loaded sample, read at any condition and code."""
+
+    def __init__(self, deck, design=DESIGN, spice=None):
+        self.design = design
+        self.spice = spice or Ngspice()
+        self.deck = Path(deck)
+        self.spice.load(self.deck)
+        self.gains = {}
+        self.temp_c = None
+        self.vdd = None
+
+    def set_temperature(self, temp_c):
+        if temp_c != self.temp_c:
+            self.spice.command(f"option temp={temp_c:.6g}")
+            self.temp_c = temp_c
+
+    def set_supply(self, vdd):
+        if vdd != self.vdd:
+            self.spice.command(f"alter {self.design.supply_source} dc={vdd:.6g}")
+            self.vdd = vdd
+
+    def set_codes(self, slope, mag):
+        design = self.design
+        for name, code, low, high, sources in (("SLOPE", slope, design.slope_min, design.slope_max, design.slope_sources),
+                                                ("MAG", mag, design.mag_min, design.mag_max, design.mag_sources)):
+            if isinstance(code, bool) or not isinstance(code, int) or not low <= code <= high:
+                raise SimulationError(f"{name} code {code!r} is outside {low} to {high}")
+            for bit, source in enumerate(sources):
+                gain = (code >> bit) & 1
+                if self.gains.get(source) != gain:
+                    self.spice.command(f"alter {source} gain={gain}")
+                    self.gains[source] = gain
+
+    def nodes(self):
+        nets = {self.design.output_node}
+        for probe in self.design.core_probes:
+            nets.update(net for net in (probe.high, probe.low) if net != "0")
+        return sorted(nets)
+
+    def core_current(self, values):
+        total = 0.0
+        for probe in self.design.core_probes:
+            low = 0.0 if probe.low == "0" else values[probe.low]
+            total += (values[probe.high] - low) / probe.ohms
+        return total
+
+    def solve(self, temp_c, vdd, slope, mag):
+        self.set_temperature(temp_c)
+        self.set_supply(vdd)
+        self.set_codes(slope, mag)
+        values = self.spice.operating_point(self.nodes())
+        current = self.core_current(values)
+        if current < self.design.core_current_minimum:
+            raise SimulationError(f"core branch current {current * 1e6:.3f} uA at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag} "
+                                  f"is below {self.design.core_current_minimum * 1e6:g} uA, the core has not started")
+        return values
+
+    def read(self, temp_c, vdd, slope, mag):
+        return self.solve(temp_c, vdd, slope, mag)[self.design.output_node] * 1e3
