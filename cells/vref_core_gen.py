@@ -114,10 +114,10 @@ def build():
     sheet = Sheet()
 
     # mirror
-    pmos(sheet, "MP1", "F", "PG", "VDD", "2u", "8u", "mirror, long for matching and low gm/I against ripple")
-    pmos(sheet, "MP2", "F2", "PG", "VDD", "2u", "8u")
-    pmos(sheet, "MP3", "E", "PG", "VDD", "2u", "8u")
-    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", "1u", "8u", "half-width leg, 0.5 uA amplifier bias")
+    pmos(sheet, "MP1", "F", "PG", "VDD", "4u", "8u", "mirror, long for matching, near weak inversion so 0.2 V keeps it saturated at ss_cold")
+    pmos(sheet, "MP2", "F2", "PG", "VDD", "4u", "8u")
+    pmos(sheet, "MP3", "E", "PG", "VDD", "4u", "8u")
+    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", "2u", "8u", "half-width leg, 0.5 uA amplifier bias")
 
     # cascodes
     pmos(sheet, "MPC1", "A", "vcp", "F", "4u", "1u", "wide cascode, weak inversion keeps VSG low")
@@ -125,7 +125,7 @@ def build():
     pmos(sheet, "MPC3", "X", "NG", "E", "4u", "1u", "regulated cascode, gate from ota_n")
 
     # cascode and amplifier bias
-    pmos(sheet, "MPB", "vcp", "vcp", "VDD", "0.5u", "10u", "narrow diode, VSG exceeds the cascode's by about 0.25 V")
+    pmos(sheet, "MPB", "vcp", "vcp", "VDD", "1u", "10u", "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold")
     nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", "1u", "4u", "0.5 uA sink, copy of NBIAS")
     nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", "1u", "4u", "bias diode, the amplifiers mirror it")
 
@@ -186,8 +186,8 @@ def build():
 
     def force_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "2u", "4u",
-                          "complementary, 5 in series under 60 mV at ss_cold" if name.endswith("0_0") else None)
+        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "4u", "8u",
+                          "complementary, both halves near threshold at ss_cold 1.0 V" if name.endswith("0_0") else None)
 
     tree(sheet, "f", mag_taps, "X", range(5), force_switch)
 
@@ -196,8 +196,8 @@ def build():
 
     def sense_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "0.3u", "0.3u",
-                          "small, carries no dc current" if name.endswith("0_0") else None)
+        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "1u", "1u",
+                          "no dc current, sized to charge the output filter at ss_cold" if name.endswith("0_0") else None)
 
     tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)
 

@@ -1,11 +1,5 @@
 vref_ota_p open-loop gain, bandwidth and phase margin
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
 
-.include /tmp/ota/netlist/vref_ota_p.spice
 .options method=gear reltol=1e-4
 
 * out target below vdd, the gain row is set at 0.5 V

@@ -20,7 +20,7 @@ class Design:
 
     # trim conditions
     trim_vdd: float = 1.2
-    cold_c: float = 27.0
+    room_c: float = 27.0
     hot_c: float = 85.0
 
     # slope trim
@@ -28,12 +28,15 @@ class Design:
     slope_max: int = 15
     slope_nominal: int = 8
     slope_probe_codes: tuple = (4, 12)
-    # design values at 450 mV, to be replaced by characterization of the transistor circuit
-    chord_per_slope_mv: float = 0.47
-    v27_per_slope_mv: float = 2.4
+    # changes per code at 450 mV, from whole-circuit operating points at tt (nominal sample, 1.2 V)
+    # at SLOPE 4, 8 and 12 and 10 to 85 C
+    chord_per_slope_mv: float = 1.25
+    room_per_slope_mv: float = 4.67
     slope_tolerance: float = 0.30
-    # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature to 56 C
-    chord_target_mv: float = 1.0
+    # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature
+    # to 56 C. The value is the chord of the smallest box in the same runs, fitted with a parabola and
+    # extrapolated to -40 C because the points below 10 C did not converge.
+    chord_target_mv: float = -2.2
 
     # magnitude trim, Vref proportional to mag_offset + mag_step * MAG
     mag_min: int = 0
@@ -51,13 +54,13 @@ class Design:
     tc_supplies: tuple = (1.0, 1.2, 1.3)
 
     # core branch check
-    # branch B is sensed through R1b to ground and through the whole R2 string to the drain of M2.
-    # the net names follow the instance names in tb/trim_fixture.spice and must change with them.
-    r1_ohms: float = 500e3
-    r2_ohms: float = 150e3
-    r1b_nets: tuple = ("xvref.xcore.b", "0")
-    r2_nets: tuple = ("xvref.xcore.b", "xvref.xcore.d2")
-    core_current_nominal: float = 1.0e-6
+    # the branch current is sensed through R1a and through R2 at the nominal slope code. The net names
+    # follow the instance names in tb/trim_fixture.spice and must change with them.
+    r1_ohms: float = 326.7e3
+    r2_ohms: float = 210.6e3
+    r1_nets: tuple = ("xvref.a", "0")
+    r2_nets: tuple = ("xvref.a", "xvref.xcore.d2")
+    core_current_nominal: float = 1.1e-6
     core_current_fraction: float = 0.5
 
     # fixture names
@@ -71,7 +74,7 @@ class Design:
 
     @property
     def core_probes(self):
-        return (CurrentProbe(*self.r1b_nets, self.r1_ohms), CurrentProbe(*self.r2_nets, self.r2_ohms))
+        return (CurrentProbe(*self.r1_nets, self.r1_ohms), CurrentProbe(*self.r2_nets, self.r2_ohms))
 
     @property
     def core_current_minimum(self):

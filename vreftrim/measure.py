@@ -96,7 +96,7 @@ def settle_time(times, values, final, band_fraction, start=0.0):
 @dataclass(frozen=True)
 class ChordFit:
     chord_per_code_mv: float
-    cold_per_code_mv: float
+    room_per_code_mv: float
     code_exact: float
     code: int
 
@@ -106,29 +106,29 @@ def round_code(value):
 
 
 def fit_chord(first, second, target_chord_mv, output_mv=None, sign=1, code_min=DESIGN.slope_min, code_max=DESIGN.slope_max):
-    """Fit the slope code from (code, cold mV, hot mV) at two codes.
+    """Fit the slope code from (code, room mV, hot mV) at two codes.
 
-    The chord and the cold reading are interpolated linearly in the code. With output_mv, the target
-    chord belongs to a part trimmed to output_mv, so it is scaled by the cold reading at the fitted code.
+    The chord and the room reading are interpolated linearly in the code. With output_mv, the target
+    chord belongs to a part trimmed to output_mv, so it is scaled by the room reading at the fitted code.
     """
     points = []
     for name, point in (("first", first), ("second", second)):
         if point is None or isinstance(point, (str, bytes)) or len(point) != 3:
-            raise ValueError(f"{name} point must be (code, cold mV, hot mV), got {point!r}")
-        points.append(tuple(number(item, f"{name} point {label}") for item, label in zip(point, ("code", "cold", "hot"))))
-    (code_a, cold_a, hot_a), (code_b, cold_b, hot_b) = points
+            raise ValueError(f"{name} point must be (code, room mV, hot mV), got {point!r}")
+        points.append(tuple(number(item, f"{name} point {label}") for item, label in zip(point, ("code", "room", "hot"))))
+    (code_a, room_a, hot_a), (code_b, room_b, hot_b) = points
     if code_a == code_b:
         raise ValueError(f"both points are at code {code_a:g}")
-    chord_per_code = ((hot_b - cold_b) - (hot_a - cold_a)) / (code_b - code_a)
-    cold_per_code = (cold_b - cold_a) / (code_b - code_a)
-    return refit_slope(code_a, cold_a, hot_a, chord_per_code, cold_per_code, target_chord_mv, output_mv, sign, code_min, code_max)
+    chord_per_code = ((hot_b - room_b) - (hot_a - room_a)) / (code_b - code_a)
+    room_per_code = (room_b - room_a) / (code_b - code_a)
+    return refit_slope(code_a, room_a, hot_a, chord_per_code, room_per_code, target_chord_mv, output_mv, sign, code_min, code_max)
 
 
-def refit_slope(code, cold_mv, hot_mv, chord_per_code_mv, cold_per_code_mv, target_chord_mv, output_mv=None, sign=1,
+def refit_slope(code, room_mv, hot_mv, chord_per_code_mv, room_per_code_mv, target_chord_mv, output_mv=None, sign=1,
                 code_min=DESIGN.slope_min, code_max=DESIGN.slope_max):
-    code, cold_mv, hot_mv = number(code, "code"), number(cold_mv, "cold reading"), number(hot_mv, "hot reading")
+    code, room_mv, hot_mv = number(code, "code"), number(room_mv, "room reading"), number(hot_mv, "hot reading")
     chord_per_code = number(chord_per_code_mv, "chord per code")
-    cold_per_code = number(cold_per_code_mv, "cold reading per code")
+    room_per_code = number(room_per_code_mv, "room reading per code")
     target_chord_mv = number(target_chord_mv, "chord target")
     if sign not in (1, -1):
         raise ValueError(f"sign must be +1 or -1, got {sign!r}")
@@ -137,7 +137,7 @@ def refit_slope(code, cold_mv, hot_mv, chord_per_code_mv, cold_per_code_mv, targ
     if chord_per_code * sign < 0:
         raise ValueError(f"the chord changes by {chord_per_code:+.4f} mV per code, against the expected sign {sign:+d}")
 
-    chord_mv = hot_mv - cold_mv
+    chord_mv = hot_mv - room_mv
     if output_mv is None:
         wanted, denominator = target_chord_mv - chord_mv, chord_per_code
     else:
@@ -145,14 +145,14 @@ def refit_slope(code, cold_mv, hot_mv, chord_per_code_mv, cold_per_code_mv, targ
         if output_mv <= 0:
             raise ValueError(f"output {output_mv:g} mV must be positive")
         ratio = target_chord_mv / output_mv
-        wanted, denominator = ratio * cold_mv - chord_mv, chord_per_code - ratio * cold_per_code
+        wanted, denominator = ratio * room_mv - chord_mv, chord_per_code - ratio * room_per_code
         if denominator * chord_per_code <= 0:
             raise ValueError("the scaled chord does not change with the slope code")
     code_exact = code + wanted / denominator
     fitted = round_code(code_exact)
     if not code_min <= fitted <= code_max:
         raise ValueError(f"fitted slope code {code_exact:.2f} is outside {code_min} to {code_max}")
-    return ChordFit(chord_per_code, cold_per_code, code_exact, fitted)
+    return ChordFit(chord_per_code, room_per_code, code_exact, fitted)
 
 
 def predict_mag(reading_mv, code, new_code, offset=DESIGN.mag_offset, step=DESIGN.mag_step):

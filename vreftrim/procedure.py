@@ -1,6 +1,4 @@
-import math
 from dataclasses import dataclass, field
-from numbers import Real
 
 from . import measure
 from .design import DESIGN
@@ -33,15 +31,6 @@ class TrimResult:
     log: list = field(default_factory=list)
 
 
-def numeric(raw):
-    if isinstance(raw, bool) or not isinstance(raw, (str, Real)):
-        return None
-    try:
-        return float(raw)
-    except ValueError:
-        return None
-
-
 def where(temp_c, vdd, slope, mag):
     return f"{temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
 
@@ -66,110 +55,113 @@ class Trim:
         vdd = design.trim_vdd
         self.check_code("SLOPE", slope, design.slope_min, design.slope_max)
         self.check_code("MAG", mag, design.mag_min, design.mag_max)
-        point = where(temp_c, vdd, slope, mag)
 
         def reject(status, value=None):
             self.log.append(Reading(temp_c, vdd, slope, mag, value, status))
-            return self.fail(f"reading at {point}: {status}")
+            return self.fail(f"reading at {where(temp_c, vdd, slope, mag)}: {status}")
 
         try:
             raw = self.tester.read(temp_c, vdd, slope, mag)
         except Exception as error:
             raise reject(f"the tester failed ({type(error).__name__}: {error})") from error
-        if raw is None:
-            raise reject("missing (the tester returned nothing)")
-        value = numeric(raw)
-        if value is None:
-            raise reject(f"non-numeric ({raw!r})")
-        if math.isnan(value):
-            raise reject("NaN")
-        if math.isinf(value):
-            raise reject(f"not finite ({raw!r})")
+        try:
+            value = measure.number(raw, "the reading")
+        except ValueError as error:
+            raise reject(str(error)) from None
         if not design.plausible_low_mv <= value <= design.plausible_high_mv:
-            raise reject(f"implausible ({value:.3f} mV is outside {design.plausible_low_mv:g} to {design.plausible_high_mv:g} mV)", value)
+            raise reject(f"implausible, {value:.3f} mV is outside {design.plausible_low_mv:g} to {design.plausible_high_mv:g} mV", value)
         self.log.append(Reading(temp_c, vdd, slope, mag, value))
         return value
 
     def point(self, temp_c, slope, mag):
         first = self.read(temp_c, slope, mag)
         second = self.read(temp_c, slope, mag)
-        if abs(first - second) > self.design.repeat_tolerance_mv:
-            raise self.fail(f"reading at {where(temp_c, self.design.trim_vdd, slope, mag)}: unrepeatable "
-                            f"({first:.3f} and {second:.3f} mV differ by {abs(first - second):.3f} mV, "
-                            f"more than {self.design.repeat_tolerance_mv:g} mV)")
+        spread = abs(first - second)
+        if spread > self.design.repeat_tolerance_mv:
+            raise self.fail(f"reading at {where(temp_c, self.design.trim_vdd, slope, mag)}: unrepeatable, "
+                            f"{first:.3f} and {second:.3f} mV differ by {spread:.3f} mV, "
+                            f"more than {self.design.repeat_tolerance_mv:g} mV")
         return (first + second) / 2
+
+    def check_sensitivity(self, what, measured, expected, scale, probes):
+        scaled = measured * scale
+        if scaled == 0 or (scaled > 0) != (expected > 0):
+            raise self.fail(f"{probes}: {what} changes by {measured:+.4f} mV per slope code, "
+                            f"the wrong sign against the design value {expected:+.3f} mV")
+        if abs(scaled - expected) > self.design.slope_tolerance * abs(expected):
+            raise self.fail(f"{probes}: {what} changes by {scaled:+.4f} mV per slope code at {self.design.target_mv:g} mV, "
+                            f"more than {self.design.slope_tolerance:.0%} off the design value {expected:+.3f} mV")
+
+    def fit_mag(self, code, reading_mv, source):
+        design = self.design
+        try:
+            return measure.fit_mag(code, reading_mv, design.target_mv, design.mag_offset, design.mag_step,
+                                   design.mag_min, design.mag_max)
+        except ValueError as error:
+            raise self.fail(f"magnitude fit from {source} ({reading_mv:.3f} mV): {error}") from None
 
     def run(self):
         design = self.design
-        cold_c, hot_c, vdd = design.cold_c, design.hot_c, design.trim_vdd
+        room_c, hot_c, vdd = design.room_c, design.hot_c, design.trim_vdd
         low, high = design.slope_probe_codes
         nominal = design.mag_nominal
         sign = 1 if design.chord_per_slope_mv > 0 else -1
 
         # slope probes
-        cold = {code: self.point(cold_c, code, nominal) for code in (low, high)}
+        room = {code: self.point(room_c, code, nominal) for code in (low, high)}
         hot = {code: self.point(hot_c, code, nominal) for code in (low, high)}
-        probes = f"readings at {cold_c:g} and {hot_c:g} C, {vdd:g} V, SLOPE {low} and {high}, MAG {nominal}"
+        probes = f"readings at {room_c:g} and {hot_c:g} C, {vdd:g} V, SLOPE {low} and {high}, MAG {nominal}"
 
         # slope sensitivity
-        # the design value holds for a part at the target, so the measured change is scaled by the part's own reading
-        chord_per_code = ((hot[high] - cold[high]) - (hot[low] - cold[low])) / (high - low)
-        scaled = chord_per_code * design.target_mv / ((cold[low] + cold[high]) / 2)
-        expected = design.chord_per_slope_mv
-        if scaled == 0 or (scaled > 0) != (expected > 0):
-            raise self.fail(f"{probes}: the chord changes by {chord_per_code:+.4f} mV per slope code, "
-                            f"the wrong sign against the design value {expected:+.3f} mV")
-        if abs(scaled - expected) > design.slope_tolerance * abs(expected):
-            raise self.fail(f"{probes}: the chord changes by {scaled:+.4f} mV per slope code at {design.target_mv:g} mV, "
-                            f"more than {design.slope_tolerance:.0%} off the design value {expected:+.3f} mV")
+        # the design values hold for a part at the target, so the changes are scaled by the part's own reading
+        scale = design.target_mv / ((room[low] + room[high]) / 2)
+        chord_per_code = ((hot[high] - room[high]) - (hot[low] - room[low])) / (high - low)
+        room_per_code = (room[high] - room[low]) / (high - low)
+        self.check_sensitivity("the chord", chord_per_code, design.chord_per_slope_mv, scale, probes)
+        self.check_sensitivity(f"the {room_c:g} C reading", room_per_code, design.room_per_slope_mv, scale, probes)
 
         # slope fit
         try:
-            fit = measure.fit_chord((low, cold[low], hot[low]), (high, cold[high], hot[high]), design.chord_target_mv,
+            fit = measure.fit_chord((low, room[low], hot[low]), (high, room[high], hot[high]), design.chord_target_mv,
                                     output_mv=design.target_mv, sign=sign, code_min=design.slope_min, code_max=design.slope_max)
         except ValueError as error:
             raise self.fail(f"slope fit from {probes}: {error}") from None
         slope = fit.code
 
         # magnitude fit and neighbours
-        reading = self.point(cold_c, slope, nominal)
-        try:
-            mag = measure.fit_mag(nominal, reading, design.target_mv, design.mag_offset, design.mag_step, design.mag_min, design.mag_max)
-        except ValueError as error:
-            raise self.fail(f"magnitude fit from the reading at {where(cold_c, vdd, slope, nominal)} ({reading:.3f} mV): {error}") from None
+        reading = self.point(room_c, slope, nominal)
+        mag = self.fit_mag(nominal, reading, f"the reading at {where(room_c, vdd, slope, nominal)}")
         candidates = {}
         for code in (mag - 1, mag, mag + 1):
             if design.mag_min <= code <= design.mag_max:
-                candidates[code] = reading if code == nominal else self.point(cold_c, slope, code)
+                candidates[code] = reading if code == nominal else self.point(room_c, slope, code)
         mag = measure.nearest(candidates, design.target_mv)
         first_slope, first_mag = slope, mag
-        cold_final = candidates[mag]
+        room_final = candidates[mag]
 
         # slope refit with both codes set
         hot_final = self.point(hot_c, slope, mag)
         gain = design.mag_gain(mag) / design.mag_gain(nominal)
         try:
-            refit = measure.refit_slope(slope, cold_final, hot_final, fit.chord_per_code_mv * gain, fit.cold_per_code_mv * gain,
+            refit = measure.refit_slope(slope, room_final, hot_final, fit.chord_per_code_mv * gain, fit.room_per_code_mv * gain,
                                         design.chord_target_mv, output_mv=design.target_mv, sign=sign,
                                         code_min=design.slope_min, code_max=design.slope_max)
         except ValueError as error:
-            raise self.fail(f"slope refit from the readings at {cold_c:g} and {hot_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}: {error}") from None
+            raise self.fail(f"slope refit from the readings at {room_c:g} and {hot_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}: {error}") from None
 
         # magnitude again after a slope change
+        # the 27 C change per slope code was measured with the probes, so no new neighbours are read
         if refit.code != slope:
-            predicted = cold_final + fit.cold_per_code_mv * gain * (refit.code - slope)
-            try:
-                mag = measure.fit_mag(first_mag, predicted, design.target_mv, design.mag_offset, design.mag_step, design.mag_min, design.mag_max)
-            except ValueError as error:
-                raise self.fail(f"magnitude refit for SLOPE {refit.code} from the reading at {where(cold_c, vdd, slope, first_mag)}: {error}") from None
+            predicted = room_final + fit.room_per_code_mv * gain * (refit.code - slope)
+            mag = self.fit_mag(first_mag, predicted, f"the reading predicted for SLOPE {refit.code}, MAG {first_mag}")
             slope = refit.code
-            cold_final = self.point(cold_c, slope, mag)
+            room_final = self.point(room_c, slope, mag)
 
-        # final limit
-        if not design.limit_low_mv <= cold_final <= design.limit_high_mv:
-            raise self.fail(f"reading at {where(cold_c, vdd, slope, mag)}: {cold_final:.3f} mV after trim is outside "
+        # final window
+        if not design.limit_low_mv <= room_final <= design.limit_high_mv:
+            raise self.fail(f"reading at {where(room_c, vdd, slope, mag)}: {room_final:.3f} mV after trim is outside "
                             f"{design.limit_low_mv:g} to {design.limit_high_mv:g} mV")
-        return TrimResult(slope, mag, design.chord_target_mv, cold_final, first_slope, first_mag, list(self.log))
+        return TrimResult(slope, mag, design.chord_target_mv, room_final, first_slope, first_mag, list(self.log))
 
 
 def trim(tester, design=DESIGN):

@@ -1,0 +1,42 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := vref_core vref_ota_p vref_ota_n vref_start vref_cap
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists schematics whole check signoff test core-tc clean
+
+all: netlists whole
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and undo in memory when several start at once
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	@test -s $@
+
+# the typed-out schematics, after a change to a generator
+schematics:
+	for generator in cells/*_gen.py; do $(PYTHON) $$generator; done
+
+whole: netlists
+	signoff sim signoff/vref.toml whole --corner tt
+
+core-tc: netlists
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
+
+check: netlists signoff test
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	cat signoff/pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+supply rejection from the vdd pin to vref at the nominal and the corner trim codes
+
+.param slope = 8
+.param mag = 13
+.param ramp_on = 0
+.param ramp_time = 10u
+.param supply_ac = 1
+.param ripple_pp = 0
+
+.include cells/vref_top.spice
+.include tb/fixture.spice
+
+xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top
+
+.control
+set num_threads=1
+save vref pin core_ua
+compose slope_codes values 8 0 0 15 15
+compose mag_codes values 13 0 31 0 31
+let failures = 0
+let index = 0
+while index lt 5
+  let slope_code = slope_codes[index]
+  let mag_code = mag_codes[index]
+  alterparam slope = $&slope_code
+  alterparam mag = $&mag_code
+  reset
+  unset core_dc
+  op
+  let core_dc_ua = v(core_ua)
+  set core_dc = "$&core_dc_ua"
+
+  ac dec 20 1m 10meg
+  let core_dc_ua = -1
+  let core_dc_ua = $core_dc
+  let rejection = -db(v(vref)/v(pin))
+  let psrr_dc = -1000
+  let psrr_100k = -1000
+  meas ac psrr_dc find rejection at=1m
+  meas ac psrr_100k find rejection at=100k
+  if core_dc_ua lt 0.5 | psrr_dc eq -1000 | psrr_100k eq -1000
+    echo "error: slope $&slope_code mag $&mag_code, core off or measure failed"
+    let failures = failures + 1
+  else
+    echo "psrr_dc_db = $&psrr_dc"
+    echo "psrr_100k_db = $&psrr_100k"
+    echo "core_ua = $&core_dc_ua"
+  end
+  let index = index + 1
+end
+
+if failures gt 0
+  quit 1
+end
+quit 0
+.endc
+.end
