@@ -16,9 +16,10 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
-# the typed-out schematics, after a change to a generator
+# the typed-out schematics and symbols, after a change to a generator
 schematics:
 	for generator in cells/*_gen.py; do $(PYTHON) $$generator; done
+	$(PYTHON) cells/symbols.py
 
 whole: netlists
 	signoff sim signoff/vref.toml whole --corner tt

@@ -25,17 +25,16 @@ while index lt 5
   alterparam slope = $&slope_code
   alterparam mag = $&mag_code
   reset
-  unset core_dc
   op
-  let core_dc_ua = v(core_ua)
-  set core_dc = "$&core_dc_ua"
+
+  * a failed op leaves the previous ac plot current, so a vector longer than one point marks it
+  let core_points = 0
   let core_dc_ua = -1
-  let core_dc_ua = $core_dc
-  if core_dc_ua lt 0.5
-    echo "error: slope $&slope_code mag $&mag_code, core off, no figures"
-    let failures = failures + 1
-    let index = index + 1
-    continue
+  let core_points = length(v(core_ua))
+  let core_dc_ua = v(core_ua)
+  if core_points ne 1 | core_dc_ua lt 0.5
+    echo "error: slope $&slope_code mag $&mag_code, no operating point or the core is off"
+    quit 1
   end
   echo "core_ua = $&core_dc_ua"
 
@@ -52,6 +51,7 @@ while index lt 5
     let i1 = {$voltage_plot}.v.xdut.vprobe_{$loop}#branch
     let v2 = v(xdut.{$loop}_amp_out)
     let i2 = v.xdut.vprobe_{$loop}#branch
+    * return ratio by tian's method
     let loop_gain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
     let gain_db = db(loop_gain)
     let phase_deg = 180/pi*cph(loop_gain)
@@ -63,6 +63,7 @@ while index lt 5
     meas ac gain_low find gain_db at=1m
     meas ac phase_low find phase_deg at=1m
     meas ac crossing when gain_db=0 fall=1
+    * a phase far from zero at dc means positive feedback
     if gain_low eq -1000 | abs(phase_low) gt 45
       echo "error: slope $&slope_code mag $&mag_code, $loop loop has no gain or the wrong sign"
       let failures = failures + 1

@@ -25,21 +25,28 @@ while index lt 5
   alterparam slope = $&slope_code
   alterparam mag = $&mag_code
   reset
-  unset core_dc
   op
+
+  * a failed op leaves the previous ac plot current, so a vector longer than one point marks it
+  let core_points = 0
+  let core_dc_ua = -1
+  let core_points = length(v(core_ua))
   let core_dc_ua = v(core_ua)
+  if core_points ne 1 | core_dc_ua lt 0.5
+    echo "error: slope $&slope_code mag $&mag_code, no operating point or the core is off"
+    quit 1
+  end
   set core_dc = "$&core_dc_ua"
 
   ac dec 20 1m 10meg
-  let core_dc_ua = -1
   let core_dc_ua = $core_dc
   let rejection = -db(v(vref)/v(pin))
   let psrr_dc = -1000
   let psrr_100k = -1000
   meas ac psrr_dc find rejection at=1m
   meas ac psrr_100k find rejection at=100k
-  if core_dc_ua lt 0.5 | psrr_dc eq -1000 | psrr_100k eq -1000
-    echo "error: slope $&slope_code mag $&mag_code, core off or measure failed"
+  if psrr_dc eq -1000 | psrr_100k eq -1000
+    echo "error: slope $&slope_code mag $&mag_code, a measure failed"
     let failures = failures + 1
   else
     echo "psrr_dc_db = $&psrr_dc"

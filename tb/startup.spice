@@ -37,6 +37,13 @@ reset
 save vref xdut.a xdut.xcore.d2 xdut.xstart.s
 tran 50n 150u 0 100n
 
+* an aborted run still gives meas values, as zeros
+let run_end = time[length(time) - 1]
+if run_end < 149.9u
+  echo startup: transient stopped early
+  quit 1
+end
+
 * final values over two whole ripple periods
 let core = 1e6*(v(xdut.a)/326.7k + (v(xdut.a) - v(xdut.xcore.d2))/210.6k)
 let vref_final = -1

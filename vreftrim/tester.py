@@ -154,7 +154,6 @@ class SpiceTester:
         self.spice.load(self.deck)
         self.gains = {}
         self.retries = []
-        self.last_good = None
         self.temp_c = None
         self.vdd = None
 
@@ -201,16 +200,8 @@ class SpiceTester:
         try:
             values = self.spice.operating_point(self.nodes())
         except SimulationError as first:
-            # source stepping fails now and then from one starting state and converges from another, so
-            # the last good point is solved again and the point is tried once more before the part is given up
-            if self.last_good and self.last_good != (temp_c, vdd, slope, mag):
-                try:
-                    self.solve(*self.last_good)
-                except SimulationError:
-                    pass
-                self.set_temperature(temp_c)
-                self.set_supply(vdd)
-                self.set_codes(slope, mag)
+            # source stepping fails now and then from one starting state and converges from the next,
+            # so a point is tried once more before the part is given up
             try:
                 values = self.spice.operating_point(self.nodes())
             except SimulationError as second:
@@ -220,7 +211,6 @@ class SpiceTester:
         if current < self.design.core_current_minimum:
             raise SimulationError(f"core branch current {current * 1e6:.3f} uA at {point} "
                                   f"is below {self.design.core_current_minimum * 1e6:g} uA, the core has not started")
-        self.last_good = (temp_c, vdd, slope, mag)
         return values
 
     def read(self, temp_c, vdd, slope, mag):

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second reading of the plan against the
+specification added four cases. The table keeps each failing case, its severity, what was done and
+the test or run that covers it. Rows whose test is not built yet are listed in ``signoff/pending``
+under the key given in the last column.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - R1 = 4 R2 taken from the VGS slope at a fixed current. M1 carries the PTAT current, so its
+       VGS falls more slowly and the untrimmed box reaches several hundred ppm/C, beyond the slope
+       trim.
+     - serious
+     - R1/R2 is set from the slopes of VGS1 and of dVGS at the diode's own current, solved with the
+       mirror gate held where the slope tap equals node A. rppd is used for every string.
+     - ``core_tc`` bench at each corner (prints both slopes and the best ratio); ``tc_trimmed`` on
+       40 samples at every corner
+   * - 2
+     - Trim switches in series with R2 and R3 with gates on VDD make Vref follow the supply
+       (37 dB at ss_cold), and larger switches leak at ff_hot.
+     - serious
+     - Both trims select taps that carry no current to the output: a sense tap on R2 into the
+       ota_p input, and a Kelvin force and sense tap on R3. Trim pins are driven from the VDD pin
+       through 1 kOhm in every bench.
+     - ``psrr`` at the nominal codes and the four code corners; ``trim`` at 1.0 and 1.3 V;
+       ``tc_trimmed`` at ff_hot
+   * - 3
+     - A magnitude range symmetric in R3 cannot lift a fast part that reads 15% low to 445.5 mV.
+     - serious
+     - Range -13.7% to +19.3% of R3 at code 13, in 31 steps of 1.07%.
+     - ``trim_reach`` at every corner; ``vref_trimmed`` on 40 samples; the trim bench prints the
+       chosen codes
+   * - 4
+     - With 70 dB of loop-1 gain and MP3 in weak inversion the DC rejection is 53 dB.
+     - serious
+     - ota_p is a two-stage amplifier with about 100 dB of gain at tt and 87 dB at ff_hot.
+     - ``psrr`` at 1.0, 1.2 and 1.3 V at every corner; ``loops`` prints the DC loop gain;
+       ``ota_p`` prints the amplifier's own gain
+   * - 5
+     - The output pole gives only 8 dB at 100 kHz against the 17 dB of gm3 R3, so pin ripple
+       reaches Vref amplified.
+     - serious
+     - 20 pF of cap_cmim on VREF and loop-1 gain at 100 kHz. Every transient bench runs with the
+       ripple on.
+     - ``startup`` with ripple at both temperature ends; ``psrr_100k_db`` beside ``psrr_dc_db``;
+       ``ripple_mv`` in the whole bench
+   * - 6
+     - F drawn between MPC1 and A makes ota_n ask E to fall below VREF, so it rails.
+     - moderate
+     - F is the drain of MP1, E the drain of MP3, and the ota_n output falls when E rises above F.
+     - ``pm_cascode_loop`` and ``psrr_dc``; the whole bench prints E - F
+   * - 7
+     - A slope fit that zeroes the 27 to 85 C chord moves the curvature vertex and doubles the box.
+     - moderate
+     - The procedure aims the chord at a target from characterization, and the trim bench prints it.
+     - ``tc_trimmed``; unit test of the chord fit with a known parabola
+   * - 8
+     - A reading off by 5 mV passes any plausibility window, and the slope was never refitted
+       after the magnitude moved.
+     - serious
+     - Each reading is taken twice and must repeat within 0.3 mV, the slope change per code is
+       checked in sign and within 30%, both codes are re-measured and the slope refitted once, and
+       a code out of range is rejected.
+     - unit tests of the procedure with missing, non-numeric, unrepeatable, implausible and
+       wrong-sign readings; the trim bench on 40 samples
+   * - 9
+     - At ss_cold below 40% of the operating current the ota_p offset decides the direction, so a
+       release at a third of nominal can fall back to zero.
+     - moderate
+     - The injector compares VA with a replica diode and releases with hysteresis.
+     - ``startup`` at ss_cold on the samples with the largest ota_p offsets (pending as
+       ``start_offset_samples``)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - A slope refit after the magnitude fit moves Vref at 27 C by a slope step (about 2.4 mV),
+       and the procedure returns the codes without fitting the magnitude again.
+     - serious
+     - When the refit changes the slope code, the magnitude code is chosen again from the
+       slope-code sensitivity measured at 27 C, Vref is confirmed at 27 C with the final codes, and
+       no code is returned outside 445.5 to 454.5 mV.
+     - unit test of the procedure with a part whose refit moves the slope code; ``vref_trimmed``
+   * - 2
+     - With the filter on the force node, ripple on the force switch gates modulates their
+       resistance, which is in series with R3 at 100 kHz.
+     - serious
+     - The filter is on VREF behind the sense tree, which carries no current. The sense switches
+       are 1 um transmission gates, so the filter settles in microseconds at ss_cold.
+     - ``psrr_100k_db`` at every corner
+   * - 3
+     - The start-up row passes a part that settles in a wrong state, because settling is measured
+       against the final value alone.
+     - serious
+     - The startup bench prints whether the injector released and how far the final Vref lies
+       from the released DC operating point at the same corner, temperature and codes, and both
+       are rows of the project's configuration.
+     - ``startup`` rows ``start_released`` and ``start_op_error``
+   * - 4
+     - MAG 31 with the high slope code at ss_cold 1.0 V lifts the force node to about 0.67 V, and an
+       NMOS force switch then has almost no gate drive.
+     - serious
+     - The force switches are complementary. The mirror is widened so that F and E sit 0.21 V
+       below the pin at ss_cold. The force tree still drops 113 mV at the nominal code there.
+     - ``psrr`` at the code corners at ss_cold; headroom listed as ``headroom_end_codes``

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures name the run that showed them.
+
+Temperature sweep closed by a behavioural loop
+----------------------------------------------
+
+The first core temperature sweep closed loop 1 with a tanh B-source between the slope tap and the
+mirror gate. The run returned nan after five minutes of CPU. The cause is the high-gain loop around
+a resistor string with hundreds of nodes, which Newton iteration cannot solve from a cold start.
+The ``core_tc`` bench now holds the mirror gate with a source, sweeps it once per temperature, finds
+the lock point where the tap equals node A, and re-solves the operating point there.
+
+Unit resistors made every operating point slow
+----------------------------------------------
+
+With every string built from 629 unit rppd devices of 3.6 um, one whole-circuit operating point
+took 3,900 iterations and 6 to 14 s at tt. The long parts of R1a, R1b, R2 and R3 are now strips of
+five units' length, with single units and 8.4 um steps kept only where a tap sits, which leaves 180
+resistors. The same operating point then takes 600 iterations and about 1.3 s with source stepping.
+
+No DC operating point at -40 C
+------------------------------
+
+At -40 C (tt at 1.0 V and ss_cold) Newton, gmin stepping and source stepping all fail. ngspice then
+falls back to a 10 us transient, which returns a state in which the output filter is still
+charging behind the sense tree. At ss_cold that left VREF 21 mV below its tap, with the node
+currents out of balance by 0.5 uA, while the run reported success. The sense switches were
+0.3 um by 0.3 um transmission gates, whose resistance near mid-rail at ss_cold holds the filter for
+hundreds of microseconds. The sense switches are now 1 um by 0.13 um, and every bench runs with a
+300 us transient operating point (``optran 0 0 1 1u 300u 0``), after which VREF lies within 1 mV of
+its tap at ss_cold.
+
+Force tree drop and cascode headroom at ss_cold
+-----------------------------------------------
+
+At ss_cold and 0.99 V on the pin the five 2 um complementary force switches dropped 141 mV at the
+nominal code, because both halves are near threshold with the tap at 0.49 V. The force node sat at
+0.63 V with E at 0.69 V, so MPC3 had 60 mV and was out of saturation. The force switches were
+doubled to 4 um and 8 um, which gives 113 mV, and the mirror devices were widened from 2 um to 4 um
+with the cascode bias diode widened from 0.5 um to 1 um. F and E now sit 0.21 V below the pin and
+MPC3 has 0.18 V. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
+listed as open.
+
+Start-up keeper stronger than its sense device
+----------------------------------------------
+
+A first injector with a 0.3 um by 20 um keeper never released at tt. The keeper sourced about
+0.3 uA into the release node, as much as the copy of M1 could sink, so the node stayed at 0.66 V and
+the injector kept pulling on the mirror gates, moving Vref by 5 mV. The keeper was made 0.15 um by
+40 um as a stop-gap, and the injector was then redesigned with a replica comparison.
+
+Diode drain voltage at ff_hot
+-----------------------------
+
+At ff_hot, 85 C, the gate-source voltage of the M2 diodes falls to about 73 mV, which is also their
+drain voltage. That is under four thermal voltages, so their current drops below the saturated
+value and Vref falls about 5 mV between 50 and 85 C (3-point box of 93 ppm/C from the ``core_tc``
+bench at ff_hot). A denser diode raises VGS and is the planned fix, which also moves R1/R2.
