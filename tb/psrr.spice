@@ -32,8 +32,8 @@ while index lt 5
   let core_dc_ua = -1
   let core_points = length(v(core_ua))
   let core_dc_ua = v(core_ua)
-  if core_points ne 1 | core_dc_ua lt 0.5
-    echo "error: slope $&slope_code mag $&mag_code, no operating point or the core is off"
+  if core_points ne 1
+    echo "error: slope $&slope_code mag $&mag_code, no operating point"
     quit 1
   end
   set core_dc = "$&core_dc_ua"

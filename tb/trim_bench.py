@@ -87,6 +87,9 @@ def main():
         if tester is not None:
             for point in tester.retries:
                 print(f"trim bench: the operating point at {point} converged on the second attempt", file=sys.stderr)
+            spice = tester.spice
+            print(f"trim bench: {spice.operating_points} operating points, {spice.transient_ops} of them by the transient op",
+                  file=sys.stderr)
     return 0
 
 

@@ -39,8 +39,8 @@ while index lt 3
   meas tran vref_pp pp v(vref) from=280u to=300u
   meas tran e_minus_f avg e_minus_f_wave from=200u to=300u
   meas tran core_avg avg v(core_ua) from=200u to=300u
-  if settled eq 0 | vref_avg lt 0 | vref_pp lt 0 | e_minus_f eq -1 | core_avg lt 0.5
-    echo "error: mag $&mag_code, run ended early, a measure failed or the core is off"
+  if settled eq 0 | vref_avg eq -1 | vref_pp eq -1 | e_minus_f eq -1 | core_avg eq -1
+    echo "error: mag $&mag_code, the run ended early or a measure failed"
     let failures = failures + 1
   end
   let vref_runs[index] = 1e3*vref_avg

@@ -62,6 +62,9 @@ class Design:
     r2_nets: tuple = ("xvref.a", "xvref.xcore.d2")
     core_current_nominal: float = 1.1e-6
     core_current_fraction: float = 0.5
+    # both loops in regulation, tap against a and e against f, so that a false operating point is refused
+    loop_nets: tuple = (("xvref.tap", "xvref.a"), ("xvref.e", "xvref.f"))
+    loop_error_limit_mv: float = 20.0
 
     # fixture names
     supply_source: str = "vsource"

@@ -11,6 +11,8 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 # ngspice reports trouble only as text, so every command's output is scanned for these
 TROUBLE = re.compile(r"error|abort|fail|singular|too small|no convergence|not converge|unknown|cannot|can't|could not", re.IGNORECASE)
 HARMLESS = re.compile(r"transient op finished successfully|gmin stepping completed|source stepping completed", re.IGNORECASE)
+# a homotopy that fails is no trouble when a later one completes, which operating_point checks
+STEPPING = re.compile(HARMLESS.pattern + r"|gmin stepping failed|source stepping failed|singular matrix|pivot for step", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -54,6 +56,18 @@ def osdi_files(pdk_root=None):
     return files
 
 
+def init_lines():
+    # the shared library reads no .spiceinit, so the one that signoff writes for its runs is replayed here
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if folder:
+        spiceinit = Path(folder) / ".spiceinit"
+        if not spiceinit.is_file():
+            raise SimulationError(f"SPICE_USERINIT_DIR is set but {spiceinit} is missing")
+        lines = [line.strip() for line in spiceinit.read_text().splitlines()]
+        return [line for line in lines if line and not line.startswith("*")]
+    return ["set ng_nomodcheck"] + [f"osdi '{path}'" for path in osdi_files()]
+
+
 class Ngspice:
     """libngspice in this process. The library holds global state, so one instance serves a process."""
 
@@ -71,6 +85,7 @@ class Ngspice:
         self.exited = None
         self.loaded = False
         self.operating_points = 0
+        self.transient_ops = 0
 
         def send_char(text, ident, user):
             self.lines.append(text.decode(errors="replace"))
@@ -96,9 +111,8 @@ class Ngspice:
         self.lib.ngSpice_Init(*self.callbacks[:3], None, None, self.callbacks[3], None)
 
         self.command("set num_threads=1")
-        self.command("set ng_nomodcheck")
-        for path in osdi_files():
-            self.command(f"osdi '{path}'")
+        for line in init_lines():
+            self.command(line)
 
     def command(self, text, allow=HARMLESS):
         self.lines.clear()
@@ -125,11 +139,16 @@ class Ngspice:
 
     def operating_point(self, nodes):
         before = self.plot()
-        self.command("op")
+        output = self.command("op", allow=STEPPING)
+        steps = [line.strip() for line in output if STEPPING.search(line)]
+        if steps and not HARMLESS.search(steps[-1]):
+            raise SimulationError(f"ngspice 'op': {steps[-1]}")
         after = self.plot()
         if after == before or not after.startswith("op"):
             raise SimulationError("the operating point produced no result")
         self.operating_points += 1
+        if any("transient op finished" in line.lower() for line in steps):
+            self.transient_ops += 1
         values = {node: self.vector(node) for node in nodes}
         self.command(f"destroy {after}")
         return values
@@ -183,6 +202,8 @@ class SpiceTester:
         nets = {self.design.output_node}
         for probe in self.design.core_probes:
             nets.update(net for net in (probe.high, probe.low) if net != "0")
+        for pair in self.design.loop_nets:
+            nets.update(pair)
         return sorted(nets)
 
     def core_current(self, values):
@@ -211,6 +232,11 @@ class SpiceTester:
         if current < self.design.core_current_minimum:
             raise SimulationError(f"core branch current {current * 1e6:.3f} uA at {point} "
                                   f"is below {self.design.core_current_minimum * 1e6:g} uA, the core has not started")
+        for held, reference in self.design.loop_nets:
+            error_mv = (values[held] - values[reference]) * 1e3
+            if abs(error_mv) > self.design.loop_error_limit_mv:
+                raise SimulationError(f"{held} is {error_mv:+.1f} mV from {reference} at {point}, "
+                                      f"more than {self.design.loop_error_limit_mv:g} mV, the loop is out of regulation")
         return values
 
     def read(self, temp_c, vdd, slope, mag):
