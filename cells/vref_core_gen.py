@@ -186,8 +186,8 @@ def build():
 
     def force_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "4u", "8u",
-                          "complementary, both halves near threshold at ss_cold 1.0 V" if name.endswith("0_0") else None)
+        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "1u", "8u",
+                          "pmos carries at ss_cold, nmos kept narrow since its gate leakage reaches R3 and follows VDD" if name.endswith("0_0") else None)
 
     tree(sheet, "f", mag_taps, "X", range(5), force_switch)
 

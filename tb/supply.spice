@@ -16,6 +16,7 @@ xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_to
 set num_threads=1
 save vref core_ua vidd#branch
 tran 50n 300u 0 100n
+let settled = 0
 let settled = time[length(time) - 1] gt 299.9u
 let idd_avg = -1
 let core_avg = -1

@@ -29,6 +29,7 @@ while index lt 3
   tran 50n 300u 0 100n
 
   * averages over the last ten ripple periods
+  let settled = 0
   let settled = time[length(time) - 1] gt 299.9u
   let vref_avg = -1
   let vref_pp = -1
