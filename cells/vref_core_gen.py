@@ -114,10 +114,10 @@ def build():
     sheet = Sheet()
 
     # mirror
-    pmos(sheet, "MP1", "F", "PG", "VDD", "4u", "8u", "mirror, long for matching, near weak inversion so 0.2 V keeps it saturated at ss_cold")
-    pmos(sheet, "MP2", "F2", "PG", "VDD", "4u", "8u")
-    pmos(sheet, "MP3", "E", "PG", "VDD", "4u", "8u")
-    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", "2u", "8u", "half-width leg, 0.5 uA amplifier bias")
+    pmos(sheet, "MP1", "F", "PG", "VDD", "2u", "8u", "mirror, long for matching, 3 um or wider turns the core loop's low-frequency phase over")
+    pmos(sheet, "MP2", "F2", "PG", "VDD", "2u", "8u")
+    pmos(sheet, "MP3", "E", "PG", "VDD", "2u", "8u")
+    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", "1u", "8u", "half-width leg, 0.5 uA amplifier bias")
 
     # cascodes
     pmos(sheet, "MPC1", "A", "vcp", "F", "4u", "1u", "wide cascode, weak inversion keeps VSG low")

@@ -37,11 +37,28 @@ Force tree drop and cascode headroom at ss_cold
 
 At ss_cold and 0.99 V on the pin the five 2 um complementary force switches dropped 141 mV at the
 nominal code, because both halves are near threshold with the tap at 0.49 V. The force node sat at
-0.63 V with E at 0.69 V, so MPC3 had 60 mV and was out of saturation. The force switches were
-doubled to 4 um and 8 um, which gives 113 mV, and the mirror devices were widened from 2 um to 4 um
-with the cascode bias diode widened from 0.5 um to 1 um. F and E now sit 0.21 V below the pin and
-MPC3 has 0.18 V. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
+0.63 V with E at 0.69 V, so MPC3 had 60 mV and was out of saturation. Doubling the force
+switches to 4 um and 8 um gave 113 mV. The cascode bias diode MPB was widened from 0.5 um to
+1 um, so that F and E sit 0.22 V below the pin at ss_cold and MPC3 keeps 0.17 V (power-up
+transient at ss_cold, -40 C, 1.0 V, nominal codes). Widening the mirror from 2 um to 4 um as well
+gave the same headroom, but the ``loops`` bench at tt then showed the core loop at -180 degrees
+below 1 Hz with 105 dB of gain, although the circuit settles in every transient. The turn-over
+appears at 3 um and not at 2 um, with or without the start-up cell and whatever the bias leg and
+MPB. Its cause is not understood yet, so the mirror stays at 2 um, where the core loop has
+78 degrees of margin at tt. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
 listed as open.
+
+Gate leakage of the force switches set the supply rejection
+----------------------------------------------------------
+
+With 4 um NMOS halves in the force switches, the ``psrr`` bench at tt gave 52.6 dB at 1.3 V with
+both codes at 0, against 55 dB, and the rejection fell from 65 dB to 56 dB as the supply rose from
+1.0 to 1.3 V at the nominal codes. The mirror currents moved by 0.1% per volt, far too little to
+explain this. The cause is gate tunnelling of the switches whose gates sit at VDD. An ON NMOS of
+4 um by 0.13 um with 0.94 V across its oxide draws about 30 pA, twice as much as at 1.2 V, and the
+31 ON devices of the force tree put that current into the R3 string beside the mirror current.
+Because the PMOS half carries the current at ss_cold, the NMOS halves were narrowed to 1 um, which
+left the ss_cold drop at 113 mV and raised the worst DC rejection at tt to 62.9 dB.
 
 Start-up keeper stronger than its sense device
 ----------------------------------------------
@@ -58,3 +75,13 @@ At ff_hot, 85 C, the gate-source voltage of the M2 diodes falls to about 73 mV, 
 drain voltage. That is under four thermal voltages, so their current drops below the saturated
 value and Vref falls about 5 mV between 50 and 85 C (3-point box of 93 ppm/C from the ``core_tc``
 bench at ff_hot). A denser diode raises VGS and is the planned fix, which also moves R1/R2.
+
+Output lags its tap at ss_cold
+------------------------------
+
+In the start-up transient at ss_cold, -40 C and 1.0 V, VREF settles 3.8 mV (0.8%) below the selected
+tap of R3, with 5 or 10 pF of filter alike, and about 2.2 nA flows through the sense tree into VREF
+while VREF stays flat. No device on VREF accounts for that current (the LDO pair's gate and the
+switch gates draw under 1 pA there), so the cause is not yet known. Each sense switch is about
+300 kOhm at that corner, and with the full 20 pF the output also still charges at 150 us. This is
+open, and the start-up rows at ss_cold, -40 C are listed as misses.

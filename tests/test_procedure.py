@@ -51,10 +51,10 @@ class Broken(Part):
 def test_good_part():
     part = Part()
     result = trim(part)
-    # best slope 5.48 from the chord target, then 438.2 mV at MAG 13 asks for MAG 15.5, of which 16 is nearer
-    assert (result.first_slope, result.first_mag) == (5, 16)
-    assert (result.slope, result.mag) == (5, 16)
-    assert result.vref_mv == pytest.approx(part.value(27, 5, 16), abs=1e-9)
+    # best slope 6.02 from the chord target, then 442.8 mV at MAG 13 asks for MAG 14.52, of which 15 is nearer
+    assert (result.first_slope, result.first_mag) == (6, 15)
+    assert (result.slope, result.mag) == (6, 15)
+    assert result.vref_mv == pytest.approx(part.value(27, 6, 15), abs=1e-9)
     assert result.chord_target_mv == DESIGN.chord_target_mv
 
 
@@ -68,7 +68,7 @@ def test_every_reading_twice_at_the_trim_supply():
 
 def test_readings_within_the_repeat_tolerance():
     result = trim(Faulty({index: (lambda value, odd=index % 2: value + 0.125 if odd else value - 0.125) for index in range(40)}))
-    assert (result.slope, result.mag) == (5, 16)
+    assert (result.slope, result.mag) == (6, 15)
 
 
 def test_refit_changes_slope_and_mag_is_chosen_again():
@@ -150,14 +150,15 @@ def test_refuses_a_chord_sensitivity_off_by_two(chord_per_code):
         trim(Part(chord_per_code=chord_per_code))
 
 
-def test_slope_out_of_range_is_not_clamped():
+@pytest.mark.parametrize("chord_mv", [11.0, -12.0])
+def test_slope_out_of_range_is_not_clamped(chord_mv):
     with pytest.raises(TrimError, match="slope fit.*outside 0 to 15"):
-        trim(Part(chord_mv=9.0))
+        trim(Part(chord_mv=chord_mv))
 
 
 def test_mag_out_of_range_is_not_clamped():
     with pytest.raises(TrimError, match="magnitude fit.*outside 0 to 31"):
-        trim(Part(room_mv=380.0))
+        trim(Part(room_mv=370.0))
 
 
 def test_error_keeps_the_readings():

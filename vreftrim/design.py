@@ -29,14 +29,15 @@ class Design:
     slope_nominal: int = 8
     slope_probe_codes: tuple = (4, 12)
     # changes per code at 450 mV, from whole-circuit operating points at tt (nominal sample, 1.2 V)
-    # at SLOPE 4, 8 and 12 and 10 to 85 C
+    # at SLOPE 4 and 12, 27 and 85 C
     chord_per_slope_mv: float = 1.25
     room_per_slope_mv: float = 4.67
     slope_tolerance: float = 0.30
     # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature
-    # to 56 C. The value is the chord of the smallest box in the same runs, fitted with a parabola and
-    # extrapolated to -40 C because the points below 10 C did not converge.
-    chord_target_mv: float = -2.2
+    # to 56 C. Whole-circuit runs from -40 to 85 C at 1.2 V on the nominal samples put the best target near
+    # +0.1 mV at tt, +1.5 mV at ss_cold and -4.5 mV at ff_hot. A slope code is worth up to 35 ppm/C there,
+    # and this value gives the lowest worst case of the three (68, 120 and 142 ppm/C).
+    chord_target_mv: float = -1.5
 
     # magnitude trim, Vref proportional to mag_offset + mag_step * MAG
     mag_min: int = 0
