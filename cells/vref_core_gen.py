@@ -19,8 +19,8 @@ LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
 
 # string makeup as (strips, units)
 R1 = (35, 1)
-R2_BELOW_TAP0 = (21, 1)
-R3_BELOW_TAP0 = (38, 2)
+R2_BELOW_TAP0 = (21, 3)
+R3_BELOW_TAP0 = (38, 3)
 
 SYMBOLS = {
     "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
@@ -143,7 +143,7 @@ def build():
 
     # r1a and r1b
     sheet.next_column()
-    string(sheet, "r1a", "A", "VSS", R1, "R1a, 1.55 R2 from the core temperature sweep")
+    string(sheet, "r1a", "A", "VSS", R1, "R1a, 1.52 R2 at code 8, from the core temperature sweep and the trim at tt")
     sheet.next_column()
     string(sheet, "r1b", "B", "VSS", R1, "R1b, equal to R1a")
 
@@ -152,16 +152,16 @@ def build():
     slope_taps = [f"ts{index}" for index in range(16)]
     slope_taps[15] = "B"
     for index in range(15, 0, -1):
-        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one unit a slope step, 1.07% of R2" if index == 15 else None)
-    string(sheet, "r2", slope_taps[0], "d2", R2_BELOW_TAP0, "R2 below tap 0, code 8 gives the nominal R2")
+        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one unit a slope step, 0.92% of R2" if index == 15 else None)
+    string(sheet, "r2", slope_taps[0], "d2", R2_BELOW_TAP0, "R2 below tap 0, so that a typical part trims near code 8")
 
     # r3 string
     sheet.next_column()
     mag_taps = [f"tm{index}" for index in range(32)]
     for index in range(31, 0, -1):
         unit(sheet, f"Rstep{index}", mag_taps[index], mag_taps[index - 1],
-             "one step, 1.07% of R3 at code 13" if index == 31 else None, "step")
-    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.86 of R3 at code 13, so codes 0 and 31 give -14% and +19%")
+             "one step, 1.06% of R3 at code 13" if index == 31 else None, "step")
+    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.86 of R3 at code 13, so codes 0 and 31 give -13.8% and +19.1%")
 
     # bit inverters
     sheet.next_column()

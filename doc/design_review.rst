@@ -39,13 +39,13 @@ Findings of the first review
    * - 3
      - A magnitude range symmetric in R3 cannot lift a fast part that reads 15% low to 445.5 mV.
      - serious
-     - Range -13.7% to +19.3% of R3 at code 13, in 31 steps of 1.07%.
+     - Range -13.8% to +19.1% of R3 at code 13, in 31 steps of 1.06%.
      - ``trim_reach`` at every corner; ``vref_trimmed`` on 40 samples; the trim bench prints the
        chosen codes
    * - 4
      - With 70 dB of loop-1 gain and MP3 in weak inversion the DC rejection is 53 dB.
      - serious
-     - ota_p is a two-stage amplifier with about 100 dB of gain at tt and 87 dB at ff_hot.
+     - ota_p is a two-stage amplifier. The loops bench gives a DC core-loop gain of 100 to 111 dB at tt over 1.0 to 1.3 V.
      - ``psrr`` at 1.0, 1.2 and 1.3 V at every corner; ``loops`` prints the DC loop gain;
        ``ota_p`` prints the amplifier's own gain
    * - 5
@@ -122,6 +122,32 @@ Cases of the second reading
      - MAG 31 with the high slope code at ss_cold 1.0 V lifts the force node to about 0.67 V, and an
        NMOS force switch then has almost no gate drive.
      - serious
-     - The force switches are complementary. The mirror is widened so that F and E sit 0.21 V
-       below the pin at ss_cold. The force tree still drops 113 mV at the nominal code there.
-     - ``psrr`` at the code corners at ss_cold; headroom listed as ``headroom_end_codes``
+     - The force switches are complementary, and the PMOS half carries the current at ss_cold. The
+       cascode bias diode is widened so that E sits 0.22 V below the pin at ss_cold. The table
+       below gives the stack from power-up transients at ss_cold, -40 C and 1.0 V.
+     - ``psrr`` and ``loops`` at the four code corners at ss_cold
+
+Headroom at ss_cold, -40 C, 1.0 V, from power-up transients of the whole circuit on the rectifier
+model (150 us, values at the end of the run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes (SLOPE, MAG)
+     - Tap (mV)
+     - Force node X (mV)
+     - Force tree drop (mV)
+     - E (mV)
+     - VSD of MPC3 (mV)
+   * - 8, 13
+     - 490
+     - 603
+     - 113
+     - 775
+     - 172
+   * - 15, 31
+     - 612
+     - 636
+     - 24
+     - 770
+     - 134

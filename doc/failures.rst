@@ -60,6 +60,15 @@ explain this. The cause is gate tunnelling of the switches whose gates sit at VD
 Because the PMOS half carries the current at ss_cold, the NMOS halves were narrowed to 1 um, which
 left the ss_cold drop at 113 mV and raised the worst DC rejection at tt to 62.9 dB.
 
+Typical part trimmed away from the nominal slope code
+----------------------------------------------------
+
+With R2 taken from the core temperature sweep alone (R1/R2 = 1.55 at code 8), the trim bench at tt
+chose slope code 5 and magnitude code 15. The sweep reads the slopes at the two ends of the range
+and ignores the curvature, while the procedure aims the 27 to 85 C chord at its target. R2 below
+tap 0 was lengthened by two units, so that R1/R2 is 1.52 at code 8, and the part of R3 below tap 0
+was set again so that the untrimmed output at tt stays near 450 mV.
+
 Start-up keeper stronger than its sense device
 ----------------------------------------------
 

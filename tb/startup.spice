@@ -26,7 +26,7 @@ let op_core = 0
 op
 let op_vref = v(vref)
 let op_s = v(xdut.xstart.s)
-let op_core = 1e6*(v(xdut.a)/326.7k + (v(xdut.a) - v(xdut.xcore.d2))/210.6k)
+let op_core = 1e6*(v(xdut.a)/326.7k + (v(xdut.a) - v(xdut.xcore.d2))/214.6k)
 set op_vref = "$&op_vref"
 set op_s = "$&op_s"
 set op_core = "$&op_core"
@@ -45,7 +45,7 @@ if run_end < 149.9u
 end
 
 * final values over two whole ripple periods
-let core = 1e6*(v(xdut.a)/326.7k + (v(xdut.a) - v(xdut.xcore.d2))/210.6k)
+let core = 1e6*(v(xdut.a)/326.7k + (v(xdut.a) - v(xdut.xcore.d2))/214.6k)
 let vref_final = -1
 let s_final = -1
 let core_final = -1
