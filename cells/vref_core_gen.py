@@ -7,12 +7,14 @@ rather than drawn. Run it after any change here: python3 cells/vref_core_gen.py
 
 from pathlib import Path
 
+from schematic import Sheet, nmos, pmos, resistor, wire
+
 HERE = Path(__file__).resolve().parent
 
 PORTS = ["VDD", "VSS", "PG", "NG", "A", "TAP", "E", "F", "VREF", "NBIAS",
          "SLOPE0", "SLOPE1", "SLOPE2", "SLOPE3", "MAG0", "MAG1", "MAG2", "MAG3", "MAG4"]
 
-# rppd 0.5 um wide: a tap unit 3.6 um long (1.97 kOhm at tt), a strip of five units'
+# rppd 0.5 um wide: a tap unit 3.6 um long (1.97 kOhm at tt), a strip five units long
 # length (9.28 kOhm) and a magnitude step 8.4 um long (4.41 kOhm)
 WIDTH = "0.5e-6"
 LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
@@ -22,68 +24,12 @@ R1 = (35, 1)
 R2_BELOW_TAP0 = (21, 3)
 R3_BELOW_TAP0 = (38, 3)
 
-SYMBOLS = {
-    "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
-    "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}),
-    "rppd": ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)}),
-    "wire": ("sg13g2_pr/cap_cpara.sym", {"c0": (0, -30), "c1": (0, 30)}),
-}
-
-
-class Sheet:
-    def __init__(self):
-        self.lines = []
-        self.labels = 0
-        self.x = 0
-        self.y = 0
-        self.column_height = 0
-
-    def place(self, kind, name, pins, params, note=None):
-        symbol, offsets = SYMBOLS[kind]
-        x, y = self.x, self.y
-        fields = " ".join(f"{key}={value}" for key, value in params.items())
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {fields}}}")
-        for pin, net in pins.items():
-            dx, dy = offsets[pin]
-            self.labels += 1
-            flip = 1 if dx >= 0 else 0
-            self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{self.labels} lab={net}}}")
-        if note:
-            self.lines.append(f"T {{{note}}} {x + 60} {y - 20} 0 0 0.2 0.2 {{}}")
-        self.y += 120
-        if self.y > 2400:
-            self.next_column()
-
-    def next_column(self):
-        self.x += 400
-        self.y = 0
-
-    def text(self):
-        head = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        ports = []
-        for index, port in enumerate(PORTS):
-            kind = "opin.sym" if port in ("PG", "NG", "VREF", "A", "TAP", "E", "F", "NBIAS") else "iopin.sym" if port in ("VDD", "VSS") else "ipin.sym"
-            ports.append(f"C {{{kind}}} -400 {index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
-        return "\n".join(head + ports + self.lines) + "\n"
-
-
-def nmos(sheet, name, d, g, s, w, l, note=None, ng=1):
-    sheet.place("nmos", name, {"D": d, "G": g, "S": s, "B": "VSS"},
-                {"l": l, "w": w, "ng": ng, "m": 1, "model": "sg13_lv_nmos", "spiceprefix": "X"}, note)
-
-
-def pmos(sheet, name, d, g, s, w, l, note=None, ng=1, bulk="VDD"):
-    sheet.place("pmos", name, {"S": s, "G": g, "D": d, "B": bulk},
-                {"l": l, "w": w, "ng": ng, "m": 1, "model": "sg13_lv_pmos", "spiceprefix": "X"}, note)
+OUTPUTS = ("PG", "NG", "VREF", "A", "TAP", "E", "F", "NBIAS")
+KINDS = [(port, "opin" if port in OUTPUTS else "iopin" if port in ("VDD", "VSS") else "ipin") for port in PORTS]
 
 
 def unit(sheet, name, top, bottom, note=None, kind="unit"):
-    sheet.place("rppd", name, {"P": top, "M": bottom},
-                {"w": WIDTH, "l": LENGTH[kind], "model": "rppd", "body": "VSS", "spiceprefix": "X", "b": 0, "m": 1}, note)
-
-
-def wire(sheet, name, net, farads):
-    sheet.place("wire", name, {"c0": net, "c1": "VSS"}, {"model": "cparasitic", "C": farads, "spiceprefix": "X"})
+    resistor(sheet, name, top, bottom, WIDTH, LENGTH[kind], note)
 
 
 def string(sheet, prefix, top, bottom, makeup, note=None):
@@ -111,7 +57,7 @@ def tree(sheet, prefix, leaves, root, bits, switch):
 
 
 def build():
-    sheet = Sheet()
+    sheet = Sheet(KINDS, "cells/vref_core_gen.py", column=400, height=2400)
 
     # mirror
     pmos(sheet, "MP1", "F", "PG", "VDD", "2u", "8u", "mirror, long for matching, 3 um or wider turns the core loop's low-frequency phase over")

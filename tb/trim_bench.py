@@ -39,40 +39,62 @@ def figure(name, value):
     print(f"{name} = {value:.4f}", flush=True)
 
 
+def curves(tester, slope, mag):
+    """Vref in mV at each (temperature, supply), from a cold and a hot sweep of every supply."""
+    design = DESIGN
+    supply = (design.supply_source, *design.supply_sweep)
+    readings = {}
+    for name, temperatures in (("cold", design.cold_sweep), ("hot", design.hot_sweep)):
+        if temperatures[0] != design.room_c:
+            raise BenchError(f"the {name} sweep starts at {temperatures[0]:g} C, not at {design.room_c:g} C")
+        for temp_c, vdd, values in tester.sweep(("temp", *temperatures), supply, slope, mag):
+            key = (round(temp_c, 6), round(vdd, 6))
+            # the room points of the hot sweep are the later ones and give the line
+            readings[key] = values
+    return readings
+
+
 def check(tester, slope, mag):
     design = DESIGN
-    room = design.room_c
+    readings = curves(tester, slope, mag)
+    supplies = sorted({vdd for _, vdd in readings})
+    temperatures = sorted({temp_c for temp_c, _ in readings})
+
+    def at(temp_c, vdd):
+        key = (round(temp_c, 6), round(vdd, 6))
+        if key not in readings:
+            raise BenchError(f"the sweeps have no point at {temp_c:g} C, {vdd:g} V")
+        return readings[key]
 
     # line at room temperature
-    line = {}
     for vdd in design.check_supplies:
-        values = tester.solve(room, vdd, slope, mag)
-        line[vdd] = values[design.output_node] * 1e3
-        figure("vref_mv", line[vdd])
+        values = at(design.room_c, vdd)
+        figure("vref_mv", values[design.output_node] * 1e3)
         if vdd == design.trim_vdd:
             figure("core_ua", tester.core_current(values) * 1e6)
-    if design.trim_vdd not in line:
+    if design.trim_vdd not in design.check_supplies:
         raise BenchError(f"the supplies {design.check_supplies} leave out the trim supply {design.trim_vdd:g} V")
 
-    # temperature coefficient, the room point comes from the line
+    # temperature coefficient
     for vdd in design.tc_supplies:
-        readings = []
-        for temp_c in design.tc_temperatures:
-            if temp_c == room and vdd in line:
-                readings.append(line[vdd])
-            else:
-                readings.append(tester.read(temp_c, vdd, slope, mag))
-        figure("tc_ppm", measure.box_tc_ppm(design.tc_temperatures, readings))
+        if round(vdd, 6) not in supplies:
+            raise BenchError(f"the sweeps leave out {vdd:g} V")
+        volts = [at(temp_c, vdd)[design.output_node] for temp_c in temperatures]
+        figure("tc_ppm", measure.box_tc_ppm(temperatures, volts))
+        if vdd == design.trim_vdd:
+            millivolts = [volt * 1e3 for volt in volts]
+            best = measure.best_chord(temperatures, millivolts, design.room_c, design.hot_c)
+            figure("chord_best_mv", best * design.target_mv / (at(design.room_c, vdd)[design.output_node] * 1e3))
 
 
 def main():
-    design = DESIGN
     tester = None
     try:
         tester = SpiceTester(write_deck(Path(environment("SIGNOFF_DIR"))))
-        untrimmed = tester.read(design.room_c, design.trim_vdd, design.slope_nominal, design.mag_nominal)
         result = trim(tester)
-        figure("vref_untrimmed_mv", untrimmed)
+        figure("vref_untrimmed_mv", result.untrimmed_mv)
+        figure("chord_per_code_mv", result.chord_per_code_mv)
+        figure("room_per_code_mv", result.room_per_code_mv)
         figure("slope_code", result.slope)
         figure("mag_code", result.mag)
         figure("chord_target_mv", result.chord_target_mv)
@@ -88,8 +110,8 @@ def main():
             for point in tester.retries:
                 print(f"trim bench: the operating point at {point} converged on the second attempt", file=sys.stderr)
             spice = tester.spice
-            print(f"trim bench: {spice.operating_points} operating points, {spice.transient_ops} of them by the transient op",
-                  file=sys.stderr)
+            print(f"trim bench: {spice.sweeps} dc sweeps of {spice.sweep_points} points, "
+                  f"{spice.transient_ops} transient operating points", file=sys.stderr)
     return 0
 
 

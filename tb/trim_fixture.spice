@@ -7,20 +7,20 @@ vsource supply 0 dc {vdd}
 rsource supply vdd_pin 500
 csource vdd_pin 0 1n
 
-* trim pins
-* each code is a voltage so that a dc sweep can step it from one solution to the next
-v_slope_code slope_code 0 dc 8
-v_mag_code mag_code 0 dc 13
-.func code_bit(code, bit) {floor(floor(code + 0.5) / pow(2, bit)) - 2 * floor(floor(code + 0.5) / pow(2, bit + 1))}
-b_slope0 slope0_drive 0 v = v(vdd_pin) * code_bit(v(slope_code), 0)
-b_slope1 slope1_drive 0 v = v(vdd_pin) * code_bit(v(slope_code), 1)
-b_slope2 slope2_drive 0 v = v(vdd_pin) * code_bit(v(slope_code), 2)
-b_slope3 slope3_drive 0 v = v(vdd_pin) * code_bit(v(slope_code), 3)
-b_mag0 mag0_drive 0 v = v(vdd_pin) * code_bit(v(mag_code), 0)
-b_mag1 mag1_drive 0 v = v(vdd_pin) * code_bit(v(mag_code), 1)
-b_mag2 mag2_drive 0 v = v(vdd_pin) * code_bit(v(mag_code), 2)
-b_mag3 mag3_drive 0 v = v(vdd_pin) * code_bit(v(mag_code), 3)
-b_mag4 mag4_drive 0 v = v(vdd_pin) * code_bit(v(mag_code), 4)
+* second pass of a dc sweep, so that every point is solved again from another solution
+v_pass pass 0 dc 0
+r_pass pass 0 1k
+
+* trim pins, the tester sets each gain to 0 or 1
+e_slope0 slope0_drive 0 vdd_pin 0 0
+e_slope1 slope1_drive 0 vdd_pin 0 0
+e_slope2 slope2_drive 0 vdd_pin 0 0
+e_slope3 slope3_drive 0 vdd_pin 0 1
+e_mag0 mag0_drive 0 vdd_pin 0 1
+e_mag1 mag1_drive 0 vdd_pin 0 0
+e_mag2 mag2_drive 0 vdd_pin 0 1
+e_mag3 mag3_drive 0 vdd_pin 0 1
+e_mag4 mag4_drive 0 vdd_pin 0 0
 r_slope0 slope0_drive slope0 1k
 r_slope1 slope1_drive slope1 1k
 r_slope2 slope2_drive slope2 1k

@@ -28,16 +28,15 @@ class Design:
     slope_max: int = 15
     slope_nominal: int = 8
     slope_probe_codes: tuple = (4, 12)
-    # changes per code at 450 mV, from whole-circuit operating points at tt (nominal sample, 1.2 V)
-    # at SLOPE 4 and 12, 27 and 85 C
-    chord_per_slope_mv: float = 1.25
-    room_per_slope_mv: float = 4.67
+    # changes per code at 450 mV, chord_per_code_mv and room_per_code_mv of the trim bench on the nominal
+    # sample at tt
+    chord_per_slope_mv: float = 1.215
+    room_per_slope_mv: float = 4.578
     slope_tolerance: float = 0.30
     # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature
-    # to 56 C. Whole-circuit runs from -40 to 85 C at 1.2 V on the nominal samples put the best target near
-    # +0.1 mV at tt, +1.5 mV at ss_cold and -4.5 mV at ff_hot. A slope code is worth up to 35 ppm/C there,
-    # and this value gives the lowest worst case of the three (68, 120 and 142 ppm/C).
-    chord_target_mv: float = -1.5
+    # to 56 C, and the best aim moves with the process. The points pair the untrimmed 27 C reading (SLOPE 8,
+    # MAG 13) with the chord that gives the lowest box at 1.2 V, and the target is interpolated between them.
+    chord_points: tuple = ((416.99, -3.350), (449.18, 0.155), (483.90, 1.405))
 
     # magnitude trim, Vref proportional to mag_offset + mag_step * MAG
     mag_min: int = 0
@@ -49,9 +48,11 @@ class Design:
     # readings
     repeat_tolerance_mv: float = 0.3
 
-    # sweeps after trim
+    # sweeps after trim, as (start, stop, step) from the room temperature
     check_supplies: tuple = (1.0, 1.1, 1.2, 1.3)
-    tc_temperatures: tuple = (-40.0, -20.0, 0.0, 27.0, 45.0, 65.0, 85.0)
+    supply_sweep: tuple = (1.3, 1.0, -0.1)
+    cold_sweep: tuple = (27.0, -40.0, -13.4)
+    hot_sweep: tuple = (27.0, 85.0, 11.6)
     tc_supplies: tuple = (1.0, 1.2, 1.3)
 
     # core branch check
@@ -69,6 +70,7 @@ class Design:
 
     # fixture names
     supply_source: str = "vsource"
+    pass_source: str = "v_pass"
     output_node: str = "vref"
     slope_sources: tuple = ("e_slope0", "e_slope1", "e_slope2", "e_slope3")
     mag_sources: tuple = ("e_mag0", "e_mag1", "e_mag2", "e_mag3", "e_mag4")

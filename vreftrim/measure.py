@@ -188,3 +188,76 @@ def nearest(readings, target_mv):
         raise ValueError("no readings to choose from")
     checked = {key: number(value, f"reading at code {key}") for key, value in readings.items()}
     return min(sorted(checked), key=lambda key: abs(checked[key] - target_mv))
+
+
+def chord_target(reading_mv, points):
+    """The chord target for a part, from its untrimmed reading and (reading mV, chord mV) design points.
+
+    The target is linear between neighbouring points and holds the end value beyond the outer ones.
+    """
+    reading_mv = number(reading_mv, "untrimmed reading")
+    if points is None or isinstance(points, (str, bytes)):
+        raise ValueError(f"chord points are not a sequence ({points!r})")
+    table = []
+    for index, point in enumerate(points):
+        if point is None or isinstance(point, (str, bytes)) or len(point) != 2:
+            raise ValueError(f"chord point {index} must be (reading mV, chord mV), got {point!r}")
+        table.append((number(point[0], f"chord point {index} reading"), number(point[1], f"chord point {index} chord")))
+    if not table:
+        raise ValueError("no chord points")
+    table.sort()
+    for (low, _), (high, _) in zip(table, table[1:]):
+        if high == low:
+            raise ValueError(f"two chord points share the reading {low:g} mV")
+    if reading_mv <= table[0][0]:
+        return table[0][1]
+    if reading_mv >= table[-1][0]:
+        return table[-1][1]
+    for (low, low_chord), (high, high_chord) in zip(table, table[1:]):
+        if low <= reading_mv <= high:
+            return low_chord + (high_chord - low_chord) * (reading_mv - low) / (high - low)
+    raise ValueError(f"reading {reading_mv:g} mV falls between no chord points")
+
+
+def sweep_values(start, stop, step):
+    """The values of an ngspice dc sweep from start to stop, both included."""
+    start, stop, step = number(start, "sweep start"), number(stop, "sweep stop"), number(step, "sweep step")
+    if step == 0 or (stop - start) * step < 0:
+        raise ValueError(f"step {step:g} does not lead from {start:g} to {stop:g}")
+    intervals = (stop - start) / step
+    count = round(intervals)
+    if abs(intervals - count) > 1e-6:
+        raise ValueError(f"step {step:g} does not divide {start:g} to {stop:g} into whole intervals")
+    return [start + index * step for index in range(count)] + [stop]
+
+
+def best_chord(temps_c, volts, room_c, hot_c):
+    """The room to hot chord that gives the lowest box, when a linear term is added to the curve.
+
+    A slope code adds close to a linear term, so this is the chord that the slope trim should aim at.
+    """
+    temps = series(temps_c, "temperatures")
+    values = series(volts, "voltages")
+    room_c, hot_c = number(room_c, "room temperature"), number(hot_c, "hot temperature")
+    if len(temps) != len(values):
+        raise ValueError(f"{len(temps)} temperatures but {len(values)} voltages")
+    if len(set(temps)) != len(temps):
+        raise ValueError("a temperature appears twice")
+    if len(temps) < 3:
+        raise ValueError(f"the box needs at least 3 points, got {len(temps)}")
+    if room_c not in temps or hot_c not in temps or room_c == hot_c:
+        raise ValueError(f"the curve must hold {room_c:g} and {hot_c:g} C")
+
+    def spread(tilt):
+        tilted = [value + tilt * temp for temp, value in zip(temps, values)]
+        return max(tilted) - min(tilted)
+
+    # the spread is convex and piecewise linear in the tilt, so its minimum is where two points level
+    tilts = {0.0}
+    for first in range(len(temps)):
+        for second in range(first + 1, len(temps)):
+            tilts.add((values[second] - values[first]) / (temps[first] - temps[second]))
+    tilt = min(sorted(tilts), key=spread)
+    room = values[temps.index(room_c)]
+    hot = values[temps.index(hot_c)]
+    return hot - room + tilt * (hot_c - room_c)

@@ -28,6 +28,9 @@ class TrimResult:
     vref_mv: float
     first_slope: int
     first_mag: int
+    untrimmed_mv: float
+    chord_per_code_mv: float
+    room_per_code_mv: float
     log: list = field(default_factory=list)
 
 
@@ -112,6 +115,14 @@ class Trim:
         hot = {code: self.point(hot_c, code, nominal) for code in (low, high)}
         probes = f"readings at {room_c:g} and {hot_c:g} C, {vdd:g} V, SLOPE {low} and {high}, MAG {nominal}"
 
+        # chord target from the untrimmed part
+        untrimmed = self.point(room_c, design.slope_nominal, nominal)
+        try:
+            target = measure.chord_target(untrimmed, design.chord_points)
+        except ValueError as error:
+            raise self.fail(f"chord target from the reading at {where(room_c, vdd, design.slope_nominal, nominal)} "
+                            f"({untrimmed:.3f} mV): {error}") from None
+
         # slope sensitivity
         # the design values hold for a part at the target, so the changes are scaled by the part's own reading
         scale = design.target_mv / ((room[low] + room[high]) / 2)
@@ -122,19 +133,23 @@ class Trim:
 
         # slope fit
         try:
-            fit = measure.fit_chord((low, room[low], hot[low]), (high, room[high], hot[high]), design.chord_target_mv,
+            fit = measure.fit_chord((low, room[low], hot[low]), (high, room[high], hot[high]), target,
                                     output_mv=design.target_mv, sign=sign, code_min=design.slope_min, code_max=design.slope_max)
         except ValueError as error:
             raise self.fail(f"slope fit from {probes}: {error}") from None
         slope = fit.code
 
-        # magnitude fit and neighbours
-        reading = self.point(room_c, slope, nominal)
+        # magnitude fit and the neighbour toward the target
+        # the output moves one way with MAG, so only the neighbour toward the target can be nearer and the
+        # other one is not read. A reading already taken at this slope code and MAG is used again.
+        known = {**room, design.slope_nominal: untrimmed}
+        reading = known[slope] if slope in known else self.point(room_c, slope, nominal)
         mag = self.fit_mag(nominal, reading, f"the reading at {where(room_c, vdd, slope, nominal)}")
-        candidates = {}
-        for code in (mag - 1, mag, mag + 1):
-            if design.mag_min <= code <= design.mag_max:
-                candidates[code] = reading if code == nominal else self.point(room_c, slope, code)
+        candidates = {mag: reading if mag == nominal else self.point(room_c, slope, mag)}
+        lower = (candidates[mag] > design.target_mv) == (design.mag_step > 0)
+        side = mag - 1 if lower else mag + 1
+        if design.mag_min <= side <= design.mag_max:
+            candidates[side] = reading if side == nominal else self.point(room_c, slope, side)
         mag = measure.nearest(candidates, design.target_mv)
         first_slope, first_mag = slope, mag
         room_final = candidates[mag]
@@ -144,7 +159,7 @@ class Trim:
         gain = design.mag_gain(mag) / design.mag_gain(nominal)
         try:
             refit = measure.refit_slope(slope, room_final, hot_final, fit.chord_per_code_mv * gain, fit.room_per_code_mv * gain,
-                                        design.chord_target_mv, output_mv=design.target_mv, sign=sign,
+                                        target, output_mv=design.target_mv, sign=sign,
                                         code_min=design.slope_min, code_max=design.slope_max)
         except ValueError as error:
             raise self.fail(f"slope refit from the readings at {room_c:g} and {hot_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}: {error}") from None
@@ -161,7 +176,8 @@ class Trim:
         if not design.limit_low_mv <= room_final <= design.limit_high_mv:
             raise self.fail(f"reading at {where(room_c, vdd, slope, mag)}: {room_final:.3f} mV after trim is outside "
                             f"{design.limit_low_mv:g} to {design.limit_high_mv:g} mV")
-        return TrimResult(slope, mag, design.chord_target_mv, room_final, first_slope, first_mag, list(self.log))
+        return TrimResult(slope, mag, target, room_final, first_slope, first_mag, untrimmed,
+                          chord_per_code * scale, room_per_code * scale, list(self.log))
 
 
 def trim(tester, design=DESIGN):

@@ -2,8 +2,10 @@ import ctypes
 import math
 import os
 import re
+from collections import defaultdict, deque
 from pathlib import Path
 
+from . import measure
 from .design import DESIGN
 
 LIBRARY = "/usr/local/lib/libngspice.so"
@@ -85,6 +87,8 @@ class Ngspice:
         self.exited = None
         self.loaded = False
         self.operating_points = 0
+        self.sweeps = 0
+        self.sweep_points = 0
         self.transient_ops = 0
 
         def send_char(text, ident, user):
@@ -137,20 +141,33 @@ class Ngspice:
         self.command(f"source {deck}")
         self.loaded = True
 
-    def operating_point(self, nodes):
+    def sweep(self, command, nodes, count):
+        """Run a dc sweep and return each node's values, which must number count."""
         before = self.plot()
-        output = self.command("op", allow=STEPPING)
+        output = self.command(command, allow=STEPPING)
         steps = [line.strip() for line in output if STEPPING.search(line)]
         if steps and not HARMLESS.search(steps[-1]):
-            raise SimulationError(f"ngspice 'op': {steps[-1]}")
+            raise SimulationError(f"ngspice '{command}': {steps[-1]}")
         after = self.plot()
-        if after == before or not after.startswith("op"):
-            raise SimulationError("the operating point produced no result")
-        self.operating_points += 1
-        if any("transient op finished" in line.lower() for line in steps):
-            self.transient_ops += 1
-        values = {node: self.vector(node) for node in nodes}
+        if after == before or not after.startswith("dc"):
+            raise SimulationError(f"ngspice '{command}' produced no result")
+        self.sweeps += 1
+        self.sweep_points += count
+        self.transient_ops += sum("transient op finished" in line.lower() for line in steps)
+        values = {node: self.vectors(node, count) for node in nodes}
         self.command(f"destroy {after}")
+        return values
+
+    def vectors(self, name, count):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real:
+            raise SimulationError(f"no sweep values for {name}")
+        if info.contents.length != count:
+            raise SimulationError(f"{name} has {info.contents.length} sweep points, not {count}")
+        values = [info.contents.real[index] for index in range(count)]
+        for value in values:
+            if not math.isfinite(value):
+                raise SimulationError(f"{name} is {value}")
         return values
 
     def vector(self, name):
@@ -164,7 +181,11 @@ class Ngspice:
 
 
 class SpiceTester:
-    """A part on the production tester, simulated: one loaded sample, read at any condition and code."""
+    """A part on the production tester, simulated: one loaded sample, read at any condition and code.
+
+    Readings come from dc sweeps, which step from one solution to the next. A reading at the room or
+    the hot temperature sweeps both, twice over, and keeps the other values for the readings that follow.
+    """
 
     def __init__(self, deck, design=DESIGN, spice=None):
         self.design = design
@@ -175,6 +196,7 @@ class SpiceTester:
         self.retries = []
         self.temp_c = None
         self.vdd = None
+        self.waiting = defaultdict(deque)
 
     def set_temperature(self, temp_c):
         if temp_c != self.temp_c:
@@ -213,21 +235,7 @@ class SpiceTester:
             total += (values[probe.high] - low) / probe.ohms
         return total
 
-    def solve(self, temp_c, vdd, slope, mag):
-        self.set_temperature(temp_c)
-        self.set_supply(vdd)
-        self.set_codes(slope, mag)
-        point = f"{temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
-        try:
-            values = self.spice.operating_point(self.nodes())
-        except SimulationError as first:
-            # source stepping fails now and then from one starting state and converges from the next,
-            # so a point is tried once more before the part is given up
-            try:
-                values = self.spice.operating_point(self.nodes())
-            except SimulationError as second:
-                raise SimulationError(f"no operating point at {point} in two attempts: {second}") from first
-            self.retries.append(point)
+    def check(self, values, point):
         current = self.core_current(values)
         if current < self.design.core_current_minimum:
             raise SimulationError(f"core branch current {current * 1e6:.3f} uA at {point} "
@@ -237,7 +245,65 @@ class SpiceTester:
             if abs(error_mv) > self.design.loop_error_limit_mv:
                 raise SimulationError(f"{held} is {error_mv:+.1f} mV from {reference} at {point}, "
                                       f"more than {self.design.loop_error_limit_mv:g} mV, the loop is out of regulation")
-        return values
+
+    def sweep(self, inner, outer, slope, mag, temp_c=None, vdd=None):
+        """Solve every point of a nested dc sweep, inner fastest, and return (inner, outer, node values) for each.
+
+        inner and outer are (source, start, stop, step), and source is temp, the supply or the second pass.
+        """
+        design = self.design
+        if temp_c is not None:
+            self.set_temperature(temp_c)
+        if vdd is not None:
+            self.set_supply(vdd)
+        self.set_codes(slope, mag)
+        inner_values = measure.sweep_values(*inner[1:])
+        outer_values = measure.sweep_values(*outer[1:])
+        count = len(inner_values) * len(outer_values)
+        scale = "temp-sweep" if inner[0] == "temp" else "v-sweep"
+        command = "dc " + " ".join(f"{source} {start:.6g} {stop:.6g} {step:.6g}" for source, start, stop, step in (inner, outer))
+        held = [f"{value:g} {unit}" for value, unit in ((self.temp_c, "C"), (self.vdd, "V")) if value is not None]
+        where = ", ".join([f"'{command}'"] + held + [f"SLOPE {slope}", f"MAG {mag}"])
+        nodes = self.nodes() + [scale]
+        try:
+            values = self.spice.sweep(command, nodes, count)
+        except SimulationError as first:
+            # source stepping fails now and then from one starting state and converges from the next,
+            # so a sweep is run once more before the part is given up
+            try:
+                values = self.spice.sweep(command, nodes, count)
+            except SimulationError as second:
+                raise SimulationError(f"no solution for {where} in two attempts: {second}") from first
+            self.retries.append(where)
+        finally:
+            # a temperature sweep leaves the circuit temperature to ngspice
+            if "temp" in (inner[0], outer[0]):
+                self.temp_c = None
+            if design.supply_source in (inner[0], outer[0]):
+                self.vdd = None
+
+        points = []
+        for index in range(count):
+            inner_value = inner_values[index % len(inner_values)]
+            outer_value = outer_values[index // len(inner_values)]
+            if abs(values[scale][index] - inner_value) > 1e-6 * max(1.0, abs(inner_value)):
+                raise SimulationError(f"{where}: point {index} is at {values[scale][index]:g}, not {inner_value:g}")
+            point = {node: values[node][index] for node in self.nodes()}
+            self.check(point, f"{inner[0]} {inner_value:g}, {outer[0]} {outer_value:g} of {where}")
+            points.append((inner_value, outer_value, point))
+        return points
 
     def read(self, temp_c, vdd, slope, mag):
-        return self.solve(temp_c, vdd, slope, mag)[self.design.output_node] * 1e3
+        design = self.design
+        key = (temp_c, vdd, slope, mag)
+        if not self.waiting[key]:
+            passes = (design.pass_source, 0, 1, 1)
+            if temp_c in (design.room_c, design.hot_c):
+                inner = ("temp", design.room_c, design.hot_c, design.hot_c - design.room_c)
+                points = self.sweep(inner, passes, slope, mag, vdd=vdd)
+            else:
+                points = self.sweep(passes, ("temp", temp_c, temp_c, 1), slope, mag, vdd=vdd)
+                points = [(temp_c, None, values) for _, _, values in points]
+            for point_temp, _, values in points:
+                self.waiting[(point_temp, vdd, slope, mag)].append(values[design.output_node] * 1e3)
+        return self.waiting[key].popleft()
