@@ -15,7 +15,7 @@ PORTS = ["VDD", "VSS", "PG", "NG", "A", "TAP", "E", "F", "VREF", "NBIAS",
          "SLOPE0", "SLOPE1", "SLOPE2", "SLOPE3", "MAG0", "MAG1", "MAG2", "MAG3", "MAG4"]
 
 # rppd 0.5 um wide: a tap unit 3.6 um long (1.97 kOhm at tt), a strip five units long
-# length (9.28 kOhm) and a magnitude step 8.4 um long (4.41 kOhm)
+# (9.28 kOhm) and a magnitude step 8.4 um long (4.41 kOhm)
 WIDTH = "0.5e-6"
 LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
 
