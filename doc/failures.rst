@@ -45,7 +45,9 @@ gave the same headroom, but the ``loops`` bench at tt then showed the core loop 
 below 1 Hz with 105 dB of gain, although the circuit settles in every transient. The turn-over
 appears at 3 um and not at 2 um, with or without the start-up cell and whatever the bias leg and
 MPB. Its cause is not understood yet, so the mirror stays at 2 um, where the core loop has
-78 degrees of margin at tt. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
+78 degrees of margin at tt. The same turn-over shows at ss_cold with the 2 um mirror (1.2 V at the
+nominal codes, 1.3 V at slope 15 and magnitude 0), where the loops bench prints no core margin.
+This is open. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
 listed as open.
 
 Gate leakage of the force switches set the supply rejection
@@ -94,3 +96,15 @@ while VREF stays flat. No device on VREF accounts for that current (the LDO pair
 switch gates draw under 1 pA there), so the cause is not yet known. Each sense switch is about
 300 kOhm at that corner, and with the full 20 pF the output also still charges at 150 us. This is
 open, and the start-up rows at ss_cold, -40 C are listed as misses.
+
+Supply rejection at ff_hot and at ss_cold
+-----------------------------------------
+
+At ff_hot the ``psrr`` bench gives 44.8 to 51.7 dB at DC over the five code sets and the three
+supplies, against 55 dB. Node A moves by -63 dB of the pin and the force node by -40 dB at 1.3 V and
+the nominal codes, so both the core branch and the output branch carry a supply-dependent current.
+The suspected paths are the sub-threshold leakage of the OFF force switches, whose PMOS gates sit at
+VDD, and the core loop gain of 81 to 85 dB at that corner. At ss_cold, 1.0 V and the nominal codes
+the rejection is 34.1 dB while the other code sets give 59 to 76 dB. There the sense tree is about
+300 kOhm a switch, and its resistance follows the gate drive, so any DC current through it puts
+the supply on VREF. Both are open.

@@ -197,3 +197,77 @@ def test_nearest_refuses():
         measure.nearest({}, 450.0)
     with pytest.raises(ValueError, match="not a number"):
         measure.nearest({12: 449.0, 13: "450.6 mV"}, 450.0)
+
+
+# chord target
+
+POINTS = ((416.99, -3.967), (449.18, 0.155), (483.90, 1.845))
+
+
+def test_chord_target_between_points():
+    # 466.54 mV is halfway from 449.18 to 483.90 mV
+    assert measure.chord_target(466.54, POINTS) == pytest.approx(1.0, abs=1e-9)
+    assert measure.chord_target(449.18, POINTS) == pytest.approx(0.155, abs=1e-12)
+
+
+def test_chord_target_points_in_any_order():
+    swapped = (POINTS[2], POINTS[0], POINTS[1])
+    for reading in (400.0, 430.0, 449.18, 470.0, 500.0):
+        assert measure.chord_target(reading, swapped) == measure.chord_target(reading, POINTS)
+
+
+def test_chord_target_holds_beyond_the_points():
+    assert measure.chord_target(380.0, POINTS) == -3.967
+    assert measure.chord_target(520.0, POINTS) == 1.845
+
+
+@pytest.mark.parametrize("reading, points, message", [
+    ("449,2", POINTS, "not a number"),
+    (None, POINTS, "missing"),
+    (float("nan"), POINTS, "NaN"),
+    (449.0, (), "no chord points"),
+    (449.0, "416.99,-3.967", "not a sequence"),
+    (449.0, ((416.99, -3.967), (449.18,)), "must be"),
+    (449.0, ((416.99, "-3,967"), (449.18, 0.155)), "not a number"),
+    (449.0, ((449.18, -3.967), (449.18, 0.155)), "share the reading"),
+])
+def test_chord_target_refuses(reading, points, message):
+    with pytest.raises(ValueError, match=message):
+        measure.chord_target(reading, points)
+
+
+# sweeps
+
+def test_sweep_values():
+    assert measure.sweep_values(27, 85, 11.6) == pytest.approx([27, 38.6, 50.2, 61.8, 73.4, 85], abs=1e-9)
+    assert measure.sweep_values(1.3, 1.0, -0.1) == pytest.approx([1.3, 1.2, 1.1, 1.0], abs=1e-12)
+    assert measure.sweep_values(85, 85, 1) == [85]
+
+
+@pytest.mark.parametrize("start, stop, step, message", [
+    (27, 85, 0, "does not lead"),
+    (27, -40, 6.7, "does not lead"),
+    (27, 85, 10, "whole intervals"),
+    (27, "85 C", 5.8, "not a number"),
+])
+def test_sweep_values_refuse(start, stop, step, message):
+    with pytest.raises(ValueError, match=message):
+        measure.sweep_values(start, stop, step)
+
+
+def test_best_chord_of_a_parabola():
+    # the box of a parabola is lowest when its ends are level, whatever linear term it carries
+    temps = list(range(-40, 90, 5))
+    volts = [450.0 - 1e-4 * (temp - 25) ** 2 + 0.01 * temp for temp in temps]
+    assert measure.best_chord(temps, volts, 25, 85) == pytest.approx(-0.39, abs=1e-9)
+
+
+@pytest.mark.parametrize("temps, volts, message", [
+    ([-40, 27, 85], [450.0, 451.0], "3 temperatures but 2"),
+    ([-40, 27, 27], [450.0, 451.0, 450.5], "twice"),
+    ([-40, 20, 85], [450.0, 451.0, 450.5], "must hold 27"),
+    ([-40, 27, 85], [450.0, None, 450.5], "missing"),
+])
+def test_best_chord_refuses(temps, volts, message):
+    with pytest.raises(ValueError, match=message):
+        measure.best_chord(temps, volts, 27, 85)

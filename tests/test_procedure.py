@@ -1,5 +1,8 @@
+from dataclasses import replace
+
 import pytest
 
+from vreftrim import measure
 from vreftrim.design import DESIGN
 from vreftrim.procedure import TrimError, trim
 
@@ -48,33 +51,42 @@ class Broken(Part):
         return value
 
 
+# a flat chord target keeps the expected codes apart from the characterised points
+FLAT = replace(DESIGN, chord_points=((440.0, -1.5), (460.0, -1.5)))
+
+
+def run(part, design=FLAT):
+    return trim(part, design)
+
+
 def test_good_part():
     part = Part()
-    result = trim(part)
+    result = run(part)
     # best slope 6.02 from the chord target, then 442.8 mV at MAG 13 asks for MAG 14.52, of which 15 is nearer
     assert (result.first_slope, result.first_mag) == (6, 15)
     assert (result.slope, result.mag) == (6, 15)
     assert result.vref_mv == pytest.approx(part.value(27, 6, 15), abs=1e-9)
-    assert result.chord_target_mv == DESIGN.chord_target_mv
+    assert result.chord_target_mv == -1.5
+    assert result.untrimmed_mv == pytest.approx(part.value(27, 8, 13), abs=1e-9)
 
 
 def test_every_reading_twice_at_the_trim_supply():
     part = Part()
-    trim(part)
+    run(part)
     assert len(part.calls) % 2 == 0
     assert all(first == second for first, second in zip(part.calls[0::2], part.calls[1::2]))
     assert {vdd for _, vdd, _, _ in part.calls} == {DESIGN.trim_vdd}
 
 
 def test_readings_within_the_repeat_tolerance():
-    result = trim(Faulty({index: (lambda value, odd=index % 2: value + 0.125 if odd else value - 0.125) for index in range(40)}))
+    result = run(Faulty({index: (lambda value, odd=index % 2: value + 0.125 if odd else value - 0.125) for index in range(40)}))
     assert (result.slope, result.mag) == (6, 15)
 
 
 def test_refit_changes_slope_and_mag_is_chosen_again():
     # a chord that bends with the code makes the probe fit land one code high
     part = Part(chord_bow=-0.1)
-    result = trim(part)
+    result = run(part)
     assert (result.first_slope, result.first_mag) == (7, 14)
     assert result.slope == 6
     # 442.8 mV at SLOPE 6, MAG 13 is lifted to 452.2 mV by MAG 15
@@ -86,7 +98,7 @@ def test_refit_changes_slope_and_mag_is_chosen_again():
 
 def test_refit_toward_lower_codes():
     part = Part(chord_bow=0.2)
-    result = trim(part)
+    result = run(part)
     assert (result.first_slope, result.first_mag, result.slope, result.mag) == (3, 18, 2, 19)
     assert part.calls[-2:] == [(27.0, DESIGN.trim_vdd, 2, 19)] * 2
 
@@ -95,7 +107,7 @@ def test_refit_whose_confirmation_misses_the_window():
     # a 12.4 mV step between SLOPE 7 and 6 is not in the probes, so the new MAG leaves the part low
     part = Part(chord_bow=-0.1, room_table={6: 435.0})
     with pytest.raises(TrimError, match=r"27 C, 1.2 V, SLOPE 6, MAG 15: 444\.\d+ mV after trim is outside 445.5 to 454.5 mV"):
-        trim(part)
+        run(part)
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -108,62 +120,85 @@ def test_refit_whose_confirmation_misses_the_window():
 ])
 def test_refuses_a_bad_reading(fault, message):
     with pytest.raises(TrimError, match=message) as caught:
-        trim(Faulty({3: fault}))
+        run(Faulty({3: fault}))
     assert "27 C, 1.2 V, SLOPE 12, MAG 13" in str(caught.value)
 
 
 def test_refuses_a_reading_in_volts():
     with pytest.raises(TrimError, match="implausible"):
-        trim(Faulty({0: lambda value: value / 1e3}))
+        run(Faulty({0: lambda value: value / 1e3}))
 
 
 def test_refuses_an_unrepeatable_reading():
     # an 85 C reading taken before the part settled
     with pytest.raises(TrimError, match=r"85 C, 1.2 V, SLOPE 4, MAG 13: unrepeatable.*differ by 0.500 mV"):
-        trim(Faulty({4: lambda value: value - 0.5}))
+        run(Faulty({4: lambda value: value - 0.5}))
 
 
 def test_refuses_a_repeated_wrong_digit():
     # 5 mV off in both readings of one probe, so the chord per code is off by 5 / 8 mV
     with pytest.raises(TrimError, match="more than 30% off"):
-        trim(Faulty({6: lambda value: value + 5.0, 7: lambda value: value + 5.0}))
+        run(Faulty({6: lambda value: value + 5.0, 7: lambda value: value + 5.0}))
 
 
 def test_refuses_a_failed_tester():
     with pytest.raises(TrimError, match="the tester failed.*contact lost"):
-        trim(Broken())
+        run(Broken())
 
 
 def test_refuses_a_chord_of_the_wrong_sign():
     with pytest.raises(TrimError, match="the chord changes by -1.2500 mV per slope code, the wrong sign"):
-        trim(Part(chord_per_code=-1.25))
+        run(Part(chord_per_code=-1.25))
 
 
 def test_refuses_a_room_reading_of_the_wrong_sign():
     with pytest.raises(TrimError, match="the 27 C reading changes by -4.6000 mV per slope code, the wrong sign"):
-        trim(Part(room_per_code=-4.6))
+        run(Part(room_per_code=-4.6))
 
 
 @pytest.mark.parametrize("chord_per_code", [0.625, 2.5])
 def test_refuses_a_chord_sensitivity_off_by_two(chord_per_code):
     with pytest.raises(TrimError, match="more than 30% off the design value"):
-        trim(Part(chord_per_code=chord_per_code))
+        run(Part(chord_per_code=chord_per_code))
 
 
 @pytest.mark.parametrize("chord_mv", [11.0, -12.0])
 def test_slope_out_of_range_is_not_clamped(chord_mv):
     with pytest.raises(TrimError, match="slope fit.*outside 0 to 15"):
-        trim(Part(chord_mv=chord_mv))
+        run(Part(chord_mv=chord_mv))
 
 
 def test_mag_out_of_range_is_not_clamped():
     with pytest.raises(TrimError, match="magnitude fit.*outside 0 to 31"):
-        trim(Part(room_mv=370.0))
+        run(Part(room_mv=370.0))
 
 
 def test_error_keeps_the_readings():
     with pytest.raises(TrimError) as caught:
-        trim(Faulty({3: None}))
+        run(Faulty({3: None}))
     log = caught.value.log
     assert [reading.status for reading in log[:3]] == ["ok"] * 3
     assert "missing" in log[3].status and log[3].value_mv is None
+
+
+def test_chord_target_follows_the_untrimmed_reading():
+    design = replace(DESIGN, chord_points=((430.0, 2.0), (470.0, -2.0)))
+    part = Part(room_mv=445.0)
+    result = run(part, design)
+    # 445 mV untrimmed is three eighths of the way from 430 to 470 mV
+    assert result.chord_target_mv == pytest.approx(0.5, abs=1e-9)
+    assert result.chord_target_mv == pytest.approx(measure.chord_target(result.untrimmed_mv, design.chord_points), abs=1e-12)
+
+
+def test_refuses_garbled_chord_points():
+    with pytest.raises(TrimError, match="chord target from the reading at 27 C, 1.2 V, SLOPE 8, MAG 13.*share the reading"):
+        run(Part(), replace(DESIGN, chord_points=((450.0, 1.0), (450.0, -1.0))))
+
+
+def test_reads_only_the_neighbour_toward_the_target():
+    part = Part()
+    result = run(part)
+    # 442.8 mV at SLOPE 6, MAG 13 fits MAG 15, which reads 452.2 mV, so MAG 14 is read and MAG 16 is not
+    assert (6, 16) not in {(slope, mag) for _, _, slope, mag in part.calls}
+    assert (27.0, DESIGN.trim_vdd, 6, 14) in part.calls
+    assert result.mag == 15

@@ -34,9 +34,10 @@ class Design:
     room_per_slope_mv: float = 4.578
     slope_tolerance: float = 0.30
     # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature
-    # to 56 C, and the best aim moves with the process. The points pair the untrimmed 27 C reading (SLOPE 8,
-    # MAG 13) with the chord that gives the lowest box at 1.2 V, and the target is interpolated between them.
-    chord_points: tuple = ((416.99, -3.350), (449.18, 0.155), (483.90, 1.405))
+    # to 56 C, and the best aim moves with the process. Each point pairs vref_untrimmed_mv with chord_best_mv
+    # of the trim bench on the nominal sample of ff_hot, tt and ss_cold, where a further run with these
+    # points kept the codes (SLOPE 9, 8 and 8). The target is interpolated between the points.
+    chord_points: tuple = ((416.99, -4.169), (449.18, 0.155), (483.90, 1.845))
 
     # magnitude trim, Vref proportional to mag_offset + mag_step * MAG
     mag_min: int = 0

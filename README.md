@@ -43,6 +43,17 @@ loop 2 holds E at F so that MP3 sees exactly the bias of MP1.
 
 RESULTS_TABLE
 
+## Status
+
+The whole circuit is built as schematics and meets its rows at the typical corner. The slow and
+fast corners still miss rows, and the Verilog-A model, the drawn core, the planted faults and the
+datasheet are not built yet. Each of these stands in `signoff/pending` with its reason and figure,
+and doc/failures.rst keeps the design failures met so far with their causes.
+
+Every bench runs with `rshunt=1e11` (a 100 GOhm shunt on each node) and a 300 us transient
+operating point, because no DC operating point converges at -40 C without them. The shunts lower
+Vref by 0.11 mV at tt, 1.2 V and the nominal codes (operating points with and without them).
+
 ## Sign-off
 
 The project needs the `signoff` command (read `signoff help`), which judges every row of the
