@@ -40,7 +40,7 @@ def figure(name, value):
 
 
 def curves(tester, slope, mag):
-    """Vref in mV at each (temperature, supply), from a cold and a hot sweep of every supply."""
+    """The node values at each (temperature, supply), from a cold and a hot sweep over the supplies."""
     design = DESIGN
     supply = (design.supply_source, *design.supply_sweep)
     readings = {}
@@ -54,9 +54,9 @@ def curves(tester, slope, mag):
     return readings
 
 
-def check(tester, slope, mag):
+def check(tester, result):
     design = DESIGN
-    readings = curves(tester, slope, mag)
+    readings = curves(tester, result.slope, result.mag)
     supplies = sorted({vdd for _, vdd in readings})
     temperatures = sorted({temp_c for temp_c, _ in readings})
 
@@ -72,6 +72,11 @@ def check(tester, slope, mag):
         figure("vref_mv", values[design.output_node] * 1e3)
         if vdd == design.trim_vdd:
             figure("core_ua", tester.core_current(values) * 1e6)
+            # the sweeps solve the trimmed part afresh, so they must repeat the procedure's last reading
+            spread = abs(values[design.output_node] * 1e3 - result.vref_mv)
+            if spread > design.repeat_tolerance_mv:
+                raise BenchError(f"the sweeps read {values[design.output_node] * 1e3:.3f} mV at {design.room_c:g} C, "
+                                 f"{vdd:g} V against {result.vref_mv:.3f} mV from the trim, {spread:.3f} mV apart")
     if design.trim_vdd not in design.check_supplies:
         raise BenchError(f"the supplies {design.check_supplies} leave out the trim supply {design.trim_vdd:g} V")
 
@@ -98,7 +103,7 @@ def main():
         figure("slope_code", result.slope)
         figure("mag_code", result.mag)
         figure("chord_target_mv", result.chord_target_mv)
-        check(tester, result.slope, result.mag)
+        check(tester, result)
     except TrimError as error:
         print(f"trim bench: the procedure rejected the part: {error}", file=sys.stderr)
         return 1
@@ -108,7 +113,7 @@ def main():
     finally:
         if tester is not None:
             for point in tester.retries:
-                print(f"trim bench: the operating point at {point} converged on the second attempt", file=sys.stderr)
+                print(f"trim bench: {point} converged on the second attempt", file=sys.stderr)
             spice = tester.spice
             print(f"trim bench: {spice.sweeps} dc sweeps of {spice.sweep_points} points, "
                   f"{spice.transient_ops} transient operating points", file=sys.stderr)

@@ -202,3 +202,13 @@ def test_reads_only_the_neighbour_toward_the_target():
     assert (6, 16) not in {(slope, mag) for _, _, slope, mag in part.calls}
     assert (27.0, DESIGN.trim_vdd, 6, 14) in part.calls
     assert result.mag == 15
+
+
+def test_mag_read_again_when_the_prediction_is_off():
+    # 430 mV at SLOPE 6, MAG 13 lies 12.8 mV below the line through the probes, so MAG 15 reads 439.2 mV
+    # and asks for MAG 17, which reads 448.3 mV against 452.9 mV at MAG 18
+    part = Part(room_table={6: 430.0})
+    result = run(part)
+    assert [mag for _, _, slope, mag in part.calls if slope == 6][0::2] == [15, 17, 18, 17]
+    assert (result.slope, result.mag) == (6, 17)
+    assert result.vref_mv == pytest.approx(part.value(27, 6, 17), abs=1e-9)

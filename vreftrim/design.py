@@ -49,7 +49,7 @@ class Design:
     # readings
     repeat_tolerance_mv: float = 0.3
 
-    # sweeps after trim, as (start, stop, step) from the room temperature
+    # sweeps after trim, each (start, stop, step), the temperatures from the room temperature
     check_supplies: tuple = (1.0, 1.1, 1.2, 1.3)
     supply_sweep: tuple = (1.3, 1.0, -0.1)
     cold_sweep: tuple = (27.0, -40.0, -13.4)
@@ -60,7 +60,7 @@ class Design:
     # the branch current is sensed through R1a and through R2 at the nominal slope code. The net names
     # follow the instance names in tb/trim_fixture.spice and must change with them.
     r1_ohms: float = 326.7e3
-    r2_ohms: float = 210.6e3
+    r2_ohms: float = 214.6e3
     r1_nets: tuple = ("xvref.a", "0")
     r2_nets: tuple = ("xvref.a", "xvref.xcore.d2")
     core_current_nominal: float = 1.1e-6

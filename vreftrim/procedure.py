@@ -140,16 +140,25 @@ class Trim:
         slope = fit.code
 
         # magnitude fit and the neighbour toward the target
-        # the output moves one way with MAG, so only the neighbour toward the target can be nearer and the
-        # other one is not read. A reading already taken at this slope code and MAG is used again.
+        # the 27 C reading at the fitted slope code is predicted from the probes. A reading at the fitted MAG
+        # that asks for another code shows the prediction off by more than a code, and that code is read too.
+        # The output moves one way with MAG, so only the neighbour toward the target can be nearer.
         known = {**room, design.slope_nominal: untrimmed}
-        reading = known[slope] if slope in known else self.point(room_c, slope, nominal)
-        mag = self.fit_mag(nominal, reading, f"the reading at {where(room_c, vdd, slope, nominal)}")
-        candidates = {mag: reading if mag == nominal else self.point(room_c, slope, mag)}
+        if slope in known:
+            predicted, source = known[slope], f"the reading at {where(room_c, vdd, slope, nominal)}"
+        else:
+            predicted = untrimmed + fit.room_per_code_mv * (slope - design.slope_nominal)
+            source = f"the reading predicted for {where(room_c, vdd, slope, nominal)}"
+        mag = self.fit_mag(nominal, predicted, source)
+        candidates = {mag: known[slope] if mag == nominal and slope in known else self.point(room_c, slope, mag)}
+        again = self.fit_mag(mag, candidates[mag], f"the reading at {where(room_c, vdd, slope, mag)}")
+        if again != mag:
+            mag = again
+            candidates[mag] = self.point(room_c, slope, mag)
         lower = (candidates[mag] > design.target_mv) == (design.mag_step > 0)
         side = mag - 1 if lower else mag + 1
-        if design.mag_min <= side <= design.mag_max:
-            candidates[side] = reading if side == nominal else self.point(room_c, slope, side)
+        if design.mag_min <= side <= design.mag_max and side not in candidates:
+            candidates[side] = known[slope] if side == nominal and slope in known else self.point(room_c, slope, side)
         mag = measure.nearest(candidates, design.target_mv)
         first_slope, first_mag = slope, mag
         room_final = candidates[mag]

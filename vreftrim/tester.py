@@ -86,7 +86,6 @@ class Ngspice:
         self.lines = []
         self.exited = None
         self.loaded = False
-        self.operating_points = 0
         self.sweeps = 0
         self.sweep_points = 0
         self.transient_ops = 0
@@ -170,21 +169,13 @@ class Ngspice:
                 raise SimulationError(f"{name} is {value}")
         return values
 
-    def vector(self, name):
-        info = self.lib.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.real or info.contents.length != 1:
-            raise SimulationError(f"no operating point value for {name}")
-        value = info.contents.real[0]
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} is {value}")
-        return value
-
 
 class SpiceTester:
     """A part on the production tester, simulated: one loaded sample, read at any condition and code.
 
-    Readings come from dc sweeps, which step from one solution to the next. A reading at the room or
-    the hot temperature sweeps both, twice over, and keeps the other values for the readings that follow.
+    Readings come from dc sweeps, which step from one solution to the next. A reading sweeps from the room
+    temperature to the hot one (or to its own) twice, the second pass starting where the first ended, and
+    the other values are kept for the readings that follow.
     """
 
     def __init__(self, deck, design=DESIGN, spice=None):
@@ -297,13 +288,8 @@ class SpiceTester:
         design = self.design
         key = (temp_c, vdd, slope, mag)
         if not self.waiting[key]:
-            passes = (design.pass_source, 0, 1, 1)
-            if temp_c in (design.room_c, design.hot_c):
-                inner = ("temp", design.room_c, design.hot_c, design.hot_c - design.room_c)
-                points = self.sweep(inner, passes, slope, mag, vdd=vdd)
-            else:
-                points = self.sweep(passes, ("temp", temp_c, temp_c, 1), slope, mag, vdd=vdd)
-                points = [(temp_c, None, values) for _, _, values in points]
-            for point_temp, _, values in points:
+            far = design.hot_c if temp_c == design.room_c else temp_c
+            inner = ("temp", design.room_c, far, far - design.room_c)
+            for point_temp, _, values in self.sweep(inner, (design.pass_source, 0, 1, 1), slope, mag, vdd=vdd):
                 self.waiting[(point_temp, vdd, slope, mag)].append(values[design.output_node] * 1e3)
         return self.waiting[key].popleft()
