@@ -87,19 +87,23 @@ end
 let start_op_error_pct = 100*abs(vref_final - $op_vref)/$op_vref
 echo "start_op_error_pct = $&start_op_error_pct"
 
-* a flat but wrong vref gives no settling time
+* a flat but wrong vref gives no settling time: the run still prints the two figures above, which
+* their own rows judge, and leaves settle_us out, so that the startup row has no value there
+let settled = 1
 if start_released = 0
-  echo startup: injector has not released
-  quit 1
+  echo startup: injector has not released, no settling time
+  let settled = 0
 end
 if start_op_error_pct > 1
-  echo startup: final vref is off the released operating point
-  quit 1
+  echo startup: final vref is off the released operating point, no settling time
+  let settled = 0
 end
 if outside_at_end > 0 or outside_ever = 0
-  echo startup: vref never settles inside the band
-  quit 1
+  echo startup: vref never settles inside the band, no settling time
+  let settled = 0
 end
-echo "settle_us = $&settle_us"
+if settled = 1
+  echo "settle_us = $&settle_us"
+end
 .endc
 .end
