@@ -125,7 +125,10 @@ Cases of the second reading
      - The force switches are complementary, and the PMOS half carries the current at ss_cold. The
        cascode bias diode is widened so that E sits 0.22 V below the pin at ss_cold. The table
        below gives the stack from power-up transients at ss_cold, -40 C and 1.0 V.
-     - ``psrr`` and ``loops`` at the four code corners at ss_cold
+     - ``psrr`` and ``loops`` at the four code corners at ss_cold. In the full sign-off run the
+       rejection at ss_cold, 1.0 V is 76.2 dB at (15, 31) and 61.5 dB at (15, 0), but 34.1 dB at
+       the nominal codes, and the core loop has no single-crossing margin at (8, 13), (15, 0) and
+       (15, 31). Open, and listed under ``psrr_dc`` and ``pm_core_loop``.
 
 Headroom at ss_cold, -40 C, 1.0 V, from power-up transients of the whole circuit on the rectifier
 model (150 us, values at the end of the run):

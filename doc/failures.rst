@@ -29,8 +29,11 @@ charging behind the sense tree. At ss_cold that left VREF 21 mV below its tap, w
 currents out of balance by 0.5 uA, while the run reported success. The sense switches were
 0.3 um by 0.3 um transmission gates, whose resistance near mid-rail at ss_cold holds the filter for
 hundreds of microseconds. The sense switches are now 1 um by 0.13 um, and every bench runs with a
-300 us transient operating point (``optran 0 0 1 1u 300u 0``), after which VREF lies within 1 mV of
-its tap at ss_cold.
+300 us transient operating point (``optran 1 0 1 1u 300u 0``, Newton first, then source stepping,
+then the transient), after which VREF lies within 1 mV of its tap at ss_cold. At ss_cold and 1.0 V
+the circuit of the ``loops`` bench, which differs from the whole circuit only by its zero-valued loop
+probes, still stalled in that transient with a 1 us step ("timestep too small"), so the ``loops``
+bench takes a 100 ns step and then finds the released state.
 
 Force tree drop and cascode headroom at ss_cold
 -----------------------------------------------
@@ -45,8 +48,14 @@ gave the same headroom, but the ``loops`` bench at tt then showed the core loop 
 below 1 Hz with 105 dB of gain, although the circuit settles in every transient. The turn-over
 appears at 3 um and not at 2 um, with or without the start-up cell and whatever the bias leg and
 MPB. Its cause is not understood yet, so the mirror stays at 2 um, where the core loop has
-78 degrees of margin at tt. The same turn-over shows at ss_cold with the 2 um mirror (1.2 V at the
-nominal codes, 1.3 V at slope 15 and magnitude 0), where the loops bench prints no core margin.
+78 degrees of margin at tt. The same turn-over shows at ss_cold with the 2 um mirror (1.0 and 1.2 V at the
+nominal codes, with 130 and 105 dB at 1 mHz, and 1.3 V at slope 15 and magnitude 0), where the
+``loops`` bench prints no core margin and so gives no value for the run. Breaking loop 1 leaves the
+core's own positive-feedback loop closed, and a return ratio at -180 degrees with a gain far above
+one is what that loop gives once its own gain passes one; the broken circuit is then unstable on its
+own and the single-crossing margin the bench reads does not apply. The settling of every start-up
+transient at these corners points that way, but no measurement of the closed loop's poles has
+been made.
 This is open. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
 listed as open.
 

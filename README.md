@@ -41,7 +41,34 @@ loop 2 holds E at F so that MP3 sees exactly the bias of MP1.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Verdict of the run |
+|---|---|---|---|---|---|---|
+| vref_typical | ≥ 441, ≤ 459 | mV | 449.2 | - | - | met on the schematic |
+| trim_reach | ≥ 4.5 | mV | 62.63 | 30.86 | 39.86 | met on the schematic |
+| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.5 to 452.4 | 447.2 to 453 | 447.2 to 452.1 | met on the schematic |
+| tc_trimmed | ≤ 150 | ppm/C | 12.54 to 90.72 | 27.32 to 62.51 | 78.42 to 124.3 | met on the schematic |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 12.54 to 90.72 | 27.32 to 62.51 | 78.42 to 124.3 | missed on the schematic (stretch) |
+| psrr_dc | ≥ 55 | dB | 62.46 to 73.99 | 34.06 to 78.5 | 44.82 to 51.71 | missed on the schematic |
+| psrr_100k_stretch ¹ | ≥ 20 | dB | 20.1 to 21.77 | 21.95 to 37.77 | 17.93 to 18.74 | missed on the schematic (stretch) |
+| supply_current | ≤ 20 | uA | 13.13 | - | - | met on the schematic |
+| pm_core_loop | ≥ 50 | deg | 77.86 to 79.33 ² | 70.52 to 81.75 ² | 82.21 to 86.14 ² | not measured |
+| pm_cascode_loop | ≥ 50 | deg | 77.89 to 80.18 ² | 84.73 to 87.61 ² | 72.76 to 74.69 ² | not measured |
+| startup | ≤ 100 | us | 51 to 58.34 ² | 70.27 ² | 40.8 to 41.62 ² | not measured |
+| model_agreement | ≤ 2 | mV | - | - | - | not measured |
+| start_released | ≥ 1 |  | 1 | 1 | 1 | met on the schematic |
+| start_op_error | ≤ 1 | % | 0.003117 to 0.005676 | 0.01328 to 1.284 | 0.001375 to 0.005987 | missed on the schematic |
+| core_conducts_whole | ≥ 0.535 | uA | 1.063 | 1.156 | 0.9629 | met on the schematic |
+| core_conducts_psrr | ≥ 0.535 | uA | 1.024 to 1.099 | 1.129 to 1.182 | 0.9065 to 1.016 | met on the schematic |
+| core_conducts_loops | ≥ 0.535 | uA | 1.024 to 1.099 ² | 1.129 to 1.182 ² | 0.9065 to 1.016 ² | not measured |
+| core_conducts_trim | ≥ 0.535 | uA | 1.028 to 1.087 | 1.117 to 1.172 | 0.9705 to 1.018 | met on the schematic |
+
+Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
+samples of its corner. ¹ A stretch row, printed but gating nothing. ² The row has no value in the run
+because some of its runs were void (the core loop at ss_cold, the start-up settling at ss_cold and
+-40 C; see `signoff/pending`); the figures shown are those that its runs printed. A dash is a corner
+the row does not name. Every figure comes from one `signoff run signoff/vref.toml` of the schematic
+netlists (spec/values.csv, spec/table.md and the run logs of that run); see the Sign-off section for
+what that run's verdict means.
 
 ## Status
 
@@ -49,6 +76,13 @@ The whole circuit is built as schematics and meets its rows at the typical corne
 fast corners still miss rows, and the Verilog-A model, the drawn core, the planted faults and the
 datasheet are not built yet. Each of these stands in `signoff/pending` with its reason and figure,
 and doc/failures.rst keeps the design failures met so far with their causes.
+
+The trim bench takes about 29 s a sample at tt (8 dc sweeps of 72 points and 2 transient operating
+points in `signoff sim signoff/vref.toml trim --corner tt --samples 0`), against an aim of 10 s. Each
+new pair of codes needs an operating point from scratch, about 1,000 iterations of source stepping,
+because Newton iteration does not converge from the solution at the previous codes. Moving the
+codes inside one dc sweep, with the pins stepped or ramped between codes, was tried and was slower:
+the half-switched trees stall Newton at every step.
 
 Every bench runs with `rshunt=1e11` (a 100 GOhm shunt on each node) and a 300 us transient
 operating point, because no DC operating point converges at -40 C without them. The shunts lower
@@ -72,7 +106,7 @@ prints, and that the reference is not signed off.
 | `bash .ci/run` | installs what the checks use, then `make check` |
 
 The tools are those of the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk): ngspice with the
-kit's OSDI models, xschem, and Python 3 with pytest and NumPy.
+kit's OSDI models, xschem, and Python 3 with pytest.
 
 ## Layout of the repository
 
