@@ -7,19 +7,13 @@ S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VREF}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=VSS}
-T {output filter, 4 x 5.0 pF, the pole with R3 near 20 kHz} 60 -80 0 0 0.2 0.2 {}
+T {output filter, two 5.0 pF cap_cmim, small enough that R3 below the tap and the sense tree charge it within the start-up limit at ss_cold, -40 C} 60 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=C2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=VREF}
 C {lab_pin.sym} 120 30 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=VREF}
-C {lab_pin.sym} 240 30 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=VREF}
-C {lab_pin.sym} 360 30 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=Cw_vref model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l9 lab=VREF}
 C {lab_pin.sym} 480 30 0 0 {name=l10 lab=VSS}

@@ -142,8 +142,9 @@ def build():
 
     def sense_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "1u", "1u",
-                          "no dc current, sized to charge the output filter at ss_cold" if name.endswith("0_0") else None)
+        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "2u", "2u",
+                          "no dc current; at ss_cold, -40 C, 1.0 V both halves sit below threshold and the nmos carries, "
+                          "about 0.3 MOhm a switch; nmos gate leakage at 1.3 V reaches R3, so no wider" if name.endswith("0_0") else None)
 
     tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)
 

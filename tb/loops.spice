@@ -14,9 +14,6 @@ xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_to
 
 .control
 set num_threads=1
-* the transient operating point with the 1 us step of the configuration stalls here at ss_cold and
-* 1.0 V, where the injector releases; a 100 ns step finds the same released state
-optran 1 0 1 100n 300u 0
 save core_ua xdut.core_amp_out xdut.cascode_amp_out v.xdut.vprobe_core#branch v.xdut.vprobe_cascode#branch
 compose slope_codes values 8 0 0 15 15
 compose mag_codes values 13 0 31 0 31
