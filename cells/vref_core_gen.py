@@ -40,9 +40,9 @@ def string(sheet, prefix, top, bottom, makeup, note=None):
         unit(sheet, f"R{prefix}_{index}", nets[index], nets[index + 1], note if index == 0 else None, kind)
 
 
-def transmission_gate(sheet, name, a, b, on_high, on_low, wn, wp, note=None):
+def transmission_gate(sheet, name, a, b, on_high, on_low, wn, wp, note=None, well="VDD"):
     nmos(sheet, f"{name}n", a, on_high, b, wn, "0.13u", note)
-    pmos(sheet, f"{name}p", a, on_low, b, wp, "0.13u")
+    pmos(sheet, f"{name}p", a, on_low, b, wp, "0.13u", bulk=well)
 
 
 def tree(sheet, prefix, leaves, root, bits, switch):
@@ -132,8 +132,10 @@ def build():
 
     def force_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "1u", "8u",
-                          "pmos carries at ss_cold, nmos kept narrow since its gate leakage reaches R3 and follows VDD" if name.endswith("0_0") else None)
+        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "0.3u", "8u",
+                          "pmos carries at ss_cold, nmos kept narrow since its gate leakage reaches R3 and follows VDD; "
+                          "pmos wells on X, the top of both trees, so that their junctions leak nothing from VDD into R3 "
+                          "and the pmos keeps little body effect" if name.endswith("0_0") else None, well="X")
 
     tree(sheet, "f", mag_taps, "X", range(5), force_switch)
 
@@ -142,9 +144,9 @@ def build():
 
     def sense_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "2u", "2u",
+        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "1u", "2u",
                           "no dc current; at ss_cold, -40 C, 1.0 V both halves sit below threshold and the nmos carries, "
-                          "about 0.3 MOhm a switch; nmos gate leakage at 1.3 V reaches R3, so no wider" if name.endswith("0_0") else None)
+                          "about 0.3 MOhm a switch; nmos gate leakage at 1.3 V reaches R3, so no wider; pmos wells on X" if name.endswith("0_0") else None, well="X")
 
     tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)
 

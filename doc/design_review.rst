@@ -52,8 +52,9 @@ Findings of the first review
      - The output pole gives only 8 dB at 100 kHz against the 17 dB of gm3 R3, so pin ripple
        reaches Vref amplified.
      - serious
-     - 20 pF of cap_cmim on VREF and loop-1 gain at 100 kHz. Every transient bench runs with the
-       ripple on.
+     - 10 pF of cap_cmim on VREF behind the sense tree, and loop-1 gain at 100 kHz. Every transient
+       bench runs with the ripple on. The filter is bounded by its settling at ss_cold (second reading,
+       case 2), so the 100 kHz rejection misses its stretch row; see the results table.
      - ``startup`` with ripple at both temperature ends; ``psrr_100k_db`` beside ``psrr_dc_db``;
        ``ripple_mv`` in the whole bench
    * - 6
@@ -107,9 +108,11 @@ Cases of the second reading
      - With the filter on the force node, ripple on the force switch gates modulates their
        resistance, which is in series with R3 at 100 kHz.
      - serious
-     - The filter is on VREF behind the sense tree, which carries no current. The sense switches
-       are 1 um transmission gates, so the filter settles in microseconds at ss_cold.
-     - ``psrr_100k_db`` at every corner
+     - The filter is on VREF behind the sense tree, which carries no current. Its size is bounded by
+       settling: at ss_cold, -40 C, 1.0 V the sense switches sit below threshold, and the filter
+       charges through them and through R3 below the tap. The switches are 2 um transmission gates
+       and the filter 10 pF (see Design failures, Output filter charged through the sense tree).
+     - ``psrr_100k_db`` at every corner; ``startup`` and ``start_op_error`` at ss_cold
    * - 3
      - The start-up row passes a part that settles in a wrong state, because settling is measured
        against the final value alone.

@@ -28,7 +28,7 @@ falls back to a 10 us transient, which returns a state in which the output filte
 charging behind the sense tree. At ss_cold that left VREF 21 mV below its tap, with the node
 currents out of balance by 0.5 uA, while the run reported success. The sense switches were
 0.3 um by 0.3 um transmission gates, whose resistance near mid-rail at ss_cold holds the filter for
-hundreds of microseconds. The sense switches are now 1 um by 0.13 um, and every bench runs with a
+hundreds of microseconds. The sense switches became 1 um by 0.13 um (and later 2 um, see below), and every bench runs with a
 300 us transient operating point (``optran 1 0 1 1u 300u 0``, Newton first, then source stepping,
 then the transient), after which VREF lies within 1 mV of its tap at ss_cold. At ss_cold and 1.0 V
 the circuit of the ``loops`` bench, which differs from the whole circuit only by its zero-valued loop
@@ -96,24 +96,32 @@ drain voltage. That is under four thermal voltages, so their current drops below
 value and Vref falls about 5 mV between 50 and 85 C (3-point box of 93 ppm/C from the ``core_tc``
 bench at ff_hot). A denser diode raises VGS and is the planned fix, which also moves R1/R2.
 
-Output lags its tap at ss_cold
-------------------------------
+Output filter charged through the sense tree
+--------------------------------------------
 
-In the start-up transient at ss_cold, -40 C and 1.0 V, VREF settles 3.8 mV (0.8%) below the selected
-tap of R3, with 5 or 10 pF of filter alike, and about 2.2 nA flows through the sense tree into VREF
-while VREF stays flat. No device on VREF accounts for that current (the LDO pair's gate and the
-switch gates draw under 1 pA there), so the cause is not yet known. Each sense switch is about
-300 kOhm at that corner, and with the full 20 pF the output also still charges at 150 us. This is
-open, and the start-up rows at ss_cold, -40 C are listed as misses.
+At ss_cold, -40 C and 1.0 V the start-up run ended with VREF 1.28% below the released operating
+point, and the ``psrr`` bench gave 34.1 dB at the nominal codes. Both came from one cause: the
+20 pF filter charges through the sense tree and through R3 below the force tap (about 450 kOhm),
+and there the sense switches sit below threshold, the NMOS halves with their gates at VDD and the
+PMOS halves with their wells at VDD. The 1 um transmission gates measured about 0.5 to 0.7 MOhm
+each, so the filter settled with a time constant of about 70 us: a start-up run continued to
+800 us reached the operating point only after 300 us, which puts the true settling near 165 us
+against 100 us, beyond the 150 us the bench watches. The 300 us transient operating point then
+left VREF 0.6 mV short of its tap, with a charging current through switches whose resistance
+follows the supply, which the ``psrr`` bench read as a supply dependence. Widening only the PMOS
+halves to 12 and 36 um did not help, and 36 um was slower, since below threshold the PMOS with its
+well at VDD carries far less than the NMOS. The switches are now 2 um NMOS and 2 um PMOS, no
+wider because the gate leakage of the ON NMOS halves reaches R3 at 1.3 V (the ``psrr`` bench at tt
+fell from 62.5 to 57.6 dB at worst with them), and the filter is 10 pF. The cost is the 100 kHz
+rejection, whose stretch row the filter no longer meets. An earlier note here said that 5 and
+10 pF of filter left the same 3.8 mV offset at 150 us; that reading was wrong, and no run of the
+current circuit shows such an offset.
 
-Supply rejection at ff_hot and at ss_cold
------------------------------------------
+Supply rejection at ff_hot
+--------------------------
 
 At ff_hot the ``psrr`` bench gives 44.8 to 51.7 dB at DC over the five code sets and the three
 supplies, against 55 dB. Node A moves by -63 dB of the pin and the force node by -40 dB at 1.3 V and
 the nominal codes, so both the core branch and the output branch carry a supply-dependent current.
 The suspected paths are the sub-threshold leakage of the OFF force switches, whose PMOS gates sit at
-VDD, and the core loop gain of 81 to 85 dB at that corner. At ss_cold, 1.0 V and the nominal codes
-the rejection is 34.1 dB while the other code sets give 59 to 76 dB. There the sense tree is about
-300 kOhm a switch, and its resistance follows the gate drive, so any DC current through it puts
-the supply on VREF. Both are open.
+VDD, and the core loop gain of 81 to 85 dB at that corner. This is open.

@@ -20,7 +20,7 @@ magnitude trim are static pins, and a Python procedure for the production tester
         +-- R1a        |   +-- M2 (x8) |
         |              +-- R1b         R3 string ---- sense tree [MAG] ---- VREF
         |              |               |                                    |
-       VSS      slope tap [SLOPE]     VSS                           vref_cap 20 pF
+       VSS      slope tap [SLOPE]     VSS                           vref_cap 10 pF
                        |
    vref_ota_p:  TAP vs A  -> PG   (loop 1, core)
    vref_ota_n:  F   vs E  -> NG   (loop 2, regulated cascode)
