@@ -125,35 +125,48 @@ Cases of the second reading
      - MAG 31 with the high slope code at ss_cold 1.0 V lifts the force node to about 0.67 V, and an
        NMOS force switch then has almost no gate drive.
      - serious
-     - The force switches are complementary, and the PMOS half carries the current at ss_cold. The
-       cascode bias diode is widened so that E sits 0.22 V below the pin at ss_cold. The table
-       below gives the stack from power-up transients at ss_cold, -40 C and 1.0 V.
+     - The force switches are complementary, and the PMOS half, its well on X, carries the current
+       at ss_cold. The cascode bias diode is widened so that E sits 0.22 V below the pin at ss_cold. The table
+       below gives the stack at ss_cold, -40 C and 1.0 V.
      - ``psrr`` and ``loops`` at the four code corners at ss_cold. In the full sign-off run the
        rejection at ss_cold, 1.0 V is 76.2 dB at (15, 31) and 61.5 dB at (15, 0), but 34.1 dB at
        the nominal codes, and the core loop has no single-crossing margin at (8, 13), (15, 0) and
        (15, 31). Open, and listed under ``psrr_dc`` and ``pm_core_loop``.
 
-Headroom at ss_cold, -40 C, 1.0 V, from power-up transients of the whole circuit on the rectifier
-model (150 us, values at the end of the run):
+Headroom at ss_cold, -40 C, 1.0 V, from DC operating points of the ``psrr`` bench's circuit (the
+whole circuit on the rectifier model, 0.99 V at the pin), one a code set. The force tap is read as
+VREF, which the sense tree ties to it without current:
 
 .. list-table::
    :header-rows: 1
 
    * - Codes (SLOPE, MAG)
-     - Tap (mV)
+     - Force tap (mV)
      - Force node X (mV)
      - Force tree drop (mV)
      - E (mV)
      - VSD of MPC3 (mV)
    * - 8, 13
-     - 490
-     - 603
-     - 113
-     - 775
-     - 172
+     - 486.0
+     - 551.6
+     - 65.6
+     - 779.0
+     - 227.4
+   * - 0, 31
+     - 549.2
+     - 574.7
+     - 25.5
+     - 783.6
+     - 208.9
+   * - 15, 0
+     - 440.8
+     - 549.6
+     - 108.8
+     - 774.3
+     - 224.7
    * - 15, 31
-     - 612
-     - 636
-     - 24
-     - 770
-     - 134
+     - 608.7
+     - 621.9
+     - 13.2
+     - 774.3
+     - 152.4

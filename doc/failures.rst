@@ -120,8 +120,17 @@ current circuit shows such an offset.
 Supply rejection at ff_hot
 --------------------------
 
-At ff_hot the ``psrr`` bench gives 44.8 to 51.7 dB at DC over the five code sets and the three
-supplies, against 55 dB. Node A moves by -63 dB of the pin and the force node by -40 dB at 1.3 V and
-the nominal codes, so both the core branch and the output branch carry a supply-dependent current.
-The suspected paths are the sub-threshold leakage of the OFF force switches, whose PMOS gates sit at
-VDD, and the core loop gain of 81 to 85 dB at that corner. This is open.
+At ff_hot the ``psrr`` bench gave 44.8 to 51.7 dB at DC over the five code sets and the three
+supplies, against 55 dB. At 1.3 V and the nominal codes the core branch current fell by 0.4% per
+volt, while the current in R3 below the force tap rose by 1% per volt although MP3 and MPC3 carried
+0.8% per volt less: a current that grows with the supply entered the trees on R3. The device
+currents of an operating point at ff_hot, 1.3 V show it as gate tunnelling. An ON 2 um NMOS half of
+a sense switch, its gate at VDD and its channel near 0.4 V, draws 53 pA; an OFF 2 um PMOS half,
+its gate at VDD, 10 pA through its gate overlaps; an ON PMOS half, 6 pA; the junctions, 0.14 pA.
+Half of the NMOS halves of both trees are ON, and each of them feeds its gate current into R3 with a
+slope of about a factor of two per 0.3 V. The NMOS halves now carry as little as the corners allow:
+0.3 um in the force tree and 1 um in the sense tree, and the PMOS halves of both trees, which carry
+at ss_cold, have their wells on X, the top of both trees, which removes most of their body effect
+(the wells' own effect on the rejection was not separated). With these switches the ``psrr``
+bench gives 56.3 to 86.3 dB at ff_hot and 57.4 to 81.9 dB at ss_cold (``signoff sim`` runs of the
+``psrr`` bench at those corners).

@@ -35,9 +35,10 @@ class Design:
     slope_tolerance: float = 0.30
     # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature
     # to 56 C, and the best aim moves with the process. Each point pairs vref_untrimmed_mv with chord_best_mv
-    # of the trim bench on the nominal sample of ff_hot, tt and ss_cold, where a further run with these
-    # points kept the codes (SLOPE 9, 8 and 8). The target is interpolated between the points.
-    chord_points: tuple = ((416.99, -4.169), (449.18, 0.155), (483.90, 1.845))
+    # of the trim bench on the nominal sample of ff_hot, tt and ss_cold, from a run with the previous points;
+    # with these points the nominal samples trim to SLOPE 10, 9 and 9 and box TCs of 108, 43 and 18 ppm/C.
+    # The target is interpolated between the points.
+    chord_points: tuple = ((416.89, -4.776), (449.16, -0.630), (483.88, 1.059))
 
     # magnitude trim, Vref proportional to mag_offset + mag_step * MAG
     mag_min: int = 0
