@@ -129,9 +129,9 @@ Cases of the second reading
        at ss_cold. The cascode bias diode is widened so that E sits 0.22 V below the pin at ss_cold. The table
        below gives the stack at ss_cold, -40 C and 1.0 V.
      - ``psrr`` and ``loops`` at the four code corners at ss_cold. In the full sign-off run the
-       rejection at ss_cold, 1.0 V is 76.2 dB at (15, 31) and 61.5 dB at (15, 0), but 34.1 dB at
-       the nominal codes, and the core loop has no single-crossing margin at (8, 13), (15, 0) and
-       (15, 31). Open, and listed under ``psrr_dc`` and ``pm_core_loop``.
+       rejection at ss_cold is 57.8 to 81.9 dB over all code sets and supplies, 74.8 dB at (15, 31)
+       and 1.0 V. The core loop gives no margin at slope 15 at ss_cold (see Design failures, Core
+       loop read at -180 degrees at ss_cold); open and listed under ``pm_core_loop``.
 
 Headroom at ss_cold, -40 C, 1.0 V, from DC operating points of the ``psrr`` bench's circuit (the
 whole circuit on the rectifier model, 0.99 V at the pin), one a code set. The force tap is read as

@@ -28,12 +28,22 @@ falls back to a 10 us transient, which returns a state in which the output filte
 charging behind the sense tree. At ss_cold that left VREF 21 mV below its tap, with the node
 currents out of balance by 0.5 uA, while the run reported success. The sense switches were
 0.3 um by 0.3 um transmission gates, whose resistance near mid-rail at ss_cold holds the filter for
-hundreds of microseconds. The sense switches became 1 um by 0.13 um (and later 2 um, see below), and every bench runs with a
-300 us transient operating point (``optran 1 0 1 1u 300u 0``, Newton first, then source stepping,
-then the transient), after which VREF lies within 1 mV of its tap at ss_cold. At ss_cold and 1.0 V
-the circuit of the ``loops`` bench, which differs from the whole circuit only by its zero-valued loop
-probes, still stalled in that transient with a 1 us step ("timestep too small"), so the ``loops``
-bench takes a 100 ns step and then finds the released state.
+hundreds of microseconds. The sense switches became 1 um by 0.13 um (later changed again, see Output filter charged through
+the sense tree), and every bench runs with a 300 us transient operating point (``optran 1 0 1 1u 300u 0``, Newton first, then source stepping,
+then the transient), after which VREF lies within 1 mV of its tap at ss_cold.
+
+Transient operating point stalling
+----------------------------------
+
+The 300 us transient operating point then stalled now and then with "timestep too small": with a
+1 us first step at ss_cold, 1.0 V in the ``loops`` bench and at 1.2 V in the ``psrr`` bench, and
+with a 100 ns step at tt, -40 C in the ``startup`` bench, and a run with any stalled operating point
+is void. Operating-point-only copies of every run of the ``startup``, ``loops`` and ``psrr`` benches
+(96 operating points over the code sets) were tried with several settings. Every setting tried
+without a supply ramp, and with a ramp every first step tried but 300 ns, left at least one
+operating point unsolved; a 20 us supply
+ramp at the start of the transient with a 300 ns first step (``optran 1 0 1 300n 300u 20u``) solved
+all 96, and is the setting of the configuration.
 
 Force tree drop and cascode headroom at ss_cold
 -----------------------------------------------
@@ -48,16 +58,32 @@ gave the same headroom, but the ``loops`` bench at tt then showed the core loop 
 below 1 Hz with 105 dB of gain, although the circuit settles in every transient. The turn-over
 appears at 3 um and not at 2 um, with or without the start-up cell and whatever the bias leg and
 MPB. Its cause is not understood yet, so the mirror stays at 2 um, where the core loop has
-78 degrees of margin at tt. The same turn-over shows at ss_cold with the 2 um mirror (1.0 and 1.2 V at the
-nominal codes, with 130 and 105 dB at 1 mHz, and 1.3 V at slope 15 and magnitude 0), where the
-``loops`` bench prints no core margin and so gives no value for the run. Breaking loop 1 leaves the
-core's own positive-feedback loop closed, and a return ratio at -180 degrees with a gain far above
-one is what that loop gives once its own gain passes one; the broken circuit is then unstable on its
-own and the single-crossing margin the bench reads does not apply. The settling of every start-up
-transient at these corners points that way, but no measurement of the closed loop's poles has
-been made.
-This is open. The drop still exceeds the 60 mV of the plan, and the end codes at ss_cold are
-listed as open.
+78 degrees of margin at tt.
+
+The force switches later became 0.3 um NMOS and 8 um PMOS halves with their wells on X (see Supply
+rejection at ff_hot). DC operating points at ss_cold, -40 C, 1.0 V then give a drop of 65.6 mV at
+the nominal codes and 108.8 mV at slope 15, magnitude 0, with 152 to 227 mV across MPC3 (table in
+the design review). The drop still exceeds the 60 mV of the plan at the low magnitude codes.
+
+Core loop read at -180 degrees at ss_cold
+-----------------------------------------
+
+At ss_cold the ``loops`` bench reads the core return ratio at -180 degrees at 1 mHz for some code
+sets: the nominal codes at 1.0 and 1.2 V (130 and 105 dB) and slope 15 at both magnitude ends at
+every supply (135, 105 and 102 dB at 1.0, 1.2 and 1.3 V). It prints no core margin there, so those
+runs give no value. The other code sets at the same corner read 49 to 83 dB at 0 degrees and 70 to
+82 degrees of margin (the full sign-off run of the README's table). The nominal codes at 1.2 V read
+46 dB at 0 degrees and 85 degrees of margin in an earlier run of the same circuit that differed only
+in the settings of the transient operating point; the core current agreed to 1 nA and the cascode
+loop to 0.4 degrees between the two runs, so the reading turns over on small differences in the
+operating point. A loop gain formed as the difference of the two branch transfers (into node A and into the slope tap) can swing this
+widely with code and supply. But a positive DC loop gain of 130 dB would make the operating point
+unstable, and 2 s transients from the operating points at ss_cold, -40 C, nominal codes, 1.0 and
+1.2 V, hold VREF within 0.1 uV (ngspice runs of the ``psrr`` bench's circuit, continued from its
+operating point). On one earlier netlist at 1.2 V the voltage-injection ratio read 105 dB at
+-180 degrees where the two-injection return ratio read 46 dB at 0 degrees. The reading is not
+understood; the rows ``pm_core_loop``, ``pm_cascode_loop`` and ``core_conducts_loops`` stay open at
+ss_cold.
 
 Gate leakage of the force switches set the supply rejection
 ----------------------------------------------------------
@@ -110,10 +136,13 @@ against 100 us, beyond the 150 us the bench watches. The 300 us transient operat
 left VREF 0.6 mV short of its tap, with a charging current through switches whose resistance
 follows the supply, which the ``psrr`` bench read as a supply dependence. Widening only the PMOS
 halves to 12 and 36 um did not help, and 36 um was slower, since below threshold the PMOS with its
-well at VDD carries far less than the NMOS. The switches are now 2 um NMOS and 2 um PMOS, no
-wider because the gate leakage of the ON NMOS halves reaches R3 at 1.3 V (the ``psrr`` bench at tt
-fell from 62.5 to 57.6 dB at worst with them), and the filter is 10 pF. The cost is the 100 kHz
-rejection, whose stretch row the filter no longer meets. An earlier note here said that 5 and
+well at VDD carries far less than the NMOS. The switches became 2 um NMOS and 2 um PMOS halves
+and the filter 10 pF, which brought the start-up at ss_cold, -40 C to 51.6 us. Since the gate
+leakage of the ON NMOS halves reaches R3 (the ``psrr`` bench at tt fell from 62.5 to 57.6 dB at
+worst with 2 um), the NMOS halves went back to 1 um once the PMOS wells were moved to X (see Supply
+rejection at ff_hot), where the PMOS halves carry; the start-up at ss_cold, -40 C is then 59.0 us
+(``signoff sim`` of the ``startup`` bench at ss_cold). The cost is the 100 kHz rejection, whose
+stretch row the filter no longer meets. An earlier note here said that 5 and
 10 pF of filter left the same 3.8 mV offset at 150 us; that reading was wrong, and no run of the
 current circuit shows such an offset.
 
@@ -134,3 +163,12 @@ at ss_cold, have their wells on X, the top of both trees, which removes most of 
 (the wells' own effect on the rejection was not separated). With these switches the ``psrr``
 bench gives 56.3 to 86.3 dB at ff_hot and 57.4 to 81.9 dB at ss_cold (``signoff sim`` runs of the
 ``psrr`` bench at those corners).
+
+Chord targets after the switch change
+-------------------------------------
+
+After the switch changes above, the full sign-off run trimmed the ff_hot samples to 107.7 to
+165.2 ppm/C against 150 ppm/C, while their best chords lay 0.4 to 2.1 mV below the targets the
+procedure aimed at. The targets come from the nominal samples, and the leakage of the switches at
+85 C had moved both the untrimmed output and the curvature. The three points were taken again from
+trim runs of the nominal samples, which lowered the nominal ff_hot part from 137 to 108 ppm/C.

@@ -43,50 +43,54 @@ loop 2 holds E at F so that MP3 sees exactly the bias of MP1.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Verdict of the run |
 |---|---|---|---|---|---|---|
-| vref_typical | ≥ 441, ≤ 459 | mV | 449.2 | - | - | met on the schematic |
-| trim_reach | ≥ 4.5 | mV | 62.63 | 30.86 | 39.86 | met on the schematic |
-| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.5 to 452.4 | 447.2 to 453 | 447.2 to 452.1 | met on the schematic |
-| tc_trimmed | ≤ 150 | ppm/C | 12.54 to 90.72 | 27.32 to 62.51 | 78.42 to 124.3 | met on the schematic |
-| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 12.54 to 90.72 | 27.32 to 62.51 | 78.42 to 124.3 | missed on the schematic (stretch) |
-| psrr_dc | ≥ 55 | dB | 62.46 to 73.99 | 34.06 to 78.5 | 44.82 to 51.71 | missed on the schematic |
-| psrr_100k_stretch ¹ | ≥ 20 | dB | 20.1 to 21.77 | 21.95 to 37.77 | 17.93 to 18.74 | missed on the schematic (stretch) |
+| vref_typical | ≥ 441, ≤ 459 | mV | 449.1 | - | - | met on the schematic |
+| trim_reach | ≥ 4.5 | mV | 62.66 | 30.87 | 37.36 | met on the schematic |
+| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.5 to 452.2 | 447.6 to 453 | 447.7 to 452 | met on the schematic |
+| tc_trimmed | ≤ 150 | ppm/C | 26.84 to 73.17 | 15.52 to 38.38 | 98.51 to 156.1 | missed on the schematic |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 26.84 to 73.17 | 15.52 to 38.38 | 98.51 to 156.1 | missed on the schematic (stretch) |
+| psrr_dc | ≥ 55 | dB | 67.92 to 108.9 | 57.8 to 81.93 | 56.28 to 86.31 | met on the schematic |
+| psrr_100k_stretch ¹ | ≥ 20 | dB | 15.6 to 16.38 | 17.37 to 24.35 | 13.29 to 14.27 | missed on the schematic (stretch) |
 | supply_current | ≤ 20 | uA | 13.13 | - | - | met on the schematic |
-| pm_core_loop | ≥ 50 | deg | 77.86 to 79.33 ² | 70.52 to 81.75 ² | 82.21 to 86.14 ² | not measured |
-| pm_cascode_loop | ≥ 50 | deg | 77.89 to 80.18 ² | 84.73 to 87.61 ² | 72.76 to 74.69 ² | not measured |
-| startup | ≤ 100 | us | 51 to 58.34 ² | 70.27 ² | 40.8 to 41.62 ² | not measured |
+| pm_core_loop | ≥ 50 | deg | 77.86 to 79.33 ² | 70.52 to 81.77 ² | 82.21 to 86.14 ² | not measured |
+| pm_cascode_loop | ≥ 50 | deg | 77.9 to 80.18 ² | 84.76 to 87.6 ² | 72.76 to 74.66 ² | not measured |
+| startup | ≤ 100 | us | 30.13 to 31.64 | 38.96 to 58.93 | 22.6 to 27.42 | met on the schematic |
 | model_agreement | ≤ 2 | mV | - | - | - | not measured |
 | start_released | ≥ 1 |  | 1 | 1 | 1 | met on the schematic |
-| start_op_error | ≤ 1 | % | 0.003117 to 0.005676 | 0.01328 to 1.284 | 0.001375 to 0.005987 | missed on the schematic |
-| core_conducts_whole | ≥ 0.535 | uA | 1.063 | 1.156 | 0.9629 | met on the schematic |
+| start_op_error | ≤ 1 | % | 0.003072 to 0.006676 | 0.005946 to 0.006615 | 0.001713 to 0.006278 | met on the schematic |
+| core_conducts_whole | ≥ 0.535 | uA | 1.063 | 1.156 | 0.9629 to 0.9629 | met on the schematic |
 | core_conducts_psrr | ≥ 0.535 | uA | 1.024 to 1.099 | 1.129 to 1.182 | 0.9065 to 1.016 | met on the schematic |
 | core_conducts_loops | ≥ 0.535 | uA | 1.024 to 1.099 ² | 1.129 to 1.182 ² | 0.9065 to 1.016 ² | not measured |
-| core_conducts_trim | ≥ 0.535 | uA | 1.028 to 1.087 | 1.117 to 1.172 | 0.9705 to 1.018 | met on the schematic |
+| core_conducts_trim | ≥ 0.535 | uA | 1.033 to 1.092 | 1.122 to 1.177 | 0.976 to 1.023 | met on the schematic |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
 samples of its corner. ¹ A stretch row, printed but gating nothing. ² The row has no value in the run
-because some of its runs were void (the core loop at ss_cold, the start-up settling at ss_cold and
--40 C; see `signoff/pending`); the figures shown are those that its runs printed. A dash is a corner
-the row does not name. Every figure comes from one `signoff run signoff/vref.toml` of the schematic
-netlists (spec/values.csv, spec/table.md and the run logs of that run); see the Sign-off section for
-what that run's verdict means.
+because some of its runs were void (the loops runs at ss_cold; see `signoff/pending`); the figures
+shown are those that its runs printed. A dash is a corner the row does not name. Every figure comes
+from one `signoff run signoff/vref.toml` of the schematic netlists of this circuit (its
+spec/values.csv, spec/table.md and run logs), which `.ci/run` repeats on a clean clone.
 
 ## Status
 
-The whole circuit is built as schematics and meets its rows at the typical corner. The slow and
-fast corners still miss rows, and the Verilog-A model, the drawn core, the planted faults and the
-datasheet are not built yet. Each of these stands in `signoff/pending` with its reason and figure,
-and doc/failures.rst keeps the design failures met so far with their causes.
+The whole circuit is built as schematics. It meets its rows at the typical corner, and at ss_cold
+and ff_hot every row but two: one mismatch sample at ff_hot trims to 156 ppm/C, and the core loop
+at ss_cold reads at -180 degrees at low frequency for some code sets, so that the loops bench gives
+no margin there although transients from those operating points hold still. The Verilog-A model,
+the drawn core, the planted faults and the datasheet are not built yet. Each of these stands in
+`signoff/pending` with its reason and figure, and doc/failures.rst keeps the design failures met so
+far with their causes.
 
-The trim bench takes about 29 s a sample at tt (8 dc sweeps of 72 points and 2 transient operating
-points in `signoff sim signoff/vref.toml trim --corner tt --samples 0`), against an aim of 10 s. Each
-new pair of codes needs an operating point from scratch, about 1,000 iterations of source stepping,
-because Newton iteration does not converge from the solution at the previous codes. Moving the
-codes inside one dc sweep, with the pins stepped or ramped between codes, was tried and was slower:
-the half-switched trees stall Newton at every step.
+The trim bench takes 44 s a sample at tt, 70 s at ss_cold and 18 s at ff_hot (medians over 40
+samples, eight samples at a time, in the run of the table), against an aim of 10 s. Each new pair
+of codes needs an operating point from scratch, about 1,000 iterations of source stepping and now
+and then the transient operating point, because Newton iteration does not converge from the
+solution at the previous codes. Moving the codes inside one dc sweep, with the pins stepped or
+ramped between codes, was tried and was slower: the half-switched trees stall Newton at every step.
+The whole sign-off run takes 21 minutes on 8 cores.
 
 Every bench runs with `rshunt=1e11` (a 100 GOhm shunt on each node) and a 300 us transient
-operating point, because no DC operating point converges at -40 C without them. The shunts lower
-Vref by 0.11 mV at tt, 1.2 V and the nominal codes (operating points with and without them).
+operating point that ramps the supplies over its first 20 us, because no DC operating point
+converges at -40 C without them. The shunts lower Vref by 0.11 mV at tt, 1.2 V and the nominal
+codes (operating points with and without them).
 
 ## Sign-off
 
