@@ -145,8 +145,8 @@ def build():
     def sense_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
         transmission_gate(sheet, f"MK{name}", parent, child, high, low, "1u", "2u",
-                          "no dc current; at ss_cold, -40 C, 1.0 V both halves sit below threshold and the nmos carries, "
-                          "about 0.3 MOhm a switch; nmos gate leakage at 1.3 V reaches R3, so no wider; pmos wells on X" if name.endswith("0_0") else None, well="X")
+                          "no dc current; below threshold at ss_cold, -40 C, 1.0 V, sized with the 10 pF filter for start-up "
+                          "there; nmos narrow since its gate leakage reaches R3 at 1.3 V; pmos wells on X" if name.endswith("0_0") else None, well="X")
 
     tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)
 
