@@ -134,8 +134,8 @@ def build():
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
         transmission_gate(sheet, f"MF{name}", parent, child, high, low, "0.3u", "8u",
                           "pmos carries at ss_cold, nmos kept narrow since its gate leakage reaches R3 and follows VDD; "
-                          "pmos wells on X, the top of both trees, so that their junctions leak nothing from VDD into R3 "
-                          "and the pmos keeps little body effect" if name.endswith("0_0") else None, well="X")
+                          "pmos wells on X, the top of both trees, so that the pmos keeps little body effect at ss_cold"
+                          if name.endswith("0_0") else None, well="X")
 
     tree(sheet, "f", mag_taps, "X", range(5), force_switch)
 
