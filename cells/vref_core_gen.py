@@ -24,6 +24,24 @@ R1 = (35, 1)
 R2_BELOW_TAP0 = (21, 3)
 R3_BELOW_TAP0 = (38, 3)
 
+# device sizes as (w, l), shared with the layout script
+SIZES = {
+    "mirror": ("2u", "8u"),
+    "bias_leg": ("1u", "8u"),
+    "cascode": ("4u", "1u"),
+    "cascode_bias": ("1u", "10u"),
+    "bias_sink": ("1u", "4u"),
+    "diode": ("4u", "6u"),
+    "inverter_n": ("0.3u", "0.13u"),
+    "inverter_p": ("0.3u", "0.13u"),
+    "slope_switch": ("0.5u", "0.13u"),
+    "force_n": ("0.3u", "0.13u"),
+    "force_p": ("8u", "0.13u"),
+    "sense_n": ("1u", "0.13u"),
+    "sense_p": ("2u", "0.13u"),
+}
+DIODES = 8
+
 OUTPUTS = ("PG", "NG", "VREF", "A", "TAP", "E", "F", "NBIAS")
 KINDS = [(port, "opin" if port in OUTPUTS else "iopin" if port in ("VDD", "VSS") else "ipin") for port in PORTS]
 
@@ -40,9 +58,9 @@ def string(sheet, prefix, top, bottom, makeup, note=None):
         unit(sheet, f"R{prefix}_{index}", nets[index], nets[index + 1], note if index == 0 else None, kind)
 
 
-def transmission_gate(sheet, name, a, b, on_high, on_low, wn, wp, note=None, well="VDD"):
-    nmos(sheet, f"{name}n", a, on_high, b, wn, "0.13u", note)
-    pmos(sheet, f"{name}p", a, on_low, b, wp, "0.13u", bulk=well)
+def transmission_gate(sheet, name, a, b, on_high, on_low, n_size, p_size, note=None, well="VDD"):
+    nmos(sheet, f"{name}n", a, on_high, b, *n_size, note)
+    pmos(sheet, f"{name}p", a, on_low, b, *p_size, bulk=well)
 
 
 def tree(sheet, prefix, leaves, root, bits, switch):
@@ -60,26 +78,26 @@ def build():
     sheet = Sheet(KINDS, "cells/vref_core_gen.py", column=400, height=2400)
 
     # mirror
-    pmos(sheet, "MP1", "F", "PG", "VDD", "2u", "8u", "mirror, long for matching, 3 um or wider turns the core loop's low-frequency phase over")
-    pmos(sheet, "MP2", "F2", "PG", "VDD", "2u", "8u")
-    pmos(sheet, "MP3", "E", "PG", "VDD", "2u", "8u")
-    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", "1u", "8u", "half-width leg, 0.5 uA amplifier bias")
+    pmos(sheet, "MP1", "F", "PG", "VDD", *SIZES["mirror"], "mirror, long for matching, 3 um or wider turns the core loop's low-frequency phase over")
+    pmos(sheet, "MP2", "F2", "PG", "VDD", *SIZES["mirror"])
+    pmos(sheet, "MP3", "E", "PG", "VDD", *SIZES["mirror"])
+    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", *SIZES["bias_leg"], "half-width leg, 0.5 uA amplifier bias")
 
     # cascodes
-    pmos(sheet, "MPC1", "A", "vcp", "F", "4u", "1u", "wide cascode, weak inversion keeps VSG low")
-    pmos(sheet, "MPC2", "B", "vcp", "F2", "4u", "1u")
-    pmos(sheet, "MPC3", "X", "NG", "E", "4u", "1u", "regulated cascode, gate from ota_n")
+    pmos(sheet, "MPC1", "A", "vcp", "F", *SIZES["cascode"], "wide cascode, weak inversion keeps VSG low")
+    pmos(sheet, "MPC2", "B", "vcp", "F2", *SIZES["cascode"])
+    pmos(sheet, "MPC3", "X", "NG", "E", *SIZES["cascode"], "regulated cascode, gate from ota_n")
 
     # cascode and amplifier bias
-    pmos(sheet, "MPB", "vcp", "vcp", "VDD", "1u", "10u", "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold")
-    nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", "1u", "4u", "0.5 uA sink, copy of NBIAS")
-    nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", "1u", "4u", "bias diode, the amplifiers mirror it")
+    pmos(sheet, "MPB", "vcp", "vcp", "VDD", *SIZES["cascode_bias"], "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold")
+    nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", *SIZES["bias_sink"], "0.5 uA sink, copy of NBIAS")
+    nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", *SIZES["bias_sink"], "bias diode, the amplifiers mirror it")
 
     # diodes
     sheet.next_column()
-    nmos(sheet, "M1", "A", "A", "VSS", "4u", "6u", "24 um2 unit, weak inversion at 0.4 uA, VGS above 0.15 V when hot")
-    for index in range(8):
-        nmos(sheet, f"M2_{index}", "d2", "d2", "VSS", "4u", "6u", "eight units of M1, repeated for mismatch" if index == 0 else None)
+    nmos(sheet, "M1", "A", "A", "VSS", *SIZES["diode"], "24 um2 unit, weak inversion at 0.4 uA, VGS above 0.15 V when hot")
+    for index in range(DIODES):
+        nmos(sheet, f"M2_{index}", "d2", "d2", "VSS", *SIZES["diode"], "eight units of M1, repeated for mismatch" if index == 0 else None)
 
     # wire loads
     for net, farads in (("A", "10f"), ("B", "10f"), ("d2", "5f"), ("F", "5f"), ("F2", "5f"), ("E", "5f"),
@@ -114,15 +132,15 @@ def build():
     for bit in [f"SLOPE{index}" for index in range(4)] + [f"MAG{index}" for index in range(5)]:
         inverse = bit.lower() + "_b"
         note = "minimum inverter, static pins draw no current" if bit == "SLOPE0" else None
-        pmos(sheet, f"MI{bit}p", inverse, bit, "VDD", "0.3u", "0.13u", note)
-        nmos(sheet, f"MI{bit}n", inverse, bit, "VSS", "0.3u", "0.13u")
+        pmos(sheet, f"MI{bit}p", inverse, bit, "VDD", *SIZES["inverter_p"], note)
+        nmos(sheet, f"MI{bit}n", inverse, bit, "VSS", *SIZES["inverter_n"])
 
     # slope sense tree, tap index is the inverse of the code
     sheet.next_column()
 
     def slope_switch(name, child, parent, bit, value):
         gate = f"slope{bit}_b" if value else f"SLOPE{bit}"
-        nmos(sheet, f"MS{name}", parent, gate, child, "0.5u", "0.13u",
+        nmos(sheet, f"MS{name}", parent, gate, child, *SIZES["slope_switch"],
              "nmos only, taps sit below 0.35 V" if name.endswith("0_0") else None)
 
     tree(sheet, "s", slope_taps, "TAP", range(4), slope_switch)
@@ -132,7 +150,7 @@ def build():
 
     def force_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MF{name}", parent, child, high, low, "0.3u", "8u",
+        transmission_gate(sheet, f"MF{name}", parent, child, high, low, SIZES["force_n"], SIZES["force_p"],
                           "pmos carries at ss_cold, nmos kept narrow since its gate leakage reaches R3 and follows VDD; "
                           "pmos wells on X, the top of both trees, so that the pmos keeps little body effect at ss_cold"
                           if name.endswith("0_0") else None, well="X")
@@ -144,7 +162,7 @@ def build():
 
     def sense_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
-        transmission_gate(sheet, f"MK{name}", parent, child, high, low, "1u", "2u",
+        transmission_gate(sheet, f"MK{name}", parent, child, high, low, SIZES["sense_n"], SIZES["sense_p"],
                           "no dc current; below threshold at ss_cold, -40 C, 1.0 V, sized with the 10 pF filter for start-up "
                           "there; nmos narrow since its gate leakage reaches R3 at 1.3 V; pmos wells on X" if name.endswith("0_0") else None, well="X")
 
