@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists schematics whole check signoff test core-tc clean
+.PHONY: all netlists schematics whole check signoff rules test core-tc clean
 
 all: netlists whole
 
@@ -27,7 +27,7 @@ whole: netlists
 core-tc: netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
 
-check: netlists signoff test
+check: netlists signoff rules test
 
 signoff: netlists
 	@for config in $(CONFIGS); do \
@@ -35,6 +35,9 @@ signoff: netlists
 		signoff run $$config || exit 1; \
 	done
 	cat signoff/pending
+
+rules: build/gds/vref_core.gds
+	$(PYTHON) layout/rules.py $<
 
 test:
 	$(PYTHON) -m pytest -q tests

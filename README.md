@@ -104,7 +104,8 @@ prints, and that the reference is not signed off.
 | Command | What it does |
 |---|---|
 | `make` | netlists from the xschem schematics, then the whole circuit at tt, printing Vref |
-| `make check` | `signoff run` on each configuration in signoff/, then the unit tests |
+| `make check` | `signoff run` on each configuration in signoff/, then `make rules` and the unit tests |
+| `make rules` | LU.b and the wide-metal spacing measured by layout/rules.py on the drawn core (build/gds/vref_core.gds), one line a rule with its count of violations, failing on any violation |
 | `make core-tc` | temperature sweep of the core at each corner, printing the diode slopes and R1/R2 |
 | `make schematics` | types out the regular schematics again from their generators |
 | `bash .ci/run` | installs what the checks use, then `make check` |
