@@ -20,18 +20,18 @@ WIDTH = "0.5e-6"
 LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
 
 # string makeup as (strips, units)
-R1 = (35, 1)
-R2_BELOW_TAP0 = (21, 3)
-R3_BELOW_TAP0 = (38, 3)
+R1 = (36, 1)
+R2_BELOW_TAP0 = (46, 3)
+R3_BELOW_TAP0 = (41, 4)
 
 # device sizes as (w, l), shared with the layout script
 SIZES = {
-    "mirror": ("2u", "8u"),
-    "bias_leg": ("1u", "8u"),
+    "mirror": ("8u", "8u"),
+    "bias_leg": ("4u", "8u"),
     "cascode": ("4u", "1u"),
     "cascode_bias": ("1u", "10u"),
     "bias_sink": ("1u", "4u"),
-    "diode": ("4u", "6u"),
+    "diode": ("2u", "11u"),
     "inverter_n": ("0.3u", "0.13u"),
     "inverter_p": ("0.3u", "0.13u"),
     "slope_switch": ("0.5u", "0.13u"),
@@ -78,7 +78,7 @@ def build():
     sheet = Sheet(KINDS, "cells/vref_core_gen.py", column=400, height=2400)
 
     # mirror
-    pmos(sheet, "MP1", "F", "PG", "VDD", *SIZES["mirror"], "mirror, long for matching, 3 um or wider turns the core loop's low-frequency phase over")
+    pmos(sheet, "MP1", "F", "PG", "VDD", *SIZES["mirror"], "mirror, w/l 1 keeps it saturated at 1.0 V, 57 mV over vdsat at ss_cold")
     pmos(sheet, "MP2", "F2", "PG", "VDD", *SIZES["mirror"])
     pmos(sheet, "MP3", "E", "PG", "VDD", *SIZES["mirror"])
     pmos(sheet, "MP4", "NBIAS", "PG", "VDD", *SIZES["bias_leg"], "half-width leg, 0.5 uA amplifier bias")
@@ -95,7 +95,7 @@ def build():
 
     # diodes
     sheet.next_column()
-    nmos(sheet, "M1", "A", "A", "VSS", *SIZES["diode"], "24 um2 unit, weak inversion at 0.4 uA, VGS above 0.15 V when hot")
+    nmos(sheet, "M1", "A", "A", "VSS", *SIZES["diode"], "22 um2 unit, dense enough that M2 keeps 100 mV of VGS at ff, 85 C")
     for index in range(DIODES):
         nmos(sheet, f"M2_{index}", "d2", "d2", "VSS", *SIZES["diode"], "eight units of M1, repeated for mismatch" if index == 0 else None)
 
@@ -107,7 +107,7 @@ def build():
 
     # r1a and r1b
     sheet.next_column()
-    string(sheet, "r1a", "A", "VSS", R1, "R1a, 1.52 R2 at code 8, from the core temperature sweep and the trim at tt")
+    string(sheet, "r1a", "A", "VSS", R1, "R1a, 0.72 R2 at code 8, from the core temperature sweep at tt")
     sheet.next_column()
     string(sheet, "r1b", "B", "VSS", R1, "R1b, equal to R1a")
 
@@ -116,7 +116,7 @@ def build():
     slope_taps = [f"ts{index}" for index in range(16)]
     slope_taps[15] = "B"
     for index in range(15, 0, -1):
-        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one unit a slope step, 0.92% of R2" if index == 15 else None)
+        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one step a slope code, 0.95% of R2" if index == 15 else None, "step")
     string(sheet, "r2", slope_taps[0], "d2", R2_BELOW_TAP0, "R2 below tap 0, so that a typical part trims near code 8")
 
     # r3 string
@@ -124,8 +124,8 @@ def build():
     mag_taps = [f"tm{index}" for index in range(32)]
     for index in range(31, 0, -1):
         unit(sheet, f"Rstep{index}", mag_taps[index], mag_taps[index - 1],
-             "one step, 1.06% of R3 at code 13" if index == 31 else None, "step")
-    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.86 of R3 at code 13, so codes 0 and 31 give -13.8% and +19.1%")
+             "one step, 0.99% of R3 at code 13" if index == 31 else None, "step")
+    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.87 of R3 at code 13, so codes 0 and 31 give -12.9% and +17.8%")
 
     # bit inverters
     sheet.next_column()

@@ -17,9 +17,9 @@ PMOS_UNIT = ("4u", "8u")
 PAIR = ("16u", "4u")
 BOTTOM = ("2u", "8u")
 TOP = ("16u", "1u")
-RZ_LENGTH = "80u"
+RZ_LENGTH = "40u"
 RZ_SEGMENTS = 2
-CC_SIDE = "32u"
+CC_SIDE = "45u"
 
 def build():
     sheet = Sheet(PORTS, "cells/vref_ota_p_gen.py")
@@ -57,8 +57,8 @@ def build():
     nets = ["o1"] + [f"rz{index}" for index in range(1, RZ_SEGMENTS)] + ["cz"]
     for index in range(RZ_SEGMENTS):
         resistor(sheet, f"RZ{index}", nets[index], nets[index + 1], "0.5u", RZ_LENGTH,
-                 f"nulling {index + 1} of 2, 83 kOhm puts the zero left of the output pole")
-    capacitor(sheet, "CC", "cz", "OUT", CC_SIDE, CC_SIDE, "1.5 pF, 60 degrees with 1 pF at ff_hot")
+                 f"nulling {index + 1} of 2, 42 kOhm puts the zero near the output pole")
+    capacitor(sheet, "CC", "cz", "OUT", CC_SIDE, CC_SIDE, "3 pF, follows the gate load of the widened mirror")
 
     # wire loads
     sheet.next_column()

@@ -14,12 +14,12 @@ HERE = Path(__file__).resolve().parent
 PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("PG", "iopin"), ("A", "ipin")]
 
 SIZES = {
-    "MPR": ("0.3u", "48u"),
-    "MPH": ("0.3u", "48u"),
+    "MPR": ("0.3u", "26u"),
+    "MPH": ("0.3u", "26u"),
     "MSW": ("0.3u", "2u"),
-    "MR": ("2u", "6u"),
-    "MSR": ("2u", "6u"),
-    "MSA": ("2u", "6u"),
+    "MR": ("1u", "11u"),
+    "MSR": ("1u", "11u"),
+    "MSA": ("2u", "11u"),
     "MPM": ("1u", "4u"),
     "MPO": ("1u", "4u"),
     "MKEEP": ("0.15u", "40u"),
@@ -35,8 +35,8 @@ def build(sizes):
     sheet = Sheet(PORTS, "cells/vref_start_gen.py", column=600)
 
     # replica diode
-    pmos(sheet, "MPR", "r", "PG", "VDD", *sizes["MPR"], "replica bias, near 0.3 of the m1 density at ss_cold once released")
-    pmos(sheet, "MPH", "h", "PG", "VDD", *sizes["MPH"], "added while injecting, lifts the replica to near 0.6 for the release")
+    pmos(sheet, "MPR", "r", "PG", "VDD", *sizes["MPR"], "replica bias, near 0.2 of the m1 density at ss_cold once released")
+    pmos(sheet, "MPH", "h", "PG", "VDD", *sizes["MPH"], "added while injecting, lifts the replica to near 0.4 for the release")
     pmos(sheet, "MSW", "r", "sb", "h", *sizes["MSW"], "switch, on while injecting, long to soften the release step")
     nmos(sheet, "MR", "r", "r", "VSS", *sizes["MR"], "half of m1 at its length, so the densities compare")
 
@@ -45,7 +45,7 @@ def build(sizes):
     nmos(sheet, "MSR", "m", "r", "VSS", *sizes["MSR"], "matches MR, copies the replica current")
     pmos(sheet, "MPM", "m", "m", "VDD", *sizes["MPM"], "mirror diode, long for matching near 30 nA")
     pmos(sheet, "MPO", "s", "m", "VDD", *sizes["MPO"], "matches MPM, sources the replica current into s")
-    nmos(sheet, "MSA", "s", "A", "VSS", *sizes["MSA"], "half copy of m1, pulls s low once VA passes the replica")
+    nmos(sheet, "MSA", "s", "A", "VSS", *sizes["MSA"], "copy of m1, pulls s low once it outruns the replica and the keeper; the injecting state has no solution at the operating point")
     keeper = ["VDD"] + [f"k{index}" for index in range(1, KEEPER_STACK)] + ["s"]
     for index in range(KEEPER_STACK):
         pmos(sheet, f"MKEEP{index}", keeper[index + 1], "VSS", keeper[index], *sizes["MKEEP"],

@@ -31,11 +31,12 @@ let va = vector(3)
 let dv = vector(3)
 let vr = vector(3)
 let ia = vector(3)
+let vd2 = vector(3)
 let index = 0
 foreach corner_temp -40 27 85
   option temp=$corner_temp
   dc vpg 1.0 0.15 -2m
-  meas dc pg_lock when v(tap)=v(a) cross=last
+  meas dc pg_lock when v(tap)=v(a) rise=last
   if pg_lock < 0.15
     echo core_tc: no lock at $corner_temp C
     quit 1
@@ -46,6 +47,7 @@ foreach corner_temp -40 27 85
   let dv[index] = v(a) - v(xcore.d2)
   let vr[index] = v(vref)
   let ia[index] = -i(vdd)
+  let vd2[index] = v(xcore.d2)
   let index = index + 1
 end
 
@@ -54,13 +56,15 @@ let dvgs_slope_mv_per_k = 1e3*(dv[2] - dv[0])/125
 let r1_over_r2_best = -vgs1_slope_mv_per_k/dvgs_slope_mv_per_k
 let vgs1_mv = 1e3*va[1]
 let dvgs_mv = 1e3*dv[1]
+let vgs2_hot_mv = 1e3*vd2[2]
+let idd_ua = 1e6*ia[1]
 let vref_cold_mv = 1e3*vr[0]
 let vref_room_mv = 1e3*vr[1]
 let vref_hot_mv = 1e3*vr[2]
 let vmax = vecmax(vr)
 let vmin = vecmin(vr)
 let box_ppm = 1e6*(vmax - vmin)/(vr[1]*125)
-print vgs1_mv dvgs_mv vgs1_slope_mv_per_k dvgs_slope_mv_per_k r1_over_r2_best
+print idd_ua vgs2_hot_mv vgs1_mv dvgs_mv vgs1_slope_mv_per_k dvgs_slope_mv_per_k r1_over_r2_best
 print vref_cold_mv vref_room_mv vref_hot_mv box_ppm
 .endc
 .end

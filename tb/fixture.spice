@@ -52,4 +52,4 @@ rmag4_high pin mag4 {mag4_on > 0.5 ? 1k : 1T}
 rmag4_low mag4 0 {mag4_on > 0.5 ? 1T : 1k}
 
 * core branch current, r1a and r2 at their typical values
-bcore_ua core_ua 0 v = 1e6*(v(xdut.a)/326.7k + (v(xdut.a) - v(xdut.xcore.d2))/214.6k)
+bcore_ua core_ua 0 v = 1e6*(v(xdut.a)/336.05k + (v(xdut.a) - v(xdut.xcore.d2))/463.7k)

@@ -6,15 +6,23 @@ loop gain of the core and regulated-cascode loops at the nominal and the corner 
 .param ramp_time = 10u
 .param supply_ac = 0
 .param ripple_pp = 0
+.param step_core = 0
+.param step_core_at = 0
+.param step_cascode = 0
+.param step_cascode_at = 0
 
 .include tb/loops_fixture.spice
 .include tb/fixture.spice
+
+* stiff pin for the ac runs, open while the operating point is found on the rectifier
+vhold hold 0 dc 0
+rhold pin hold 1T
 
 xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top_loops
 
 .control
 set num_threads=1
-save core_ua xdut.core_amp_out xdut.cascode_amp_out v.xdut.vprobe_core#branch v.xdut.vprobe_cascode#branch
+save core_ua pin xdut.core_amp_out xdut.cascode_amp_out v.xdut.vprobe_core#branch v.xdut.vprobe_cascode#branch
 compose slope_codes values 8 0 0 15 15
 compose mag_codes values 13 0 31 0 31
 let failures = 0
@@ -38,6 +46,12 @@ while index lt 5
   end
   echo "core_ua = $&core_dc_ua"
 
+  * the pin is held at its operating value for the ac runs: through the rectifier's 500 ohm the
+  * ota_p output stage moves the mirror sources, a second loop that a break at the amplifier
+  * output does not cut
+  let pin_op = v(pin)
+  alter vhold dc = pin_op
+  alter rhold = 1m
   foreach loop core cascode
     * voltage then current injection at the amplifier output
     alter v.xdut.vprobe_{$loop} acmag = 1
@@ -85,6 +99,7 @@ while index lt 5
       end
     end
   end
+  alter rhold = 1T
   let index = index + 1
 end
 

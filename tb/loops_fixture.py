@@ -20,10 +20,11 @@ OUT_PORT = 5
 
 
 def probe_lines(loop, driver, load):
-    # series source and shunt current source of a two-injection probe, both off until the bench alters them
+    # series source and shunt current source of a two-injection probe, both off until the bench alters
+    # them; the shunt source also steps by step_LOOP at step_LOOP_at in a transient
     return [
         f"vprobe_{loop} {driver} {load} dc 0 ac 0",
-        f"iprobe_{loop} 0 {driver} dc 0 ac 0",
+        f"iprobe_{loop} 0 {driver} dc 0 ac 0 pulse(0 {{step_{loop}}} {{step_{loop}_at}} 100n 100n 1 2)",
     ]
 
 

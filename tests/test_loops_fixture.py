@@ -21,6 +21,7 @@ def test_probes_sit_at_the_amplifier_outputs():
     assert "vprobe_core core_amp_out pg dc 0 ac 0" in lines
     assert "xotan VDD VSS f e cascode_amp_out nbias vref_ota_n" in lines
     assert "vprobe_cascode cascode_amp_out ng dc 0 ac 0" in lines
+    assert "iprobe_core 0 core_amp_out dc 0 ac 0 pulse(0 {step_core} {step_core_at} 100n 100n 1 2)" in lines
     assert not any(line.startswith(".subckt vref_top ") for line in lines)
 
 

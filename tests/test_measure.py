@@ -162,15 +162,15 @@ def test_chord_fit_refuses(first, second, message):
 
 def test_mag_fit_low_reading():
     # 440 mV at code 13 needs 450 / 440 of the gain, code 15.13
-    assert measure.fit_mag(13, 440.0, 450.0) == 15
+    assert measure.fit_mag(13, 440.0, 450.0, offset=0.86, step=0.01065) == 15
 
 
 def test_mag_fit_high_reading():
-    assert measure.fit_mag(13, 460.0, 450.0) == 11
+    assert measure.fit_mag(13, 460.0, 450.0, offset=0.86, step=0.01065) == 11
 
 
 def test_mag_prediction():
-    assert measure.predict_mag(440.0, 13, 15) == pytest.approx(449.3865, abs=1e-3)
+    assert measure.predict_mag(440.0, 13, 15, offset=0.86, step=0.01065) == pytest.approx(449.3865, abs=1e-3)
 
 
 @pytest.mark.parametrize("reading", [360.0, 530.0])

@@ -3,8 +3,11 @@ from dataclasses import replace
 import pytest
 
 from vreftrim import measure
-from vreftrim.design import DESIGN
+from vreftrim.design import DESIGN as PRODUCT
 from vreftrim.procedure import TrimError, trim
+
+# the cases were worked out for these design values, kept apart from the product's, which move with the circuit
+DESIGN = replace(PRODUCT, mag_offset=0.86, mag_step=0.01065, chord_per_slope_mv=1.215, room_per_slope_mv=4.578)
 
 
 class Part:

@@ -44,8 +44,8 @@ class Design:
     mag_min: int = 0
     mag_max: int = 31
     mag_nominal: int = 13
-    mag_offset: float = 0.86
-    mag_step: float = 0.01065
+    mag_offset: float = 0.8714
+    mag_step: float = 0.009895
 
     # readings
     repeat_tolerance_mv: float = 0.3
@@ -60,8 +60,8 @@ class Design:
     # core branch check
     # the branch current is sensed through R1a and through R2 at the nominal slope code. The net names
     # follow the instance names in tb/trim_fixture.spice and must change with them.
-    r1_ohms: float = 326.7e3
-    r2_ohms: float = 214.6e3
+    r1_ohms: float = 336.05e3
+    r2_ohms: float = 463.7e3
     r1_nets: tuple = ("xvref.a", "0")
     r2_nets: tuple = ("xvref.a", "xvref.xcore.d2")
     core_current_nominal: float = 1.1e-6
