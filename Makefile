@@ -1,12 +1,14 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vref_core vref_ota_p vref_ota_n vref_start vref_cap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := build/gds/vref_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists schematics whole check signoff test core-tc clean
+.PHONY: all netlists layouts plot schematics whole check signoff test core-tc clean
 
-all: netlists whole
+all: netlists layouts whole
 
 netlists: $(NETLISTS)
 
@@ -15,6 +17,19 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
+
+layouts: $(LAYOUTS)
+
+# the core is drawn from the device sizes and string makeups of its schematic generator
+build/gds/vref_core.gds: layout/vref_core.py cells/vref_core_gen.py cells/schematic.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/vref_core.py
+	@test -s $@
+
+plot: doc/vref_core_layout.png
+
+doc/vref_core_layout.png: build/gds/vref_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py
 
 # the typed-out schematics and symbols, after a change to a generator
 schematics:
@@ -27,9 +42,9 @@ whole: netlists
 core-tc: netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
 
-check: netlists signoff test
+check: netlists layouts signoff test
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -7,7 +7,7 @@ rather than drawn. Run it after any change here: python3 cells/vref_core_gen.py
 
 from pathlib import Path
 
-from schematic import Sheet, nmos, pmos, resistor, wire
+from schematic import Sheet, nmos, pmos, resistor
 
 HERE = Path(__file__).resolve().parent
 
@@ -42,7 +42,7 @@ SIZES = {
 }
 DIODES = 8
 
-OUTPUTS = ("PG", "NG", "VREF", "A", "TAP", "E", "F", "NBIAS")
+OUTPUTS = ("VREF", "A", "TAP", "E", "F", "NBIAS")
 KINDS = [(port, "opin" if port in OUTPUTS else "iopin" if port in ("VDD", "VSS") else "ipin") for port in PORTS]
 
 
@@ -98,12 +98,6 @@ def build():
     nmos(sheet, "M1", "A", "A", "VSS", *SIZES["diode"], "24 um2 unit, weak inversion at 0.4 uA, VGS above 0.15 V when hot")
     for index in range(DIODES):
         nmos(sheet, f"M2_{index}", "d2", "d2", "VSS", *SIZES["diode"], "eight units of M1, repeated for mismatch" if index == 0 else None)
-
-    # wire loads
-    for net, farads in (("A", "10f"), ("B", "10f"), ("d2", "5f"), ("F", "5f"), ("F2", "5f"), ("E", "5f"),
-                        ("X", "10f"), ("PG", "20f"), ("NG", "5f"), ("TAP", "10f"), ("VREF", "10f"),
-                        ("vcp", "5f"), ("NBIAS", "10f")):
-        wire(sheet, f"Cw_{net.lower()}", net, farads)
 
     # r1a and r1b
     sheet.next_column()
