@@ -36,10 +36,10 @@ schematics:
 	for generator in cells/*_gen.py; do $(PYTHON) $$generator; done
 	$(PYTHON) cells/symbols.py
 
-whole: netlists
+whole: netlists layouts
 	signoff sim signoff/vref.toml whole --corner tt
 
-core-tc: netlists
+core-tc: netlists layouts
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
 
 check: netlists layouts signoff test

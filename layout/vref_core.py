@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -82,6 +81,8 @@ class Canvas:
         trans = pya.DCplxTrans(1, 0, mirror, snap(x), snap(y))
         self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
         return trans
+
+
 class Placed:
     """a device cell where it was placed: pins as boxes in the parent's coordinates"""
 
@@ -170,7 +171,7 @@ class Drawing(Canvas):
         self.kit = {}
 
     def mos(self, kind, size, x, y, mirror=False, **style):
-        """a device of size (w, l) from SIZES, in fingers no wider than FINGER, even in count"""
+        """a device of size (w, l) from SIZES with its active area's lower left corner at x, y"""
         w, l = (microns(value) for value in size)
         ng = style.pop("ng", None) or fingers(size)
         key = (kind, w, l, ng, tuple(sorted(style.items())))
@@ -201,7 +202,6 @@ class StripRow:
     top and bottom links on its own metal2 tracks; dummies have both heads on VSS tracks"""
 
     def __init__(self, drawing, strips, xs, y0, strings):
-        self.drawing, self.xs, self.y0 = drawing, xs, y0
         width = microns(WIDTH)
         tallest = max(length for _, length in strips)
         self.top = {name: y0 + tallest + 1.0 + index * TRACK for index, name in enumerate(strings + ["VSS"])}
@@ -309,7 +309,7 @@ class Tree:
         """leaves: the y of the metal2 track that carries each leaf under its column"""
         self.leaf_y = leaves
         for level in range(self.levels):
-            self._row(level, self.nmos_on_hi, self.well)
+            self._row(level)
         self._inverters()
         self._supplies()
         if self.well:
@@ -318,8 +318,8 @@ class Tree:
     def lane(self, column, group, level):
         return self.columns[column] + self.offsets[group] - self.LANE * (level % 2)
 
-    def _row(self, level, nmos_on_hi, well):
-        drawing, base = self.drawing, self.rows[level]
+    def _row(self, level):
+        drawing, base, well = self.drawing, self.rows[level], self.well
         width = 2 ** level
         for name in ("hi", "lo"):
             drawing.wire("m2", self.inverter_x - 1.7, base + self.a_y[name], self.right - 0.4, base + self.a_y[name])
@@ -333,7 +333,7 @@ class Tree:
                 tops = []
                 for kind, size in halves:
                     n = kind == "nmos"
-                    hi = nmos_on_hi(value) == n
+                    hi = self.nmos_on_hi(value) == n
                     if n:
                         device = drawing.mos(kind, size, x - 0.15, base + self.nmos_y, reach=0.8)
                     else:
@@ -490,20 +490,15 @@ def tap_row(drawing, tree, name, kind, y0):
 
 
 def diode_array(drawing, x0, y0):
-    """M1 in the centre of a 3 by 3 array of diode units, M2 around it and a ring of dummies; a band of
-    metal2 tracks (A, d2, VSS) between unit rows, substrate ties between unit columns"""
-    side = 5
-    nets = [["VSS"] * side for _ in range(side)]
-    units = iter(["A"] + ["d2"] * DIODES)
-    for row in range(1, 4):
-        for column in range(1, 4):
-            nets[row][column] = "d2"
-    nets[2][2] = "A"
-    assert DIODES == 8, "the 3 by 3 centroid holds exactly eight M2 units"
-    del units
+    """M1 in the centre of a square of diode units, the M2 units around it and a ring of dummies; a band
+    of metal2 tracks (A, d2, VSS) between unit rows, substrate ties between unit columns"""
+    core = round(math.sqrt(DIODES + 1))
+    assert core * core == DIODES + 1 and core % 2, "M1 and the M2 units must fill an odd square"
+    side = core + 2
+    nets = [["d2" if 0 < row < side - 1 and 0 < column < side - 1 else "VSS" for column in range(side)] for row in range(side)]
+    nets[side // 2][side // 2] = "A"
 
     unit = Mos(drawing.layout, "nmos", *(microns(value) for value in SIZES["diode"]), fingers(SIZES["diode"]), gate="top", diode=True)
-    drawing.devices.setdefault(("diode",), unit)
     gap = 2.2
     pitch_x = unit.width + gap
     band = ["A", "d2", "VSS"]
@@ -542,11 +537,10 @@ def diode_array(drawing, x0, y0):
         drawing.wire("m3", x, min(tracks[name]), x, max(tracks[name]))
         for y in tracks[name]:
             drawing.via(x, y, "m2", "m3", bare=("m2",))
-    top = band_y(side) + len(band) * TRACK
     ends = {name: (x, max(tracks[name])) for name, x in joins.items()}
     ends["VSS"] = (joins["VSS"], sorted(tracks["VSS"])[1])
     ends["vss_track"] = min(tracks["VSS"])
-    return ends, right + 1.6, top
+    return ends, right + 1.6
 
 
 def bias_sinks(drawing, x0, y0, vss_y, vss_from):
@@ -748,7 +742,7 @@ def build():
 
     # diodes, bias sinks and the pmos block above the trees
     upper = mag.top + 6.0
-    diodes, diodes_right, diodes_top = diode_array(drawing, 3.0, upper)
+    diodes, diodes_right = diode_array(drawing, 3.0, upper)
     sinks = bias_sinks(drawing, diodes_right + 3.0, upper, diodes["vss_track"], diodes_right - 0.5)
     block = pmos_block(drawing, sinks["right"] + 5.0, upper + 2.0)
 
