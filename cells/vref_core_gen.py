@@ -19,6 +19,9 @@ PORTS = ["VDD", "VSS", "PG", "NG", "A", "TAP", "E", "F", "VREF", "NBIAS",
 WIDTH = "0.5e-6"
 LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
 
+# resistor kind of one slope step on R2 and of one magnitude step on R3
+TAP_KIND = {"slope": "step", "mag": "step"}
+
 # string makeup as (strips, units)
 R1 = (36, 1)
 R2_BELOW_TAP0 = (46, 3)
@@ -110,7 +113,7 @@ def build():
     slope_taps = [f"ts{index}" for index in range(16)]
     slope_taps[15] = "B"
     for index in range(15, 0, -1):
-        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one step a slope code, 0.95% of R2" if index == 15 else None, "step")
+        unit(sheet, f"Rtap{index}", slope_taps[index], slope_taps[index - 1], "one step a slope code, 0.95% of R2" if index == 15 else None, TAP_KIND["slope"])
     string(sheet, "r2", slope_taps[0], "d2", R2_BELOW_TAP0, "R2 below tap 0, so that a typical part trims near code 8")
 
     # r3 string
@@ -118,7 +121,7 @@ def build():
     mag_taps = [f"tm{index}" for index in range(32)]
     for index in range(31, 0, -1):
         unit(sheet, f"Rstep{index}", mag_taps[index], mag_taps[index - 1],
-             "one step, 0.99% of R3 at code 13" if index == 31 else None, "step")
+             "one step, 0.99% of R3 at code 13" if index == 31 else None, TAP_KIND["mag"])
     string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.87 of R3 at code 13, so codes 0 and 31 give -12.9% and +17.8%")
 
     # bit inverters

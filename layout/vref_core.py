@@ -6,7 +6,7 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
-from vref_core_gen import DIODES, LENGTH, R1, R2_BELOW_TAP0, R3_BELOW_TAP0, SIZES, WIDTH  # noqa: E402
+from vref_core_gen import DIODES, LENGTH, R1, R2_BELOW_TAP0, R3_BELOW_TAP0, SIZES, TAP_KIND, WIDTH  # noqa: E402
 
 OUTPUT = ROOT / "build" / "gds" / "vref_core.gds"
 GRID = 0.005
@@ -725,13 +725,13 @@ def build():
 
     # switch trees over their taps
     tap_y = 25.0
-    tree_y = tap_y + microns(LENGTH["step"]) + 4.0
+    tree_y = tap_y + max(microns(LENGTH[kind]) for kind in TAP_KIND.values()) + 4.0
     slope = Tree(drawing, 0.0, tree_y, [("s", [("nmos", SIZES["slope_switch"])])], slope_bits, lambda value: value == 0)
     mag = Tree(drawing, slope.right + 3.0, tree_y, [("f", [("nmos", SIZES["force_n"]), ("pmos", SIZES["force_p"])]),
                                                     ("k", [("nmos", SIZES["sense_n"]), ("pmos", SIZES["sense_p"])])],
                mag_bits, lambda value: value == 1, well="X")
-    r2_taps, slope_leaves = tap_row(drawing, slope, "r2", "unit", tap_y)
-    r3_taps, mag_leaves = tap_row(drawing, mag, "r3", "step", tap_y)
+    r2_taps, slope_leaves = tap_row(drawing, slope, "r2", TAP_KIND["slope"], tap_y)
+    r3_taps, mag_leaves = tap_row(drawing, mag, "r3", TAP_KIND["mag"], tap_y)
     slope.draw(slope_leaves)
     mag.draw(mag_leaves)
     tap_x, tap_top = slope.exit("s")
