@@ -72,7 +72,7 @@ def check(tester, result):
         figure("vref_mv", values[design.output_node] * 1e3)
         if vdd == design.trim_vdd:
             figure("core_ua", tester.core_current(values) * 1e6)
-            # the sweeps solve the trimmed part afresh, so they must repeat the procedure's last reading
+            # the sweeps solve the trimmed part in dc, so they must repeat the procedure's last reading
             spread = abs(values[design.output_node] * 1e3 - result.vref_mv)
             if spread > design.repeat_tolerance_mv:
                 raise BenchError(f"the sweeps read {values[design.output_node] * 1e3:.3f} mV at {design.room_c:g} C, "
@@ -114,9 +114,7 @@ def main():
         if tester is not None:
             for point in tester.retries:
                 print(f"trim bench: {point} converged on the second attempt", file=sys.stderr)
-            spice = tester.spice
-            print(f"trim bench: {spice.sweeps} dc sweeps of {spice.sweep_points} points, "
-                  f"{spice.transient_ops} transient operating points", file=sys.stderr)
+            print(f"trim bench: {tester.summary()}", file=sys.stderr)
     return 0
 
 

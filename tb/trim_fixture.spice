@@ -2,14 +2,10 @@
 
 xvref vdd_pin 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top
 
-* rectifier model, dc only
+* rectifier model, no ripple
 vsource supply 0 dc {vdd}
 rsource supply vdd_pin 500
 csource vdd_pin 0 1n
-
-* second pass of a dc sweep, so that every point is solved again from another solution
-v_pass pass 0 dc 0
-r_pass pass 0 1k
 
 * trim pins, the tester sets each gain to 0 or 1
 e_slope0 slope0_drive 0 vdd_pin 0 0
@@ -30,6 +26,18 @@ r_mag1 mag1_drive mag1 1k
 r_mag2 mag2_drive mag2 1k
 r_mag3 mag3_drive mag3 1k
 r_mag4 mag4_drive mag4 1k
+
+* the tester steps the pins inside a transient, and a pin that jumps flips its switch trees in one step,
+* which stalled the transient at timestep too small, so each pin is slowed to about 1 us
+c_slope0 slope0 0 1n
+c_slope1 slope1 0 1n
+c_slope2 slope2 0 1n
+c_slope3 slope3 0 1n
+c_mag0 mag0 0 1n
+c_mag1 mag1 0 1n
+c_mag2 mag2 0 1n
+c_mag3 mag3 0 1n
+c_mag4 mag4 0 1n
 
 * ldo input pair
 i_tail vdd_pin ldo_tail dc 1u

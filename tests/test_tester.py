@@ -1,7 +1,35 @@
+import csv
+import math
+from pathlib import Path
+
 import pytest
 
 from vreftrim import tester
+from vreftrim.design import DESIGN
 
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def columns(name):
+    with open(CASES / name, newline="") as handle:
+        rows = list(csv.reader(handle))
+    header, body = rows[0], rows[1:]
+    return [[row[index] for row in body] for index in range(len(header))]
+
+
+def window_means(name, width_s):
+    """The mean in mV of each window of a waveform, the last point of one window being the first of the next."""
+    times, volts = (list(map(float, column)) for column in columns(name))
+    means = []
+    first = 0
+    for index, time in enumerate(times):
+        if time >= times[first] + width_s - 1e-12:
+            means.append(tester.window_mean(times[first:index + 1], volts[first:index + 1]) * 1e3)
+            first = index
+    return means
+
+
+# spiceinit
 
 def test_replays_the_spiceinit_of_the_run(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text("* written for the run\nset num_threads=1\n\noptran 1 0 1 1u 300u 0\n")
@@ -13,3 +41,106 @@ def test_a_missing_spiceinit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     with pytest.raises(tester.SimulationError, match="missing"):
         tester.init_lines()
+
+
+# window mean
+
+def test_window_mean_of_a_known_signal():
+    # 1 us ramp from 450 to 460 mV, then 2 us flat
+    assert tester.window_mean([0, 1e-6, 3e-6], [0.450, 0.460, 0.460]) == pytest.approx(0.4583333333, rel=1e-9)
+
+
+def test_window_mean_of_an_exponential():
+    times, volts = columns("window_settling.csv")
+    # 450 mV plus 20 mV decaying with 5 us, over 100 us
+    expected = 0.450 + 0.020 * 5e-6 / 100e-6 * (1 - math.exp(-20))
+    assert tester.window_mean(times, volts) == pytest.approx(expected, abs=2e-6)
+
+
+def test_window_mean_refuses_a_missing_value():
+    times, volts = columns("window_garbled.csv")
+    with pytest.raises(tester.SimulationError, match="not a number"):
+        tester.window_mean(times, volts)
+
+
+def test_window_mean_refuses_nan_and_short_or_unordered_windows():
+    with pytest.raises(tester.SimulationError, match="NaN"):
+        tester.window_mean([0, 1e-6], [0.45, float("nan")])
+    with pytest.raises(tester.SimulationError, match="at least 2"):
+        tester.window_mean([0], [0.45])
+    with pytest.raises(tester.SimulationError, match="does not increase"):
+        tester.window_mean([0, 2e-6, 1e-6], [0.45, 0.45, 0.45])
+
+
+# settling
+
+def test_settles_on_the_first_window_that_agrees_with_the_one_before():
+    means = window_means("window_settling.csv", 10e-6)
+    asked = []
+
+    def windows():
+        for mean in means:
+            asked.append(mean)
+            yield mean
+
+    value = tester.settle(windows(), DESIGN.settle_tolerance_mv, DESIGN.settle_windows)
+    # windows 4 and 5 differ by 0.019 mV, windows 5 and 6 by 0.003 mV
+    assert len(asked) == 6
+    assert value == pytest.approx(450.0, abs=1e-3)
+
+
+def test_a_repeat_reading_takes_one_window():
+    means = window_means("window_settling.csv", 10e-6)
+    settled = tester.settle(iter(means), DESIGN.settle_tolerance_mv, DESIGN.settle_windows)
+    later = iter(means[6:])
+    assert tester.settle(later, DESIGN.settle_tolerance_mv, DESIGN.settle_windows, previous=settled) == pytest.approx(settled, abs=1e-3)
+    assert next(later) == means[7]
+
+
+def test_a_drifting_output_never_settles():
+    means = window_means("window_drift.csv", 10e-6)
+    # 0.5 mV a window
+    assert means[1] - means[0] == pytest.approx(0.5, rel=1e-6)
+    with pytest.raises(tester.SimulationError, match="agree"):
+        tester.settle(iter(means), DESIGN.settle_tolerance_mv, DESIGN.settle_windows)
+
+
+def test_settling_stops_at_the_window_count():
+    endless = (450.0 + 0.1 * (index % 2) for index in range(1000))
+    with pytest.raises(tester.SimulationError, match="in 5 windows"):
+        tester.settle(endless, 0.01, 5)
+
+
+def test_a_garbled_window_fails():
+    with pytest.raises(tester.SimulationError, match="missing"):
+        tester.settle(iter([450.0, None, 450.0]), 0.01, 5)
+
+
+# trim pins
+
+def test_code_gains():
+    gains = tester.code_gains(DESIGN, 9, 6)
+    assert [gains[source] for source in DESIGN.slope_sources] == [1, 0, 0, 1]
+    assert [gains[source] for source in DESIGN.mag_sources] == [0, 1, 1, 0, 0]
+    for slope, mag in ((16, 13), (8, 32), (-1, 13), (8, True), (8.0, 13)):
+        with pytest.raises(tester.SimulationError, match="outside"):
+            tester.code_gains(DESIGN, slope, mag)
+
+
+# seeded decks
+
+def test_a_seeded_deck_holds_a_nodeset_on_each_node(tmp_path):
+    deck = tmp_path / "trim.spice"
+    deck.write_text("trim deck\n.include fixture.spice\n.end\n")
+    part = tester.SpiceTester(deck, spice=object())
+    seeded = part.seeded_deck("dc", {"vref": 0.45, "xvref.a": 0.2512345678})
+    assert seeded == tmp_path / "trim_dc.spice"
+    assert seeded.read_text().splitlines() == ["trim deck", ".include fixture.spice", ".nodeset v(vref)=0.45",
+                                               ".nodeset v(xvref.a)=0.251234568", ".end"]
+
+
+def test_a_deck_without_end_cannot_be_seeded(tmp_path):
+    deck = tmp_path / "trim.spice"
+    deck.write_text("trim deck\n.include fixture.spice\n")
+    with pytest.raises(tester.SimulationError, match=".end"):
+        tester.SpiceTester(deck, spice=object()).seeded_deck("dc", {"vref": 0.45})

@@ -50,6 +50,15 @@ class Design:
     # readings
     repeat_tolerance_mv: float = 0.3
 
+    # transient readings of the simulated tester
+    # a reading is the mean VREF over one window, once the window agrees with the one before within
+    # settle_tolerance_mv, a thirtieth of the repeat tolerance. A window holds at least window_points steps.
+    window_s: float = 10e-6
+    window_points: int = 4
+    settle_tolerance_mv: float = 0.01
+    settle_windows: int = 50
+    transient_trtol: float = 7.0
+
     # sweeps after trim, each (start, stop, step), the temperatures from the room temperature
     check_supplies: tuple = (1.0, 1.1, 1.2, 1.3)
     supply_sweep: tuple = (1.3, 1.0, -0.1)
@@ -72,7 +81,6 @@ class Design:
 
     # fixture names
     supply_source: str = "vsource"
-    pass_source: str = "v_pass"
     output_node: str = "vref"
     slope_sources: tuple = ("e_slope0", "e_slope1", "e_slope2", "e_slope3")
     mag_sources: tuple = ("e_mag0", "e_mag1", "e_mag2", "e_mag3", "e_mag4")

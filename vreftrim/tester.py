@@ -2,7 +2,8 @@ import ctypes
 import math
 import os
 import re
-from collections import defaultdict, deque
+import shutil
+import tempfile
 from pathlib import Path
 
 from . import measure
@@ -13,8 +14,12 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 # ngspice reports trouble only as text, so every command's output is scanned for these
 TROUBLE = re.compile(r"error|abort|fail|singular|too small|no convergence|not converge|unknown|cannot|can't|could not", re.IGNORECASE)
 HARMLESS = re.compile(r"transient op finished successfully|gmin stepping completed|source stepping completed", re.IGNORECASE)
-# a homotopy that fails is no trouble when a later one completes, which operating_point checks
+# a homotopy that fails is no trouble when a later one completes, which stepped checks
 STEPPING = re.compile(HARMLESS.pattern + r"|gmin stepping failed|source stepping failed|singular matrix|pivot for step", re.IGNORECASE)
+HALTED = re.compile(r"condition met", re.IGNORECASE)
+
+# the end time given to every transient, far beyond any run, whose windows are ended by stop conditions
+RUN_LIMIT_S = 1.0
 
 
 class SimulationError(RuntimeError):
@@ -71,15 +76,37 @@ def init_lines():
 
 
 class Ngspice:
-    """libngspice in this process. The library holds global state, so one instance serves a process."""
+    """libngspice in this process. The library holds global state, so one instance serves one library file."""
 
-    _instance = None
+    _instances = {}
 
     def __new__(cls, library=LIBRARY):
-        if cls._instance is None:
-            cls._instance = super().__new__(cls)
-            cls._instance._start(library)
-        return cls._instance
+        if library not in cls._instances:
+            instance = super().__new__(cls)
+            instance._start(library)
+            cls._instances[library] = instance
+        return cls._instances[library]
+
+    @classmethod
+    def another(cls, index):
+        """A further simulator with circuits of its own, from a private copy of the library.
+
+        A run in one circuit drops the halted transient of every other circuit of the same library,
+        so each transient that must be resumed later needs its own copy.
+        """
+        key = f"copy {index}"
+        if key not in cls._instances:
+            folder = Path(tempfile.mkdtemp(prefix="ngspice_"))
+            try:
+                copy = folder / f"libngspice_{index}.so"
+                shutil.copyfile(LIBRARY, copy)
+                instance = super().__new__(cls)
+                instance._start(str(copy))
+            finally:
+                # the loaded copy stays mapped once its file is gone
+                shutil.rmtree(folder, ignore_errors=True)
+            cls._instances[key] = instance
+        return cls._instances[key]
 
     def _start(self, library):
         self.lib = ctypes.CDLL(library)
@@ -89,6 +116,7 @@ class Ngspice:
         self.sweeps = 0
         self.sweep_points = 0
         self.transient_ops = 0
+        self.windows = 0
 
         def send_char(text, ident, user):
             self.lines.append(text.decode(errors="replace"))
@@ -109,6 +137,8 @@ class Ngspice:
         self.lib.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT, ctypes.c_void_p, ctypes.c_void_p, BACKGROUND, ctypes.c_void_p]
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.lib.ngSpice_Init(*self.callbacks[:3], None, None, self.callbacks[3], None)
@@ -140,54 +170,126 @@ class Ngspice:
         self.command(f"source {deck}")
         self.loaded = True
 
+    def stepped(self, command, output):
+        """Check the homotopies that an operating point went through and count transient operating points."""
+        steps = [line.strip() for line in output if STEPPING.search(line)]
+        if steps and not HARMLESS.search(steps[-1]):
+            raise SimulationError(f"ngspice '{command}': {steps[-1]}")
+        self.transient_ops += sum("transient op finished" in line.lower() for line in steps)
+
     def sweep(self, command, nodes, count):
         """Run a dc sweep and return each node's values, which must number count."""
         before = self.plot()
         output = self.command(command, allow=STEPPING)
-        steps = [line.strip() for line in output if STEPPING.search(line)]
-        if steps and not HARMLESS.search(steps[-1]):
-            raise SimulationError(f"ngspice '{command}': {steps[-1]}")
+        self.stepped(command, output)
         after = self.plot()
         if after == before or not after.startswith("dc"):
             raise SimulationError(f"ngspice '{command}' produced no result")
         self.sweeps += 1
         self.sweep_points += count
-        self.transient_ops += sum("transient op finished" in line.lower() for line in steps)
         values = {node: self.vectors(node, count) for node in nodes}
         self.command(f"destroy {after}")
         return values
 
+    def run_until(self, command, stop_s):
+        """Start or resume a transient and halt it at the first time point past stop_s."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop_s:.12g}")
+        output = self.command(command, allow=STEPPING)
+        self.stepped(command, output)
+        if not any(HALTED.search(line) for line in output):
+            raise SimulationError(f"ngspice '{command}' did not halt at {stop_s:g} s")
+        self.windows += 1
+
+    def names(self):
+        """The vectors of the current plot."""
+        array = self.lib.ngSpice_AllVecs(self.plot().encode())
+        names = []
+        while array and array[len(names)]:
+            names.append(array[len(names)].decode())
+        return names
+
     def vectors(self, name, count):
+        values = self.tail(name, 0)
+        if len(values) != count:
+            raise SimulationError(f"{name} has {len(values)} sweep points, not {count}")
+        return values
+
+    def tail(self, name, start):
+        """The values of a vector of the current plot from index start on, which must be finite."""
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real:
-            raise SimulationError(f"no sweep values for {name}")
-        if info.contents.length != count:
-            raise SimulationError(f"{name} has {info.contents.length} sweep points, not {count}")
-        values = [info.contents.real[index] for index in range(count)]
+            raise SimulationError(f"no values for {name}")
+        length = info.contents.length
+        if length <= start:
+            raise SimulationError(f"{name} has {length} values, none from index {start} on")
+        values = [info.contents.real[index] for index in range(start, length)]
         for value in values:
             if not math.isfinite(value):
                 raise SimulationError(f"{name} is {value}")
         return values
 
 
-class SpiceTester:
-    """A part on the production tester, simulated: one loaded sample, read at any condition and code.
+def window_mean(times, values):
+    """Time average of a waveform, linear between its points, over the span of its points."""
+    try:
+        times = measure.series(times, "times")
+        values = measure.series(values, "values")
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    if len(times) != len(values):
+        raise SimulationError(f"{len(times)} times but {len(values)} values")
+    if len(times) < 2:
+        raise SimulationError(f"a window needs at least 2 points, got {len(times)}")
+    area = 0.0
+    for (before, after), (low, high) in zip(zip(times, times[1:]), zip(values, values[1:])):
+        if after <= before:
+            raise SimulationError(f"time does not increase ({before:g} s then {after:g} s)")
+        area += (after - before) * (low + high) / 2
+    return area / (times[-1] - times[0])
 
-    Readings come from dc sweeps, which step from one solution to the next. A reading sweeps from the room
-    temperature to the hot one (or to its own) twice, the second pass starting where the first ended, and
-    the other values are kept for the readings that follow.
+
+def settle(windows, tolerance, count, previous=None):
+    """The first window mean that agrees with the one before it within tolerance.
+
+    windows yields one mean a window and is asked for at most count of them. previous is the mean of the
+    window before the first, if that window belongs to the same settled state.
     """
+    latest = None
+    for index, latest in zip(range(count), windows):
+        try:
+            latest = measure.number(latest, f"window {index + 1}")
+        except ValueError as error:
+            raise SimulationError(str(error)) from None
+        if previous is not None and abs(latest - previous) <= tolerance:
+            return latest
+        previous = latest
+    raise SimulationError(f"no two windows in a row agree within {tolerance:g} in {count} windows, the last at {latest}")
 
-    def __init__(self, deck, design=DESIGN, spice=None):
+
+def code_gains(design, slope, mag):
+    """The gain, 0 or 1, of each trim pin source for a code pair."""
+    gains = {}
+    for name, code, low, high, sources in (("SLOPE", slope, design.slope_min, design.slope_max, design.slope_sources),
+                                            ("MAG", mag, design.mag_min, design.mag_max, design.mag_sources)):
+        if isinstance(code, bool) or not isinstance(code, int) or not low <= code <= high:
+            raise SimulationError(f"{name} code {code!r} is outside {low} to {high}")
+        for bit, source in enumerate(sources):
+            gains[source] = (code >> bit) & 1
+    return gains
+
+
+class Circuit:
+    """One loaded copy of the deck and the temperature, supply and codes it is set to."""
+
+    def __init__(self, spice, deck, design):
+        self.spice = spice
         self.design = design
-        self.spice = spice or Ngspice()
-        self.deck = Path(deck)
-        self.spice.load(self.deck)
+        spice.load(deck)
         self.gains = {}
-        self.retries = []
+        self.codes = None
         self.temp_c = None
         self.vdd = None
-        self.waiting = defaultdict(deque)
 
     def set_temperature(self, temp_c):
         if temp_c != self.temp_c:
@@ -195,21 +297,149 @@ class SpiceTester:
             self.temp_c = temp_c
 
     def set_supply(self, vdd):
-        if vdd != self.vdd:
-            self.spice.command(f"alter {self.design.supply_source} dc={vdd:.6g}")
-            self.vdd = vdd
+        if vdd == self.vdd:
+            return False
+        self.spice.command(f"alter {self.design.supply_source} dc={vdd:.6g}")
+        self.vdd = vdd
+        return True
 
     def set_codes(self, slope, mag):
+        changed = False
+        for source, gain in code_gains(self.design, slope, mag).items():
+            if self.gains.get(source) != gain:
+                self.spice.command(f"alter {source} gain={gain}")
+                self.gains[source] = gain
+                changed = True
+        self.codes = (slope, mag)
+        return changed
+
+
+class Transient(Circuit):
+    """The part in a transient at one temperature, halted between windows of simulated time.
+
+    A new code pair or supply settles in simulated time from the state at the last one, where an operating
+    point from scratch needs source stepping or the transient operating point. Without nodesets in the deck
+    the part powers up from zero through its start-up cell.
+    """
+
+    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False):
+        super().__init__(spice, deck, design)
+        self.set_temperature(temp_c)
+        self.set_supply(vdd)
+        self.set_codes(slope, mag)
+        self.index = 0
+        self.time_s = 0.0
+        # only the settled state is read, so the steps need not follow the trajectory as closely as the
+        # options of the other runs ask
+        self.spice.command(f"option trtol={design.transient_trtol:g}")
+        step = design.window_s / design.window_points
+        self.window_mv = self.advance(f"tran {step:.6g} {RUN_LIMIT_S:g} 0 {step:.6g}{'' if seeded else ' uic'}")
+        self.settled = False
+
+    def set_temperature(self, temp_c):
+        if self.temp_c is not None and temp_c != self.temp_c:
+            raise SimulationError(f"the transient at {self.temp_c:g} C cannot move to {temp_c:g} C")
+        super().set_temperature(temp_c)
+
+    def set_supply(self, vdd):
+        changed = super().set_supply(vdd)
+        if changed:
+            self.window_mv, self.settled = None, False
+        return changed
+
+    def set_codes(self, slope, mag):
+        changed = super().set_codes(slope, mag)
+        if changed:
+            self.window_mv, self.settled = None, False
+        return changed
+
+    def advance(self, command="resume"):
+        """Run one more window and return its mean VREF in mV."""
+        stop_s = self.time_s + self.design.window_s
+        self.spice.run_until(command, stop_s)
+        # the last point of a window is the first of the next
+        times = self.spice.tail("time", self.index)
+        if times[-1] <= stop_s:
+            raise SimulationError(f"the transient halted at {times[-1]:g} s, before {stop_s:g} s")
+        mean_mv = window_mean(times, self.spice.tail(self.design.output_node, self.index)) * 1e3
+        self.index += len(times) - 1
+        self.time_s = times[-1]
+        return mean_mv
+
+    def settle(self):
+        """The mean VREF in mV of the next window that agrees with the one before it."""
         design = self.design
-        for name, code, low, high, sources in (("SLOPE", slope, design.slope_min, design.slope_max, design.slope_sources),
-                                                ("MAG", mag, design.mag_min, design.mag_max, design.mag_sources)):
-            if isinstance(code, bool) or not isinstance(code, int) or not low <= code <= high:
-                raise SimulationError(f"{name} code {code!r} is outside {low} to {high}")
-            for bit, source in enumerate(sources):
-                gain = (code >> bit) & 1
-                if self.gains.get(source) != gain:
-                    self.spice.command(f"alter {source} gain={gain}")
-                    self.gains[source] = gain
+        windows = (self.advance() for _ in range(design.settle_windows))
+        try:
+            self.window_mv = settle(windows, design.settle_tolerance_mv, design.settle_windows, self.window_mv)
+        except SimulationError as error:
+            raise SimulationError(f"VREF at {self.temp_c:g} C, {self.vdd:g} V, SLOPE {self.codes[0]}, MAG {self.codes[1]} "
+                                  f"has not settled: {error}") from None
+        self.settled = True
+        return self.window_mv
+
+    def state(self, names=None):
+        """The node voltages at the last time point, of every node unless names are given."""
+        if names is None:
+            names = [name for name in self.spice.names() if name != "time" and "#" not in name]
+        return {name: self.spice.tail(name, self.index)[-1] for name in names}
+
+
+class SpiceTester:
+    """A part on the production tester, simulated: one sample, read at any condition and code.
+
+    Each temperature has a transient of its own in its own simulator, which carries the part from one
+    reading to the next. A reading is the mean VREF over a window, once it agrees with the window before.
+    The dc sweeps after the trim run in a further copy of the deck whose nodesets are the settled transient
+    state at their first point, so that Newton converges there directly.
+    """
+
+    def __init__(self, deck, design=DESIGN, spice=None):
+        self.design = design
+        self.deck = Path(deck)
+        if not self.deck.is_file():
+            raise SimulationError(f"deck {self.deck} is missing")
+        self.simulators = [spice or Ngspice()]
+        self.transients = {}
+        self.dc = None
+        self.dc_seed = None
+        self.retries = []
+
+    def simulator(self):
+        index = len(self.transients) + (self.dc is not None)
+        while len(self.simulators) <= index:
+            self.simulators.append(Ngspice.another(len(self.simulators)))
+        return self.simulators[index]
+
+    def seeded_deck(self, label, state):
+        """A copy of the deck with a nodeset on every node."""
+        lines = self.deck.read_text().rstrip().splitlines()
+        if not lines or lines[-1].strip().lower() != ".end":
+            raise SimulationError(f"{self.deck} does not end with .end")
+        nodesets = [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(state.items())]
+        deck = self.deck.with_name(f"{self.deck.stem}_{label}{self.deck.suffix}")
+        deck.write_text("\n".join(lines[:-1] + nodesets + [".end"]) + "\n")
+        return deck
+
+    def transient(self, temp_c, vdd, slope, mag):
+        if temp_c not in self.transients:
+            self.transients[temp_c] = self.start(self.simulator(), temp_c, vdd, slope, mag)
+        return self.transients[temp_c]
+
+    def start(self, spice, temp_c, vdd, slope, mag, fresh=False):
+        """A transient at temp_c, from the settled state of one at another temperature where there is one.
+
+        Newton converges across the temperature step from that state at its own codes and supply, which
+        the new transient takes. Unless fresh, a state at other codes will do. Otherwise the part powers up
+        at the codes asked for.
+        """
+        seeds = [circuit for other, circuit in self.transients.items() if other != temp_c and circuit.settled]
+        matching = [circuit for circuit in seeds if (circuit.vdd, circuit.codes) == (vdd, (slope, mag))]
+        seed = matching[0] if matching else None if fresh or not seeds else seeds[0]
+        if seed is None:
+            return Transient(spice, self.deck, self.design, temp_c, vdd, slope, mag)
+        deck = self.seeded_deck(f"{temp_c:g}c", seed.state())
+        return Transient(spice, deck, self.design, temp_c, seed.vdd, *seed.codes, seeded=True)
 
     def nodes(self):
         nets = {self.design.output_node}
@@ -237,41 +467,84 @@ class SpiceTester:
                 raise SimulationError(f"{held} is {error_mv:+.1f} mV from {reference} at {point}, "
                                       f"more than {self.design.loop_error_limit_mv:g} mV, the loop is out of regulation")
 
+    def read(self, temp_c, vdd, slope, mag):
+        where = f"the reading at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
+        circuit = self.transient(temp_c, vdd, slope, mag)
+        try:
+            circuit.set_supply(vdd)
+            circuit.set_codes(slope, mag)
+            value_mv = circuit.settle()
+        except SimulationError as first:
+            # a code step now and then stalls the transient at timestep too small where a switch tree is
+            # half open, so the transient starts once more at the new codes before the part is given up
+            circuit = self.start(circuit.spice, temp_c, vdd, slope, mag, fresh=True)
+            self.transients[temp_c] = circuit
+            try:
+                circuit.set_supply(vdd)
+                circuit.set_codes(slope, mag)
+                value_mv = circuit.settle()
+            except SimulationError as second:
+                raise SimulationError(f"no settled value for {where} in two attempts: {second}") from first
+            self.retries.append(where)
+        self.check(circuit.state(self.nodes()), where)
+        return value_mv
+
+    def seed_dc(self, temp_c, vdd, slope, mag):
+        """Load the deck for dc sweeps, with nodesets from the settled transient at their first point."""
+        if self.dc is not None and self.dc_seed == (temp_c, vdd, slope, mag):
+            return
+        seed = self.transient(temp_c, vdd, slope, mag)
+        seed.set_supply(vdd)
+        seed.set_codes(slope, mag)
+        seed.settle()
+        self.check(seed.state(self.nodes()), f"the seed of the dc sweeps at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}")
+        deck = self.seeded_deck("dc", seed.state())
+        self.dc = Circuit(self.dc.spice if self.dc else self.simulator(), deck, self.design)
+        self.dc_seed = (temp_c, vdd, slope, mag)
+
     def sweep(self, inner, outer, slope, mag, temp_c=None, vdd=None):
         """Solve every point of a nested dc sweep, inner fastest, and return (inner, outer, node values) for each.
 
-        inner and outer are (source, start, stop, step), and source is temp, the supply or the second pass.
+        inner and outer are (source, start, stop, step), and source is temp or the supply. temp_c and vdd
+        hold whichever of the two is not swept.
         """
         design = self.design
-        if temp_c is not None:
-            self.set_temperature(temp_c)
-        if vdd is not None:
-            self.set_supply(vdd)
-        self.set_codes(slope, mag)
+        first = {inner[0]: inner[1], outer[0]: outer[1]}
+        temp_c = first.get("temp", temp_c)
+        vdd = first.get(design.supply_source, vdd)
+        if temp_c is None or vdd is None:
+            raise SimulationError(f"a sweep of {inner[0]} and {outer[0]} needs a temperature and a supply to start from")
+        self.seed_dc(temp_c, vdd, slope, mag)
+        circuit = self.dc
+        circuit.set_temperature(temp_c)
+        circuit.set_supply(vdd)
+        circuit.set_codes(slope, mag)
+
         inner_values = measure.sweep_values(*inner[1:])
         outer_values = measure.sweep_values(*outer[1:])
         count = len(inner_values) * len(outer_values)
         scale = "temp-sweep" if inner[0] == "temp" else "v-sweep"
         command = "dc " + " ".join(f"{source} {start:.6g} {stop:.6g} {step:.6g}" for source, start, stop, step in (inner, outer))
-        held = [f"{value:g} {unit}" for value, unit in ((self.temp_c, "C"), (self.vdd, "V")) if value is not None]
+        held = [f"{value:g} {unit}" for value, unit, source in ((temp_c, "C", "temp"), (vdd, "V", design.supply_source))
+                if source not in (inner[0], outer[0])]
         where = ", ".join([f"'{command}'"] + held + [f"SLOPE {slope}", f"MAG {mag}"])
         nodes = self.nodes() + [scale]
         try:
-            values = self.spice.sweep(command, nodes, count)
-        except SimulationError as first:
+            values = circuit.spice.sweep(command, nodes, count)
+        except SimulationError as first_error:
             # source stepping fails now and then from one starting state and converges from the next,
             # so a sweep is run once more before the part is given up
             try:
-                values = self.spice.sweep(command, nodes, count)
+                values = circuit.spice.sweep(command, nodes, count)
             except SimulationError as second:
-                raise SimulationError(f"no solution for {where} in two attempts: {second}") from first
+                raise SimulationError(f"no solution for {where} in two attempts: {second}") from first_error
             self.retries.append(where)
         finally:
-            # a temperature sweep leaves the circuit temperature to ngspice
+            # a sweep leaves its swept settings to ngspice
             if "temp" in (inner[0], outer[0]):
-                self.temp_c = None
+                circuit.temp_c = None
             if design.supply_source in (inner[0], outer[0]):
-                self.vdd = None
+                circuit.vdd = None
 
         points = []
         for index in range(count):
@@ -284,12 +557,8 @@ class SpiceTester:
             points.append((inner_value, outer_value, point))
         return points
 
-    def read(self, temp_c, vdd, slope, mag):
-        design = self.design
-        key = (temp_c, vdd, slope, mag)
-        if not self.waiting[key]:
-            far = design.hot_c if temp_c == design.room_c else temp_c
-            inner = ("temp", design.room_c, far, far - design.room_c)
-            for point_temp, _, values in self.sweep(inner, (design.pass_source, 0, 1, 1), slope, mag, vdd=vdd):
-                self.waiting[(point_temp, vdd, slope, mag)].append(values[design.output_node] * 1e3)
-        return self.waiting[key].popleft()
+    def summary(self):
+        simulators = self.simulators
+        return (f"{len(self.transients)} transients, {sum(spice.windows for spice in simulators)} windows, "
+                f"{sum(spice.sweeps for spice in simulators)} dc sweeps of {sum(spice.sweep_points for spice in simulators)} points, "
+                f"{sum(spice.transient_ops for spice in simulators)} transient operating points")
