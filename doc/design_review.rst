@@ -170,3 +170,111 @@ VREF, which the sense tree ties to it without current:
      - 13.2
      - 774.3
      - 152.4
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification with its full sign-off run, a clean-clone CI run,
+the trim bench on a second sample set at ff_hot and small-signal runs of the loops bench's circuit.
+A later reading of the work orders that follow added cases 19 to 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 10
+     - At ss_cold the return ratio at the ota_p output read -180 degrees at 1 mHz, because the
+       rectifier's 500 Ohm closes a second loop from the ota_p output stage through the pin into
+       the mirror sources, which the break does not cut. A low reading at 1.3 V came from an
+       operating point in which the injector had not released.
+     - serious
+     - Each loop's return ratio is taken with the pin held for small signals (a supply-driven run
+       subtracted from each injection run), and the closed loops on the rectifier are shown by
+       current steps into PG and into the MPC3 gate. See Design failures, Core loop read at
+       -180 degrees at ss_cold.
+     - ``loops`` at every corner, supply and code set; ``steps`` rows ``step_core_ring`` and
+       ``step_cascode_ring``
+   * - 11
+     - The M2 diodes had 73 mV of VGS at ff, 85 C, which bent Vref above 50 C (156 ppm/C after
+       trim on one sample).
+     - serious
+     - Diodes twice as dense (2 um by 11 um), with M2 at 100 mV at ff, 85 C, and R1, R2, R3 and the
+       chord points set again. Denser diodes shrink the CTAT slope beyond the slope trim's range
+       (Design failures, Diode drain voltage at ff_hot).
+     - ``core_tc`` prints ``vgs2_hot_mv``; ``tc_trimmed`` on 40 samples at every corner
+   * - 12
+     - The startup bench ran the nominal codes only, and at ss_cold, -40 C with SLOPE 0 the
+       injector never released.
+     - serious
+     - The startup bench runs the nominal and the four corner codes. The comparator now senses a
+       full copy of M1 against a lighter replica, so that the injecting state has no solution at
+       the operating point (Design failures, Injector held on at the operating point).
+     - ``startup``, ``start_released``, ``start_op_released`` and ``start_op_error`` at five code
+       sets; ``make startup-samples``
+   * - 13
+     - The effect of the 100 GOhm node shunt was stated at tt only.
+     - minor
+     - Runs with and without it at ss_cold and ff_hot.
+     - ``make shunt``, recorded in doc/shunt.rst
+   * - 14
+     - The irregular cells vref_ota_p, vref_ota_n and vref_start are typed out by generators.
+     - moderate
+     - Their sheets are to be drawn by hand with equal netlists.
+     - listed in signoff/pending as ``hand_drawn_sheets``
+   * - 15
+     - The rejection at 100 kHz is 13 to 24 dB, under the stretch row.
+     - minor (stretch)
+     - Left for after the specification is met.
+     - ``psrr_100k_stretch``, printed
+   * - 16
+     - The trim bench took 18 to 70 s a sample, because every code pair needed an operating point
+       from scratch.
+     - moderate
+     - One transient a temperature, halted, the trim pins altered and resumed, so that each code
+       pair settles in simulated time; the sweeps after the trim start from nodesets of the
+       settled state.
+     - the CPU table in the README; the CI time of each landing
+   * - 17
+     - At the crossing of ff transistors with wcs passives at 85 C the untrimmed output lay at the
+       top of the magnitude range and the fitted slope code beyond 15.
+     - serious
+     - The ranges are checked at the crossings; a miss is mended or listed.
+     - ``make crossings``, recorded in doc/crossings.rst
+   * - 18
+     - On mismatch samples the DC rejection fell to 48 dB, because MP1 to MP3 ran in the linear
+       region at 1.0 V.
+     - serious
+     - The mirror is 8 um by 8 um, 57 mV over its VDSsat at ss_cold, 1.0 V, with the ota_p
+       compensation following its gate load (Design failures, Mirror in the linear region at
+       1.0 V).
+     - ``psrr_dc_mismatch`` on 10 samples at every corner and supply
+   * - 19
+     - Records made before the sizes settle prove nothing about the final circuit.
+     - serious
+     - The loop measurement, the mirror and the diodes were settled first, and the records are
+       made from the final netlists with the extracted core.
+     - the runs named in doc/crossings.rst and doc/startup_samples.rst
+   * - 20
+     - The new rows and the extracted core add CPU time to a CI whose trim bench already took
+       88 CPU minutes.
+     - serious
+     - The trim bench was made faster first, and the README gives the CPU time of every bench.
+     - the CI time of each landing
+   * - 21
+     - A planted fault inside vref_core is followed by the model, and once the core is drawn a
+       schematic patch does not reach the simulated netlist.
+     - serious
+     - The model's fault sits where the whole circuit sees it and the block runs do not.
+     - the model's ``[[fault]]``, listed in signoff/pending with the model
+   * - 22
+     - One passing and one failing layout per rule cannot catch a script that applies one spacing
+       to every layer, ignores the run length or measures LU.b from the nearest edge.
+     - moderate
+     - Cases just inside and just outside each spacing, width and run condition, and a long N+
+       strip, built from coordinates at test time.
+     - tests/test_rules.py

@@ -57,33 +57,69 @@ transient at ss_cold, -40 C, 1.0 V, nominal codes). Widening the mirror from 2 u
 gave the same headroom, but the ``loops`` bench at tt then showed the core loop at -180 degrees
 below 1 Hz with 105 dB of gain, although the circuit settles in every transient. The turn-over
 appears at 3 um and not at 2 um, with or without the start-up cell and whatever the bias leg and
-MPB. Its cause is not understood yet, so the mirror stays at 2 um, where the core loop has
-78 degrees of margin at tt.
+MPB. The mirror stayed at 2 um then; the cause was the loops bench's own second loop through the
+supply (Core loop read at -180 degrees at ss_cold), and the mirror was later widened (Mirror in the
+linear region at 1.0 V).
 
 The force switches later became 0.3 um NMOS and 8 um PMOS halves with their wells on X (see Supply
 rejection at ff_hot). DC operating points at ss_cold, -40 C, 1.0 V then give a drop of 65.6 mV at
 the nominal codes and 108.8 mV at slope 15, magnitude 0, with 152 to 227 mV across MPC3 (table in
 the design review). The drop still exceeds the 60 mV of the plan at the low magnitude codes.
-
 Core loop read at -180 degrees at ss_cold
 -----------------------------------------
 
-At ss_cold the ``loops`` bench reads the core return ratio at -180 degrees at 1 mHz for some code
-sets: the nominal codes at 1.0 and 1.2 V (130 and 105 dB) and slope 15 at both magnitude ends at
-every supply (135, 105 and 102 dB at 1.0, 1.2 and 1.3 V). It prints no core margin there, so those
-runs give no value. The other code sets at the same corner read 49 to 83 dB at 0 degrees and 70 to
-82 degrees of margin (the full sign-off run of the README's table). The nominal codes at 1.2 V read
-46 dB at 0 degrees and 85 degrees of margin in an earlier run of the same circuit that differed only
-in the settings of the transient operating point; the core current agreed to 1 nA and the cascode
-loop to 0.4 degrees between the two runs, so the reading turns over on small differences in the
-operating point. A loop gain formed as the difference of the two branch transfers (into node A and into the slope tap) can swing this
-widely with code and supply. But a positive DC loop gain of 130 dB would make the operating point
-unstable, and 2 s transients from the operating points at ss_cold, -40 C, nominal codes, 1.0 and
-1.2 V, hold VREF within 0.1 uV (ngspice runs of the ``psrr`` bench's circuit, continued from its
-operating point). On one earlier netlist at 1.2 V the voltage-injection ratio read 105 dB at
--180 degrees where the two-injection return ratio read 46 dB at 0 degrees. The reading is not
-understood; the rows ``pm_core_loop``, ``pm_cascode_loop`` and ``core_conducts_loops`` stay open at
-ss_cold.
+At ss_cold the ``loops`` bench read the core return ratio at -180 degrees at 1 mHz for some code
+sets, while transients from the same operating points held still. The break at the ota_p output
+does not cut a second loop that closes through the supply. The output stage of ota_p draws a
+current that depends on its output, and the rectifier's 500 Ohm turns that current into a step on
+the pin, which the sources of MP1 to MP4 see. That loop has a DC gain near 1.35 at ss_cold, so the
+reading at the break was the product of both loops and could turn over on small changes of the
+operating point. The turn-over seen at tt when the mirror was 3 um or wider (Force tree drop and
+cascode headroom at ss_cold) is the same path, since a wider mirror has more gm from its sources.
+
+The ``loops`` bench now finds each operating point on the rectifier, then holds the pin at its
+operating value through 1 Ohm for the ac runs alone. A hold of 1 mOhm stalled the transient
+operating point of the ac runs with "timestep too small", because with the 1 nF at the pin it
+leaves a time constant of 1 ps. The closed loops on the rectifier are shown by the ``steps`` bench,
+which steps a small current into each amplifier output.
+
+A low core-loop reading at 1.3 V (45 dB, with 97 dB by voltage injection at the same point) came
+from operating points in which the start-up injector had not released (see Injector held on at the
+operating point). The comparator of vref_start then sits at its balance point, so its sense of PG
+through MPR and MPH drives the injector MINJ back into PG with high gain, a local loop at the
+amplifier output that Tian's method counts and voltage injection does not. With the widened mirror
+and the old injector, the ss_cold, 1.0 V operating point at the nominal codes had MINJ sinking
+517 nA from PG and the bench read 58 dB; once the injector released there, the same bench read
+100 to 103 dB at ss_cold.
+
+Mirror in the linear region at 1.0 V
+------------------------------------
+
+The supply rejection on mismatch samples fell to 48 dB at tt. MP1 to MP3 were 2 um by 8 um at
+1.1 uA, in strong inversion with a VDSsat of 0.28 V at tt, and ran with 0.25 V across them at 1.0 V,
+so that gm/gds was near 7 and any mismatch of the drain voltages set by MPC1, MPC2 and loop 2 moved
+the mirror ratios with the supply. The mirror is now 8 um by 8 um (MP4 4 um by 8 um). At ss_cold,
+1.0 V and the nominal codes MP1 to MP3 then carry 1.0 uA with 202 mV across them against a VDSsat
+of 144 mV, and gm/gds is 98 (operating point of the ``psrr`` bench's circuit).
+
+The mirror's gate load at PG grew four times, and the core loop's margin at ss_cold, 1.2 V fell to
+30 degrees at 1.45 MHz with the old compensation. The ota_p Miller capacitor went from 1.5 to
+3 pF and its nulling resistor from 83 to 42 kOhm, which gave 70 degrees at 0.81 MHz in the same run.
+
+Injector held on at the operating point
+---------------------------------------
+
+After the mirror and the diodes changed, the DC operating point at ss_cold, 1.0 V and the nominal
+codes still had the injector on (s at 0.85 V, 517 nA into PG), with the supply rejection at 52 to
+57 dB at ss_cold. Denser diodes leave M1 a smaller part of the branch current (0.16 uA of 1.0 uA),
+and the comparator of vref_start compared half a copy of M1 (78 nA) against the replica (63 nA
+while injecting) and the keeper (25 nA). Both states of the hysteresis then solved at the
+operating point. MSA is now a full copy of M1 and the replica legs MPR and MPH are 0.3 um by 26 um
+(14 nA each), so that at ss_cold, 1.2 V and SLOPE 0, where M1 carries least (120 nA), MSA sinks
+twice what the injecting replica and the keeper source, and the injecting state has no solution at
+the operating point. The start-up transients at ss_cold then release at all five code sets and
+both temperatures and settle in 38 to 60 us.
+
 
 Gate leakage of the force switches set the supply rejection
 ----------------------------------------------------------
@@ -113,14 +149,33 @@ A first injector with a 0.3 um by 20 um keeper never released at tt. The keeper 
 0.3 uA into the release node, as much as the copy of M1 could sink, so the node stayed at 0.66 V and
 the injector kept pulling on the mirror gates, moving Vref by 5 mV. The keeper was made 0.15 um by
 40 um as a stop-gap, and the injector was then redesigned with a replica comparison.
-
 Diode drain voltage at ff_hot
 -----------------------------
 
-At ff_hot, 85 C, the gate-source voltage of the M2 diodes falls to about 73 mV, which is also their
-drain voltage. That is under four thermal voltages, so their current drops below the saturated
-value and Vref falls about 5 mV between 50 and 85 C (3-point box of 93 ppm/C from the ``core_tc``
-bench at ff_hot). A denser diode raises VGS and is the planned fix, which also moves R1/R2.
+At ff_hot, 85 C, the gate-source voltage of the M2 diodes fell to about 73 mV, which is also their
+drain voltage. That is under four thermal voltages, so their current dropped below the saturated
+value and Vref fell about 5 mV between 50 and 85 C (3-point box of 147 ppm/C from the ``core_tc``
+bench at ff_hot, and 156 ppm/C after trim on one ff_hot sample).
+
+Denser diodes raise VGS, but they also take M1 towards moderate inversion, where the slope of VGS1
+at its own PTAT current shrinks. ``core_tc`` runs with the same branch current gave a VGS1 slope
+of -0.47 mV/K at 4 um by 6 um, -0.27 at twice the density and -0.14 at 2 um by 8 um, where M2 keeps
+130 mV at ff, 85 C. At that last density the best R1/R2 was 0.31 at tt and 0.23 at ff_hot, a spread
+of 30% that the slope trim of +-8% cannot cover, and the CTAT current would be ten times the PTAT
+current. The diodes are now 2 um by 11 um, twice as dense as before at the same branch current,
+with R1, R2 and R3 set again from the ``core_tc`` sweep: M2 keeps 100 mV (3.2 thermal voltages) at
+ff, 85 C, which cuts the lost current from about 9% to 4%, and the untrimmed 3-point box at ff_hot
+fell to 63 ppm/C.
+
+Core temperature sweep locked on a second crossing
+--------------------------------------------------
+
+With the widened mirror the ``core_tc`` sweep of the mirror gate reaches far higher currents, and
+at ss_cold, -40 C, the slope tap crossed node A a second time near 18 uA, where the cascodes leave
+saturation. The bench took the last crossing and printed 932 mV for Vref at -40 C. It now takes the
+last crossing at which the tap rises through node A, which is the operating point, since the
+crossing at high current falls.
+
 
 Output filter charged through the sense tree
 --------------------------------------------

@@ -1,9 +1,10 @@
 * bench fixture, included beside cells/vref_top.spice
 
 * rectifier model
+.param rectifier_ohms = 500
 vsupply supply_dc 0 dc {vdd*(1 - ramp_on)} ac {supply_ac} pwl(0 {vdd*(1 - ramp_on)} {ramp_time} {vdd})
 vripple supply supply_dc dc 0 sin(0 {ripple_pp/2} 100k)
-rrectifier supply pin 500
+rrectifier supply pin {rectifier_ohms}
 crectifier pin 0 1n
 
 * supply current of the ip alone

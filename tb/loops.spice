@@ -14,10 +14,6 @@ loop gain of the core and regulated-cascode loops at the nominal and the corner 
 .include tb/loops_fixture.spice
 .include tb/fixture.spice
 
-* stiff pin for the ac runs, open while the operating point is found on the rectifier
-vhold hold 0 dc 0
-rhold pin hold 1T
-
 xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top_loops
 
 .control
@@ -46,12 +42,15 @@ while index lt 5
   end
   echo "core_ua = $&core_dc_ua"
 
-  * the pin is held at its operating value for the ac runs: through the rectifier's 500 ohm the
-  * ota_p output stage moves the mirror sources, a second loop that a break at the amplifier
-  * output does not cut
-  let pin_op = v(pin)
-  alter vhold dc = pin_op
-  alter rhold = 1m
+  * each loop is measured with the pin held for small signals: through the rectifier's 500 ohm the
+  * ota_p output stage moves the mirror sources, a second loop that a break at the amplifier output
+  * does not cut. Holding the pin in the circuit itself leaves the transient operating point
+  * unsolved, so a run driven from the supply source is subtracted from each injection run in the
+  * ratio that cancels its pin voltage, which is the same linear circuit with the pin held
+  alter vsupply acmag = 1
+  ac dec 20 1m 100meg
+  alter vsupply acmag = 0
+  set supply_plot = $curplot
   foreach loop core cascode
     * voltage then current injection at the amplifier output
     alter v.xdut.vprobe_{$loop} acmag = 1
@@ -61,10 +60,15 @@ while index lt 5
     alter i.xdut.iprobe_{$loop} acmag = 1
     ac dec 20 1m 100meg
     alter i.xdut.iprobe_{$loop} acmag = 0
-    let v1 = {$voltage_plot}.v(xdut.{$loop}_amp_out)
-    let i1 = {$voltage_plot}.v.xdut.vprobe_{$loop}#branch
-    let v2 = v(xdut.{$loop}_amp_out)
-    let i2 = v.xdut.vprobe_{$loop}#branch
+    let supply_pin = {$supply_plot}.v(pin)
+    let supply_out = {$supply_plot}.v(xdut.{$loop}_amp_out)
+    let supply_branch = {$supply_plot}.v.xdut.vprobe_{$loop}#branch
+    let held_v = {$voltage_plot}.v(pin)/supply_pin
+    let held_i = v(pin)/supply_pin
+    let v1 = {$voltage_plot}.v(xdut.{$loop}_amp_out) - held_v*supply_out
+    let i1 = {$voltage_plot}.v.xdut.vprobe_{$loop}#branch - held_v*supply_branch
+    let v2 = v(xdut.{$loop}_amp_out) - held_i*supply_out
+    let i2 = v.xdut.vprobe_{$loop}#branch - held_i*supply_branch
     * return ratio by tian's method
     let loop_gain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
     let gain_db = db(loop_gain)
@@ -99,7 +103,6 @@ while index lt 5
       end
     end
   end
-  alter rhold = 1T
   let index = index + 1
 end
 

@@ -4,10 +4,10 @@ import sys
 from pathlib import Path
 
 # step times and windows, matching tb/steps.spice
-STEPS = {"core": (1, 20e-6), "cascode": (2, 60e-6)}
-BASELINE = 5e-6
-WINDOW = 35e-6
-FINAL = 5e-6
+STEPS = {"core": (1, 8e-6), "cascode": (2, 25e-6)}
+BASELINE = 3e-6
+WINDOW = 15e-6
+FINAL = 3e-6
 SETTLE_FRACTION = 0.1
 CODE_SETS = 5
 
@@ -70,9 +70,9 @@ def ring(times, values, at):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for index in range(CODE_SETS):
-        columns = read_columns(folder / f"steps_{index}.txt")
+        columns = read_columns(folder / f"steps_{index}")
         if len(columns) != 4:
-            raise StepError(f"steps_{index}.txt has {len(columns)} columns, not time, pg, ng and vref")
+            raise StepError(f"steps_{index} has {len(columns)} columns, not time, pg, ng and vref")
         times = columns[0]
         for loop, (column, at) in STEPS.items():
             fraction, peak, settle = ring(times, columns[column], at)

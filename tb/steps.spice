@@ -7,9 +7,9 @@ closed loops on the rectifier model: small current steps into the core and casco
 .param supply_ac = 0
 .param ripple_pp = 0
 .param step_core = 50n
-.param step_core_at = 20u
+.param step_core_at = 8u
 .param step_cascode = 50n
-.param step_cascode_at = 60u
+.param step_cascode_at = 25u
 
 .include tb/loops_fixture.spice
 .include tb/fixture.spice
@@ -30,19 +30,20 @@ while index lt 5
   alterparam slope = $&slope_code
   alterparam mag = $&mag_code
   reset
-  tran 20n 100u 0 20n
+  tran 20n 42u 0 20n
 
   let run_end = time[length(time) - 1]
-  if run_end < 99.9u
+  if run_end < 41.9u
     echo "error: slope $&slope_code mag $&mag_code, transient stopped early"
     quit 1
   end
   let core_start = 0
-  meas tran core_start avg v(core_ua) from=10u to=19u
+  meas tran core_start avg v(core_ua) from=4u to=7.9u
   echo "core_ua = $&core_start"
 
   * one file a code set, read by tb/steps.py
-  wrdata steps_$&index.txt v(xdut.pg) v(xdut.ng) v(vref)
+  set step_file = "steps_$&index"
+  wrdata $step_file v(xdut.pg) v(xdut.ng) v(vref)
   let index = index + 1
 end
 quit 0

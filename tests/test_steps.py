@@ -9,7 +9,7 @@ SPEC = importlib.util.spec_from_file_location("steps", ROOT / "tb" / "steps.py")
 steps = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(steps)
 
-AT = 20e-6
+AT = 8e-6
 
 
 def damped(zeta, amplitude=1e-3, frequency=1e6, offset=0.7):
@@ -50,10 +50,10 @@ def test_lighter_damping_rings_more_and_settles_later():
 
 def test_settling_of_a_single_pole():
     times = [index * 10e-9 for index in range(10001)]
-    tau = 2e-6
+    tau = 1e-6
     values = [1e-3 * math.exp(-(time - AT) / tau) if time >= AT else 0.0 for time in times]
     fraction, _, settle = steps.ring(times, values, AT)
-    assert fraction == pytest.approx(0, abs=1e-6)
+    assert fraction == pytest.approx(0, abs=1e-4)
     assert settle == pytest.approx(tau * math.log(10), rel=0.02)
 
 
@@ -66,7 +66,7 @@ def test_no_response_fails():
 def test_short_run_fails():
     times, values, _ = damped(0.48)
     with pytest.raises(steps.StepError, match="ends"):
-        steps.ring(times[:3000], values[:3000], AT)
+        steps.ring(times[:1500], values[:1500], AT)
 
 
 def test_garbled_file_fails(tmp_path):

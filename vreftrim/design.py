@@ -30,15 +30,15 @@ class Design:
     slope_probe_codes: tuple = (4, 12)
     # changes per code at 450 mV, chord_per_code_mv and room_per_code_mv of the trim bench on the nominal
     # sample at tt
-    chord_per_slope_mv: float = 1.215
-    room_per_slope_mv: float = 4.578
+    chord_per_slope_mv: float = 1.728
+    room_per_slope_mv: float = 5.921
     slope_tolerance: float = 0.30
     # the chord is aimed away from zero because a zero 27 to 85 C chord pushes the vertex of the curvature
     # to 56 C, and the best aim moves with the process. Each point pairs vref_untrimmed_mv with chord_best_mv
     # of the trim bench on the nominal sample of ff_hot, tt and ss_cold, from a run with the previous points;
-    # with these points the nominal samples trim to SLOPE 10, 9 and 9 and box TCs of 108, 43 and 18 ppm/C.
+    # with the previous points the nominal samples trimmed to SLOPE 6, 8 and 9 and box TCs of 51, 50 and 49 ppm/C.
     # The target is interpolated between the points.
-    chord_points: tuple = ((416.89, -4.776), (449.16, -0.630), (483.88, 1.059))
+    chord_points: tuple = ((417.32, 0.636), (448.34, 2.399), (481.87, 2.393))
 
     # magnitude trim, Vref proportional to mag_offset + mag_step * MAG
     mag_min: int = 0
