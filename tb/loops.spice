@@ -29,18 +29,7 @@ while index lt 5
   alterparam slope = $&slope_code
   alterparam mag = $&mag_code
   reset
-  op
-
-  * a failed op leaves the previous ac plot current, so a vector longer than one point marks it
-  let core_points = 0
-  let core_dc_ua = -1
-  let core_points = length(v(core_ua))
-  let core_dc_ua = v(core_ua)
-  if core_points ne 1
-    echo "error: slope $&slope_code mag $&mag_code, no operating point"
-    quit 1
-  end
-  echo "core_ua = $&core_dc_ua"
+  set keepopinfo
 
   * each loop is measured with the pin held for small signals: through the rectifier's 500 ohm the
   * ota_p output stage moves the mirror sources, a second loop that a break at the amplifier output
@@ -50,16 +39,42 @@ while index lt 5
   alter vsupply acmag = 1
   ac dec 20 1m 100meg
   alter vsupply acmag = 0
+
+  * keepopinfo, which reset drops, leaves the operating point of the ac run in the plot before it
   set supply_plot = $curplot
+  setplot previous
+  let core_points = length(v(core_ua))
+  let core_dc_ua = v(core_ua)
+  set core_dc = "$&core_dc_ua"
+  setplot $supply_plot
+  if core_points ne 1
+    echo "error: slope $&slope_code mag $&mag_code, no operating point"
+    quit 1
+  end
+  echo "core_ua = $core_dc"
   foreach loop core cascode
     * voltage then current injection at the amplifier output
     alter v.xdut.vprobe_{$loop} acmag = 1
     ac dec 20 1m 100meg
     set voltage_plot = $curplot
     alter v.xdut.vprobe_{$loop} acmag = 0
+    setplot previous
+    let core_check = v(core_ua)
+    set core_check_v = "$&core_check"
+    setplot $voltage_plot
     alter i.xdut.iprobe_{$loop} acmag = 1
     ac dec 20 1m 100meg
     alter i.xdut.iprobe_{$loop} acmag = 0
+    set current_plot = $curplot
+    setplot previous
+    let core_check = v(core_ua)
+    set core_check_i = "$&core_check"
+    setplot $current_plot
+    * each ac run solves its own operating point, which must be the one of the supply run
+    if abs($core_check_v/$core_dc - 1) gt 0.005 | abs($core_check_i/$core_dc - 1) gt 0.005
+      echo "error: slope $&slope_code mag $&mag_code, the operating point of a $loop injection run differs"
+      quit 1
+    end
     let supply_pin = {$supply_plot}.v(pin)
     let supply_out = {$supply_plot}.v(xdut.{$loop}_amp_out)
     let supply_branch = {$supply_plot}.v.xdut.vprobe_{$loop}#branch

@@ -25,20 +25,21 @@ while index lt 5
   alterparam slope = $&slope_code
   alterparam mag = $&mag_code
   reset
-  op
+  * reset drops keepopinfo; a failed operating point stops the ac run with an error, which voids the run
+  set keepopinfo
+  ac dec 20 1m 10meg
+  set ac_plot = $curplot
 
-  * a failed op leaves the previous ac plot current, so a vector longer than one point marks it
-  let core_points = 0
-  let core_dc_ua = -1
+  * keepopinfo leaves the operating point of the ac run in the plot before it, one point long
+  setplot previous
   let core_points = length(v(core_ua))
   let core_dc_ua = v(core_ua)
+  set core_dc = "$&core_dc_ua"
+  setplot $ac_plot
   if core_points ne 1
-    echo "error: slope $&slope_code mag $&mag_code, no operating point"
+    echo "error: slope $&slope_code mag $&mag_code, no operating point beside the ac run"
     quit 1
   end
-  set core_dc = "$&core_dc_ua"
-
-  ac dec 20 1m 10meg
   let core_dc_ua = $core_dc
   let rejection = -db(v(vref)/v(pin))
   let psrr_dc = -1000
