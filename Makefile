@@ -3,8 +3,9 @@ CELLS := vref_core vref_ota_p vref_ota_n vref_start vref_cap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+RECORD_JOBS ?= 2
 
-.PHONY: all netlists schematics whole check signoff rules test core-tc clean
+.PHONY: all netlists schematics whole check signoff rules test core-tc crossings startup-samples shunt clean
 
 all: netlists whole
 
@@ -26,6 +27,16 @@ whole: netlists
 
 core-tc: netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
+
+# records too long for CI, each written to doc/ from its own runs in build/records
+crossings: netlists
+	$(PYTHON) tb/records.py crossings -j $(RECORD_JOBS)
+
+startup-samples: netlists
+	$(PYTHON) tb/records.py startup-samples -j $(RECORD_JOBS)
+
+shunt: netlists
+	$(PYTHON) tb/records.py shunt -j $(RECORD_JOBS)
 
 check: netlists signoff rules test
 

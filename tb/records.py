@@ -1,0 +1,600 @@
+#!/usr/bin/env python3
+import argparse
+import datetime
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/vref.toml"
+CROSSINGS = "tb/crossings.toml"
+RUNS = Path("build/records")
+
+SUPPLIES = (1.0, 1.2, 1.3)
+SHUNT_CORNERS = ("ss_cold", "ff_hot")
+SHUNT_OPTION = re.compile(r'(?m)^(options\s*=\s*".*?)\s*\brshunt=[^\s"]+')
+STARTUP_CORNER = "ss_cold"
+STARTUP_VDD = 1.0
+STARTUP_TEMPS = (-40, 85)
+STARTUP_SAMPLES = 40
+
+# figures as the benches echo them; ngspice prints its own measures padded ('name    =  value'), and
+# those intermediate results are left out of the records
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+NGSPICE_FAULT = re.compile(r"(?i)^error\b|timestep too small|singular matrix|no convergence|aborted")
+ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+NETLISTS = re.compile(r"^Not a sign-off\. (.*?); runs in ", re.M)
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# configuration
+
+def configuration(path, seen=()):
+    """The entries of a configuration with those of its includes, lists joined."""
+    path = ROOT / path
+    if path in seen:
+        raise RecordError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+        entries = tomllib.loads(text)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    merged = {}
+    include = entries.pop("include", None)
+    for part in [include] if isinstance(include, str) else include or []:
+        merged = join(merged, configuration(part, (*seen, path)))
+    return join(merged, entries)
+
+
+def join(first, second):
+    merged = dict(first)
+    for key, value in second.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        elif isinstance(value, dict) and isinstance(merged.get(key), dict):
+            merged[key] = join(merged[key], value)
+        else:
+            merged[key] = value
+    return merged
+
+
+def limits(config):
+    """Each figure's limits, 'bench.figure' to a list of (row, text)."""
+    found = {}
+    for row in config.get("spec", []):
+        bounds = []
+        if "min" in row:
+            bounds.append(f"≥ {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"≤ {row['max']:g}")
+        text = ", ".join(bounds) + " (stretch)" * bool(row.get("stretch"))
+        found.setdefault(row.get("figure", ""), []).append((row["name"], text))
+    return found
+
+
+def without_shunt(text):
+    """The configuration's text with rshunt taken out of its simulator options."""
+    stripped, count = SHUNT_OPTION.subn(r"\1", text)
+    if count != 1:
+        raise RecordError(f"expected one rshunt in the [spice] options, found {count}")
+    return stripped
+
+
+# runs
+
+def simulate(config, bench, corner, out, target, at=(), samples=0, jobs=2):
+    """One signoff sim, with its output and exit status kept beside the run folder."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(samples),
+               "--out", str(out), "-j", str(jobs)]
+    for name, values in at:
+        command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
+    print(" ".join(command), flush=True)
+    started = now()
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / out
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(completed.stdout + completed.stderr)
+    record = {"target": target, "command": command, "bench": bench, "corner": corner, "config": str(config),
+              "exit": completed.returncode, "started": started, "finished": now()}
+    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(completed.stdout.rstrip(), flush=True)
+
+
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
+
+
+@dataclass
+class Point:
+    folder: Path
+    temp: float
+    vdd: float
+    sample: int
+    values: dict
+    messages: list
+
+
+@dataclass
+class Run:
+    folder: Path
+    record: dict
+    points: list
+    rows: dict
+    netlists: str
+    faults: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+
+    @property
+    def failed(self):
+        return self.record["exit"] != 0 or bool(self.faults)
+
+
+def figures(text, source="the log"):
+    """Every 'name = number' line, name to a list of values; nan and inf become None."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            number = float(word)
+        except ValueError:
+            raise RecordError(f"{source}: '{line.strip()}' is not a number") from None
+        values.setdefault(name, []).append(number if math.isfinite(number) else None)
+    return values
+
+
+def messages(text, bench):
+    """The lines in which a bench or ngspice says that something failed."""
+    own = re.compile(rf"(?i)^{re.escape(bench)}( bench)?: ")
+    return [line.strip() for line in text.splitlines() if own.match(line.strip()) or NGSPICE_FAULT.search(line.strip())]
+
+
+def read_point(folder, bench):
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    decks = [folder / name for name in ("run.sp", "header.spice") if (folder / name).is_file()]
+    if len(logs) != 1 or not decks:
+        raise RecordError(f"{folder}: no log or no deck of the run")
+    text = logs[0].read_text(errors="replace")
+    deck = decks[0].read_text(errors="replace")
+    temp = re.search(r"(?m)^\.temp\s+(\S+)", deck)
+    vdd = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", deck)
+    if not temp or not vdd:
+        raise RecordError(f"{decks[0]}: no .temp or vdd line")
+    sample = re.search(r"_sample_(\d+)$", folder.name)
+    try:
+        conditions = float(temp[1]), float(vdd[1])
+    except ValueError:
+        raise RecordError(f"{decks[0]}: garbled .temp or vdd line") from None
+    return Point(folder, *conditions, int(sample[1]) if sample else 0,
+                 figures(text, logs[0]), messages(text, bench))
+
+
+def read_run(folder):
+    """A run folder left by simulate(); anything missing or garbled raises RecordError."""
+    folder = ROOT / folder
+    try:
+        record = json.loads((folder / "record.json").read_text())
+        bench, exit_status = record["bench"], int(record["exit"])
+        output = (folder / "sim.log").read_text()
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{folder}: the run's record cannot be read ({error})") from None
+    points = sorted((read_point(point, bench) for point in (folder / "spec" / bench).glob("*") if point.is_dir()),
+                    key=lambda point: (point.sample, point.temp, point.vdd))
+    netlists = NETLISTS.search(output)
+    rows = {}
+    for line in output.splitlines():
+        if match := ROW.match(line):
+            rows[match[1]] = (match[2], match[3])
+    run = Run(folder, record, points, rows, netlists[1] if netlists else "")
+    if not points or not netlists:
+        # signoff refused or stopped before any simulation: its own words are the record
+        if exit_status == 0:
+            raise RecordError(f"{folder}: signoff sim exited 0 but left no runs")
+        run.faults = [line for line in output.splitlines() if line.strip()][-3:] or ["signoff sim printed nothing"]
+        return run
+    for line in output.splitlines():
+        if ROW.match(line):
+            if verdict(ROW.match(line)[2]) not in ("met", "measured"):
+                run.misses.append(line.strip())
+        elif re.search(r"runs? failed|; see \S+$", line):
+            run.faults.append(line.strip())
+    return run
+
+
+def verdict(status):
+    return status.removesuffix(" on the schematic").strip()
+
+
+def netlist_words(runs, cells):
+    """'schematic' or 'extracted' netlists, from what each run said it simulated."""
+    said = {run.netlists for run in runs if run.netlists}
+    if not said:
+        raise RecordError("no run says which netlists it simulated")
+    phrases = []
+    for words in sorted(said):
+        if words.startswith("Schematic of "):
+            schematic = [cell.strip() for cell in words[len("Schematic of "):].split(",")]
+            extracted = [cell for cell in cells if cell not in schematic]
+            phrase = "schematic netlists" if not extracted else \
+                f"extracted netlists of {', '.join(extracted)} with schematic netlists of {', '.join(schematic)}"
+        else:
+            phrase = "extracted netlists"
+        phrases.append(phrase)
+    return " and ".join(phrases)
+
+
+def run_dates(runs):
+    days = sorted({run.record["started"][:10] for run in runs} | {run.record["finished"][:10] for run in runs})
+    return days[0] if len(days) == 1 else f"{days[0]} to {days[-1]}"
+
+
+def provenance(target, runs, cells):
+    return (f"Every figure comes from ``make {target}``, run on {run_dates(runs)} on the "
+            f"{netlist_words(runs, cells)}. The run folders are in ``{RUNS}/{target}``.")
+
+
+# figures
+
+def number(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def spread(values):
+    """A value, or the range of several, as text."""
+    found = [value for value in values if value is not None]
+    if not found:
+        return "none"
+    low, high = min(found), max(found)
+    text = number(low) if low == high else f"{number(low)} to {number(high)}"
+    gaps = len(values) - len(found)
+    return text + f", none at {gaps} of {len(values)}" * bool(gaps)
+
+
+def worst(entries, key, largest):
+    """The worst entry by key, and the entries that gave no value; the first of equals wins."""
+    valued = [entry for entry in entries if entry.get(key) is not None]
+    missing = [entry for entry in entries if entry.get(key) is None]
+    if not valued:
+        return None, missing
+    pick = max if largest else min
+    return pick(valued, key=lambda entry: entry[key]), missing
+
+
+def table(header, rows):
+    """An RST list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {cell(row[0])}")
+        lines += [f"     - {cell(item)}" for item in row[1:]]
+    return lines + [""]
+
+
+def cell(text):
+    text = str(text).replace("\n", " ").strip()
+    return text if text else " "
+
+
+def section(title, level="-"):
+    return [title, level * len(title), ""]
+
+
+def write(path, lines):
+    (ROOT / path).write_text("\n".join(lines).rstrip() + "\n")
+    print(f"wrote {path}")
+
+
+# crossings
+
+def crossing_corners():
+    own = configuration(CROSSINGS)
+    main = {corner["name"] for corner in configuration(CONFIG).get("corner", [])}
+    corners = [corner for corner in own.get("corner", []) if corner["name"] not in main]
+    if not corners:
+        raise RecordError(f"{CROSSINGS} adds no corners")
+    return corners
+
+
+def crossing_runs(config):
+    """(bench, corner, at, out) of every crossing run."""
+    for corner in crossing_corners():
+        for bench in config.get("bench", []):
+            name = bench["name"]
+            if "command" in bench:
+                at = ()
+            elif name == "psrr":
+                at = (("vdd", SUPPLIES), ("temp", (corner["temp"],)))
+            else:
+                at = (("vdd", (corner["vdd"],)), ("temp", (corner["temp"],)))
+            yield name, corner["name"], at, RUNS / "crossings" / corner["name"] / name
+
+
+def crossings(simulating, jobs):
+    config = configuration(CONFIG)
+    plan = list(crossing_runs(config))
+    if simulating:
+        for bench, corner, at, out in plan:
+            simulate(CROSSINGS, bench, corner, out, "crossings", at, 0, jobs)
+    runs = [read_run(out) for *_, out in plan]
+    corners = crossing_corners()
+    write("doc/crossings.rst", crossings_document(config, corners, runs))
+    return runs
+
+
+def crossings_document(config, corners, runs):
+    bounds = limits(config)
+    names = [corner["name"] for corner in corners]
+    by_bench = {}
+    for run in runs:
+        by_bench.setdefault(run.record["bench"], {})[run.record["corner"]] = run
+
+    lines = section("Crossings of the corners", "=")
+    lines += [
+        "The sign-off corners pair the slow process with the cold end at 1.0 V and the fast process with",
+        "the hot end at 1.3 V, with the passives at the matching extreme. The crossings below pair them the",
+        "other way. Every bench of the configuration runs once at each crossing, at that crossing's supply and",
+        "temperature, except the psrr bench, which runs at 1.0, 1.2 and 1.3 V, and the trim bench, which trims",
+        "the nominal sample at 27 C and 1.2 V and sweeps it over temperature and supply itself.",
+        "",
+    ]
+    lines += table(["Crossing", "Process", "Resistors, capacitors", "Supply (V)", "Temperature (C)"],
+                   [[corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['vdd']:g}",
+                     f"{corner['temp']:g}"] for corner in corners])
+    lines += [provenance("crossings", runs, config.get("library", {}).get("cells", [])), ""]
+
+    lines += section("Figures")
+    lines += [
+        "A range runs over the supplies, code sets or sweep points at which the bench printed the figure.",
+        "A verdict in parentheses is that of the row on the figure, as ``signoff sim`` gave it for the",
+        "crossing, and none means that the run printed no value.",
+        "",
+    ]
+    rows = []
+    for bench, by_corner in by_bench.items():
+        order = []
+        for run in by_corner.values():
+            for point in run.points:
+                order += [name for name in point.values if name not in order]
+        if not order:
+            rows.append([bench, "(none printed)", "", *["none" for _ in names]])
+        for name in order:
+            key = f"{bench}.{name}"
+            cells = []
+            for corner in names:
+                run = by_corner.get(corner)
+                if run is None:
+                    cells.append("not run")
+                    continue
+                values = [value for point in run.points for value in point.values.get(name, [None])]
+                text = spread(values)
+                verdicts = sorted({verdict(run.rows[row][0]) for row, _ in bounds.get(key, []) if row in run.rows})
+                cells.append(text + (f" ({', '.join(verdicts)})" if verdicts else ""))
+            limit = "; ".join(text for _, text in bounds.get(key, []))
+            rows.append([bench, name, limit, *cells])
+    lines += table(["Bench", "Figure", "Limit", *names], rows)
+
+    lines += section("Failures")
+    failed = [run for run in runs if run.failed]
+    if not failed:
+        lines += ["Every run at the crossings completed.", ""]
+    else:
+        lines += ["These runs failed or were void. Their figures above are those that they printed before failing.", ""]
+        lines += table(["Bench", "Crossing", "Message"], [[run.record["bench"], run.record["corner"], failure_text(run)]
+                                                         for run in failed])
+    return lines
+
+
+def failure_text(run):
+    said = []
+    for point in run.points:
+        said += [message for message in point.messages if message not in said]
+    said += [fault for fault in run.faults + run.misses if fault not in said]
+    if not said:
+        said = [f"signoff sim exited {run.record['exit']}"]
+    return " ".join(f"``{text}``" for text in said)
+
+
+# start-up on the mismatch samples
+
+STARTUP_FIGURES = (("settle_us", True), ("start_released", False), ("start_op_error_pct", True))
+
+
+def startup_samples(simulating, jobs):
+    config = configuration(CONFIG)
+    out = RUNS / "startup-samples" / "startup"
+    if simulating:
+        at = (("vdd", (STARTUP_VDD,)), ("temp", STARTUP_TEMPS))
+        simulate(CONFIG, "startup", STARTUP_CORNER, out, "startup-samples", at, STARTUP_SAMPLES, jobs)
+    run = read_run(out)
+    entries = startup_entries(run)
+    write("doc/startup_samples.rst", startup_document(config, run, entries))
+    return [run]
+
+
+def startup_entries(run):
+    entries = []
+    for point in run.points:
+        entry = {"sample": point.sample, "temp": point.temp, "messages": point.messages}
+        for name, _ in STARTUP_FIGURES:
+            values = point.values.get(name, [])
+            if len(values) > 1:
+                raise RecordError(f"{point.folder}: {name} printed {len(values)} times")
+            entry[name] = values[0] if values else None
+        entries.append(entry)
+    samples = {entry["sample"] for entry in entries if entry["sample"]}
+    if len(samples) != STARTUP_SAMPLES:
+        raise RecordError(f"{run.folder}: {len(samples)} samples read, not {STARTUP_SAMPLES}")
+    return entries
+
+
+def startup_document(config, run, entries):
+    temps = sorted({entry["temp"] for entry in entries})
+    lines = section("Start-up on the mismatch samples", "=")
+    lines += [
+        f"The startup bench runs at {STARTUP_CORNER}, {STARTUP_VDD:g} V, at both ends of the temperature range, on",
+        f"the {STARTUP_SAMPLES} mismatch samples that signoff draws for a row with samples (seeds 1 to {STARTUP_SAMPLES})",
+        "and on the nominal sample (0), at the nominal codes (SLOPE 8, MAG 13). The settling time is the time",
+        "from the start of the supply ramp until VREF stays within 1% of its final value. start_released is 1",
+        "once the injector has let go, and start_op_error_pct compares the final VREF with the released DC",
+        "operating point.",
+        "",
+        provenance("startup-samples", [run], config.get("library", {}).get("cells", [])),
+        "",
+    ]
+    bounds = limits(config)
+    lines += section("Worst samples")
+    rows = []
+    for name, largest in STARTUP_FIGURES:
+        for temp in temps:
+            chosen = [entry for entry in entries if entry["temp"] == temp and entry["sample"]]
+            found, missing = worst(chosen, name, largest)
+            text = "none" if found is None else f"{number(found[name])} (sample {found['sample']})"
+            gaps = ", ".join(str(entry["sample"]) for entry in missing)
+            limit = "; ".join(text for _, text in bounds.get(f"startup.{name}", []))
+            rows.append([name, f"{temp:g}", limit, text, gaps or "none"])
+    lines += table(["Figure", "Temperature (C)", "Limit", "Worst", "Samples with no value"], rows)
+
+    lines += section("Every sample")
+    header = ["Sample"] + [f"{name} at {temp:g} C" for temp in temps for name, _ in STARTUP_FIGURES]
+    rows = []
+    for sample in sorted({entry["sample"] for entry in entries}):
+        row = [str(sample)]
+        for temp in temps:
+            match = [entry for entry in entries if entry["sample"] == sample and entry["temp"] == temp]
+            row += [number(match[0][name]) if match else "not run" for name, _ in STARTUP_FIGURES]
+        rows.append(row)
+    lines += table(header, rows)
+
+    lines += section("Failures")
+    failed = [entry for entry in entries if any(entry[name] is None for name, _ in STARTUP_FIGURES) or entry["messages"]]
+    if not failed and not run.failed:
+        lines += ["Every sample released and settled with all three figures.", ""]
+    else:
+        rows = [[str(entry["sample"]), f"{entry['temp']:g}", " ".join(f"``{text}``" for text in entry["messages"])
+                 or "a figure is missing"] for entry in failed]
+        rows += [["", "", f"``{fault}``"] for fault in run.faults]
+        lines += table(["Sample", "Temperature (C)", "Message"], rows)
+    return lines
+
+
+# the node shunt
+
+SHUNT_BENCHES = ("whole", "psrr", "trim")
+
+
+def shunt_runs():
+    for corner in SHUNT_CORNERS:
+        for bench in SHUNT_BENCHES:
+            at = (("vdd", SUPPLIES),) if bench == "psrr" else ()
+            for shunted in (True, False):
+                yield bench, corner, at, shunted, RUNS / "shunt" / ("with" if shunted else "without") / corner / bench
+
+
+def shunt(simulating, jobs):
+    config = configuration(CONFIG)
+    copy = RUNS / "shunt" / "vref_noshunt.toml"
+    if simulating:
+        (ROOT / copy).parent.mkdir(parents=True, exist_ok=True)
+        (ROOT / copy).write_text(without_shunt((ROOT / CONFIG).read_text()))
+        for bench, corner, at, shunted, out in shunt_runs():
+            simulate(CONFIG if shunted else copy, bench, corner, out, "shunt", at, 0, jobs)
+    runs = {(bench, corner, shunted): read_run(out) for bench, corner, _, shunted, out in shunt_runs()}
+    write("doc/shunt.rst", shunt_document(config, runs))
+    return list(runs.values())
+
+
+def shunt_figures(run, bench):
+    """(label, value) pairs of the figures that the record compares."""
+    if bench == "whole":
+        return [("vref_mv", first(run, "vref_mv"))]
+    if bench == "trim":
+        values = [value for point in run.points for value in point.values.get("tc_ppm", [])]
+        return [("tc_ppm, worst of the supplies", None if not values or None in values else max(values))]
+    pairs = []
+    for vdd in SUPPLIES:
+        points = [point for point in run.points if math.isclose(point.vdd, vdd)]
+        values = [value for point in points for value in point.values.get("psrr_dc_db", [])]
+        nominal = values[0] if values else None
+        least = None if not values or None in values else min(values)
+        pairs += [(f"psrr_dc_db at {vdd:g} V, nominal codes", nominal), (f"psrr_dc_db at {vdd:g} V, worst code set", least)]
+    return pairs
+
+
+def first(run, name):
+    values = [value for point in run.points for value in point.values.get(name, [])]
+    return values[0] if values else None
+
+
+def shunt_document(config, runs):
+    option = re.search(r"rshunt=\S+?(?=[\s\"])", (ROOT / CONFIG).read_text())
+    lines = section("The node shunt", "=")
+    lines += [
+        f"Every bench runs with ``{option[0] if option else 'rshunt'}`` in the simulator options, a 100 GOhm",
+        "shunt from every node to ground, because the transient operating point stalls at -40 C without it.",
+        "The shunts draw current from the resistor strings, so they move VREF, the supply rejection and the",
+        "trimmed temperature coefficient a little. The table compares runs of the same benches with the",
+        "configuration as it is and with a copy whose options leave rshunt out. The psrr bench prints the",
+        "nominal codes first, and the trim bench trims the nominal sample.",
+        "",
+        provenance("shunt", list(runs.values()), config.get("library", {}).get("cells", [])),
+        "",
+    ]
+    lines += section("Figures")
+    rows = []
+    for corner in SHUNT_CORNERS:
+        for bench in SHUNT_BENCHES:
+            shunted = dict(shunt_figures(runs[bench, corner, True], bench))
+            bare = dict(shunt_figures(runs[bench, corner, False], bench))
+            for label in shunted:
+                with_value, without_value = shunted[label], bare.get(label)
+                change = "none" if with_value is None or without_value is None else number(with_value - without_value)
+                rows.append([corner, bench, label, number(with_value), number(without_value), change])
+    lines += table(["Corner", "Bench", "Figure", "With rshunt", "Without", "Change"], rows)
+
+    lines += section("Failures")
+    failed = [(key, run) for key, run in runs.items() if run.failed]
+    if not failed:
+        lines += ["Every run with and without the shunt completed.", ""]
+    else:
+        lines += ["A run without an operating point prints no figures, and its values above read none.", ""]
+        lines += table(["Corner", "Bench", "Shunt", "Message"],
+                       [[corner, bench, "with" if shunted else "without", failure_text(run)]
+                        for (bench, corner, shunted), run in failed])
+    return lines
+
+
+# command line
+
+RECORDS = {"crossings": crossings, "startup-samples": startup_samples, "shunt": shunt}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="records too long for CI")
+    parser.add_argument("record", choices=sorted(RECORDS))
+    parser.add_argument("--from-runs", action="store_true", help="write the document from the runs already in build/records")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim, at most 2")
+    args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= 2:
+        parser.error("-j takes 1 or 2")
+    try:
+        runs = RECORDS[args.record](not args.from_runs, args.jobs)
+    except RecordError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    failed = [run for run in runs if run.failed]
+    if failed:
+        print(f"records: {len(failed)} of {len(runs)} runs failed, and are listed in the document", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+import csv
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SPEC = importlib.util.spec_from_file_location("records", ROOT / "tb" / "records.py")
+records = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(records)
+
+
+def samples():
+    with open(CASES / "records_samples.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return [{key: float(value) if value else None for key, value in row.items()} for row in rows]
+
+
+def run_folder(tmp_path, log="records_startup.log", point="ss_cold_temp_-40.0_vdd_1.0_sample_7", exit_status=1):
+    folder = tmp_path / "startup"
+    spec = folder / "spec" / "startup" / point
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / log, spec / "run.log")
+    shutil.copy(CASES / "records_startup.sp", spec / "run.sp")
+    shutil.copy(CASES / "records_sim.log", folder / "sim.log")
+    record = {"target": "startup-samples", "command": ["signoff", "sim"], "bench": "startup", "corner": "ss_cold",
+              "config": "signoff/vref.toml", "exit": exit_status,
+              "started": "2026-12-25T14:40:00+00:00", "finished": "2026-12-25T14:52:00+00:00"}
+    (folder / "record.json").write_text(json.dumps(record))
+    return folder
+
+
+# figures from a log
+
+def test_echoed_figures_are_read():
+    values = records.figures((CASES / "records_startup.log").read_text())
+    assert values["start_released"] == [1.0]
+    assert values["core_ua"] == [pytest.approx(1.14258)]
+    assert values["psrr_dc_db"] == [61.5, 58.25]
+
+
+def test_measure_lines_are_left_out():
+    values = records.figures((CASES / "records_startup.log").read_text())
+    assert "vref_final" not in values
+    assert "s_final" not in values
+
+
+def test_nan_is_no_value():
+    values = records.figures((CASES / "records_startup.log").read_text())
+    assert values["start_op_error_pct"] == [None]
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(records.RecordError, match="not a number"):
+        records.figures((CASES / "records_garbled.log").read_text())
+
+
+def test_bench_messages():
+    found = records.messages((CASES / "records_startup.log").read_text(), "startup")
+    assert found == ["startup: final vref is off the released operating point, no settling time"]
+
+
+# worst of a table
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_settling_time(order):
+    found, missing = records.worst(samples()[::order], "settle_us", largest=True)
+    assert found["sample"] == 2
+    assert found["settle_us"] == 58.9
+    assert [entry["sample"] for entry in missing] == [3]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_smallest(order):
+    found, _ = records.worst(samples()[::order], "start_released", largest=False)
+    assert found["sample"] == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error(order):
+    found, _ = records.worst(samples()[::order], "start_op_error_pct", largest=True)
+    assert found["start_op_error_pct"] == 0.8
+
+
+def test_worst_with_no_values():
+    found, missing = records.worst([{"settle_us": None}, {"settle_us": None}], "settle_us", largest=True)
+    assert found is None
+    assert len(missing) == 2
+
+
+def test_spread_counts_gaps():
+    assert records.spread([3.0, 1.0, None]) == "1 to 3, none at 1 of 3"
+    assert records.spread([None]) == "none"
+    assert records.spread([2.5]) == "2.5"
+
+
+# run folders
+
+def test_run_is_read(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    point, = run.points
+    assert (point.sample, point.temp, point.vdd) == (7, -40.0, 1.0)
+    assert point.values["start_released"] == [1.0]
+    assert run.rows["startup"][0] == "missed on the schematic"
+    assert run.failed
+    assert any("1 of 2 runs failed" in fault for fault in run.faults)
+    assert run.misses == [line for line in (CASES / "records_sim.log").read_text().splitlines() if ", missed " in line]
+    assert records.netlist_words([run], ["vref_core", "vref_ota_p", "vref_ota_n", "vref_start", "vref_cap"]) == \
+        "schematic netlists"
+
+
+def test_extracted_core_is_named(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    run.netlists = "Schematic of vref_ota_p, vref_ota_n, vref_start, vref_cap"
+    words = records.netlist_words([run], ["vref_core", "vref_ota_p", "vref_ota_n", "vref_start", "vref_cap"])
+    assert words.startswith("extracted netlists of vref_core with schematic")
+
+
+def test_missing_log_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    next(folder.glob("spec/startup/*/run.log")).unlink()
+    with pytest.raises(records.RecordError, match="no log"):
+        records.read_run(folder)
+
+
+def test_missing_record_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "record.json").unlink()
+    with pytest.raises(records.RecordError, match="cannot be read"):
+        records.read_run(folder)
+
+
+def test_garbled_record_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "record.json").write_text('{"bench": "startup", "exit": ')
+    with pytest.raises(records.RecordError, match="cannot be read"):
+        records.read_run(folder)
+
+
+def test_garbled_log_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="not a number"):
+        records.read_run(run_folder(tmp_path, log="records_garbled.log"))
+
+
+def test_clean_exit_without_runs_fails(tmp_path):
+    folder = run_folder(tmp_path, exit_status=0)
+    shutil.rmtree(folder / "spec")
+    with pytest.raises(records.RecordError, match="left no runs"):
+        records.read_run(folder)
+
+
+def test_too_few_samples_fail(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    with pytest.raises(records.RecordError, match="1 samples read, not 40"):
+        records.startup_entries(run)
+
+
+# configuration without the shunt
+
+def test_shunt_leaves_the_options():
+    text = 'include = "x"\n# rshunt=1e11 in a comment\n[spice]\noptions = "method=gear rshunt=1e11 trtol=1"\n'
+    stripped = records.without_shunt(text)
+    assert 'options = "method=gear trtol=1"' in stripped
+    assert "# rshunt=1e11 in a comment" in stripped
+
+
+def test_shunt_missing_fails():
+    with pytest.raises(records.RecordError, match="found 0"):
+        records.without_shunt('[spice]\noptions = "method=gear trtol=1"\n')
+
+
+def test_configuration_joins_its_includes():
+    config = records.configuration("tb/crossings.toml")
+    names = [corner["name"] for corner in config["corner"]]
+    assert {"tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"} <= set(names)
+    assert any(bench["name"] == "startup" for bench in config["bench"])
