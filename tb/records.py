@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,7 +27,9 @@ STARTUP_SAMPLES = 40
 # figures as the benches echo them; ngspice prints its own measures padded ('name    =  value'), and
 # those intermediate results are left out of the records
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-NGSPICE_FAULT = re.compile(r"(?i)^error\b|timestep too small|singular matrix|no convergence|aborted")
+SIMULATOR_FAULT = re.compile(r"^Error\b|[Tt]imestep too small|simulation\(s\) aborted")
+# the trim bench counts its sweeps and retries on every run, failed or not
+COUNTS = re.compile(r"dc sweeps of \d+ points|converged on the second attempt")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 NETLISTS = re.compile(r"^Not a sign-off\. (.*?); runs in ", re.M)
 
@@ -67,17 +70,24 @@ def join(first, second):
 
 
 def limits(config):
-    """Each figure's limits, 'bench.figure' to a list of (row, text)."""
+    """Each figure's rows, 'bench.figure' to a list of row entries."""
     found = {}
     for row in config.get("spec", []):
-        bounds = []
-        if "min" in row:
-            bounds.append(f"≥ {row['min']:g}")
-        if "max" in row:
-            bounds.append(f"≤ {row['max']:g}")
-        text = ", ".join(bounds) + " (stretch)" * bool(row.get("stretch"))
-        found.setdefault(row.get("figure", ""), []).append((row["name"], text))
+        found.setdefault(row.get("figure", ""), []).append(row)
     return found
+
+
+def limit_text(row, corner=None):
+    bounds = [f"{sign} {row[key]:g}" for key, sign in (("min", "≥"), ("max", "≤")) if key in row]
+    text = ", ".join(bounds) + " (stretch)" * bool(row.get("stretch"))
+    if corner and corner not in row.get("corners", [corner]):
+        text += f" (at {', '.join(row['corners'])})"
+    return text
+
+
+def holds(row, corner):
+    """Whether a row binds at this corner."""
+    return not row.get("stretch") and corner in row.get("corners", [corner])
 
 
 def without_shunt(text):
@@ -98,14 +108,17 @@ def simulate(config, bench, corner, out, target, at=(), samples=0, jobs=2):
         command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
     print(" ".join(command), flush=True)
     started = now()
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    try:
+        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise RecordError(f"signoff sim cannot start ({error})") from None
     folder = ROOT / out
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(completed.stdout + completed.stderr)
     record = {"target": target, "command": command, "bench": bench, "corner": corner, "config": str(config),
               "exit": completed.returncode, "started": started, "finished": now()}
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(completed.stdout.rstrip(), flush=True)
+    print((completed.stdout + completed.stderr).rstrip(), flush=True)
 
 
 def now():
@@ -120,6 +133,7 @@ class Point:
     sample: int
     values: dict
     messages: list
+    simulator: list
 
 
 @dataclass
@@ -131,10 +145,11 @@ class Run:
     netlists: str
     faults: list = field(default_factory=list)
     misses: list = field(default_factory=list)
+    excused: list = field(default_factory=list)
 
     @property
     def failed(self):
-        return self.record["exit"] != 0 or bool(self.faults)
+        return bool(self.faults or self.misses) or self.record["exit"] != 0 and not self.excused
 
 
 def figures(text, source="the log"):
@@ -154,9 +169,13 @@ def figures(text, source="the log"):
 
 
 def messages(text, bench):
-    """The lines in which a bench or ngspice says that something failed."""
-    own = re.compile(rf"(?i)^{re.escape(bench)}( bench)?: ")
-    return [line.strip() for line in text.splitlines() if own.match(line.strip()) or NGSPICE_FAULT.search(line.strip())]
+    """The lines in which a bench says that something failed."""
+    own = re.compile(rf"^(error|{re.escape(bench)}( bench)?): ")
+    return [line.strip() for line in text.splitlines() if own.match(line.strip()) and not COUNTS.search(line)]
+
+
+def simulator_faults(text):
+    return [line.strip() for line in text.splitlines() if SIMULATOR_FAULT.search(line.strip())]
 
 
 def read_point(folder, bench):
@@ -176,11 +195,12 @@ def read_point(folder, bench):
     except ValueError:
         raise RecordError(f"{decks[0]}: garbled .temp or vdd line") from None
     return Point(folder, *conditions, int(sample[1]) if sample else 0,
-                 figures(text, logs[0]), messages(text, bench))
+                 figures(text, logs[0]), messages(text, bench), simulator_faults(text))
 
 
-def read_run(folder):
-    """A run folder left by simulate(); anything missing or garbled raises RecordError."""
+def read_run(folder, config=None):
+    """A run folder left by simulate(); anything missing or garbled raises RecordError.
+    A missed row that does not bind at the run's corner, or a stretch row, is excused."""
     folder = ROOT / folder
     try:
         record = json.loads((folder / "record.json").read_text())
@@ -202,10 +222,13 @@ def read_run(folder):
             raise RecordError(f"{folder}: signoff sim exited 0 but left no runs")
         run.faults = [line for line in output.splitlines() if line.strip()][-3:] or ["signoff sim printed nothing"]
         return run
+    specs = {row["name"]: row for row in (config or {}).get("spec", [])}
     for line in output.splitlines():
-        if ROW.match(line):
-            if verdict(ROW.match(line)[2]) not in ("met", "measured"):
-                run.misses.append(line.strip())
+        if match := ROW.match(line):
+            if verdict(match[2]) in ("met", "measured"):
+                continue
+            binding = match[1] not in specs or holds(specs[match[1]], record["corner"])
+            (run.misses if binding else run.excused).append(line.strip())
         elif re.search(r"runs? failed|; see \S+$", line):
             run.faults.append(line.strip())
     return run
@@ -216,21 +239,22 @@ def verdict(status):
 
 
 def netlist_words(runs, cells):
-    """'schematic' or 'extracted' netlists, from what each run said it simulated."""
-    said = {run.netlists for run in runs if run.netlists}
+    """'schematic' or 'extracted' netlists, from what the runs said they simulated.
+    A run names only the schematic cells of its own bench, so a cell of the library that no run
+    names as a schematic was extracted."""
+    said = [run.netlists for run in runs if run.netlists]
     if not said:
         raise RecordError("no run says which netlists it simulated")
-    phrases = []
-    for words in sorted(said):
+    schematic = set()
+    for words in said:
         if words.startswith("Schematic of "):
-            schematic = [cell.strip() for cell in words[len("Schematic of "):].split(",")]
-            extracted = [cell for cell in cells if cell not in schematic]
-            phrase = "schematic netlists" if not extracted else \
-                f"extracted netlists of {', '.join(extracted)} with schematic netlists of {', '.join(schematic)}"
-        else:
-            phrase = "extracted netlists"
-        phrases.append(phrase)
-    return " and ".join(phrases)
+            schematic |= {cell.strip() for cell in words[len("Schematic of "):].split(",")}
+    extracted = [cell for cell in cells if cell not in schematic]
+    if not extracted:
+        return "schematic netlists"
+    if not schematic:
+        return "extracted netlists"
+    return f"extracted netlists of {', '.join(extracted)} and the schematic netlists of the other cells"
 
 
 def run_dates(runs):
@@ -246,7 +270,7 @@ def provenance(target, runs, cells):
 # figures
 
 def number(value):
-    return "none" if value is None else f"{value:.4g}"
+    return "none" if value is None else f"{value:.5g}"
 
 
 def spread(values):
@@ -282,6 +306,10 @@ def table(header, rows):
 def cell(text):
     text = str(text).replace("\n", " ").strip()
     return text if text else " "
+
+
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), 100) + [""]
 
 
 def section(title, level="-"):
@@ -324,7 +352,7 @@ def crossings(simulating, jobs):
     if simulating:
         for bench, corner, at, out in plan:
             simulate(CROSSINGS, bench, corner, out, "crossings", at, 0, jobs)
-    runs = [read_run(out) for *_, out in plan]
+    runs = [read_run(out, config) for *_, out in plan]
     corners = crossing_corners()
     write("doc/crossings.rst", crossings_document(config, corners, runs))
     return runs
@@ -338,26 +366,24 @@ def crossings_document(config, corners, runs):
         by_bench.setdefault(run.record["bench"], {})[run.record["corner"]] = run
 
     lines = section("Crossings of the corners", "=")
-    lines += [
-        "The sign-off corners pair the slow process with the cold end at 1.0 V and the fast process with",
-        "the hot end at 1.3 V, with the passives at the matching extreme. The crossings below pair them the",
-        "other way. Every bench of the configuration runs once at each crossing, at that crossing's supply and",
-        "temperature, except the psrr bench, which runs at 1.0, 1.2 and 1.3 V, and the trim bench, which trims",
-        "the nominal sample at 27 C and 1.2 V and sweeps it over temperature and supply itself.",
-        "",
-    ]
+    lines += paragraph(
+        "The sign-off corners pair the slow process with the cold end at 1.0 V and the fast process with the",
+        "hot end at 1.3 V, with the passives at the matching extreme. The crossings below pair them the other",
+        "way. Every bench of the configuration runs once at each crossing, at that crossing's supply and",
+        "temperature, except the psrr bench, which runs at 1.0, 1.2 and 1.3 V, and the trim bench. The trim",
+        "bench trims the nominal sample at 27 C and 1.2 V and sweeps it over temperature and supply itself, so",
+        "only the process and the passives of a crossing act on it.")
     lines += table(["Crossing", "Process", "Resistors, capacitors", "Supply (V)", "Temperature (C)"],
-                   [[corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['vdd']:g}",
+                   [[corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['vdd']:.1f}",
                      f"{corner['temp']:g}"] for corner in corners])
-    lines += [provenance("crossings", runs, config.get("library", {}).get("cells", [])), ""]
+    lines += paragraph(provenance("crossings", runs, config.get("library", {}).get("cells", [])))
 
     lines += section("Figures")
-    lines += [
+    lines += paragraph(
         "A range runs over the supplies, code sets or sweep points at which the bench printed the figure.",
         "A verdict in parentheses is that of the row on the figure, as ``signoff sim`` gave it for the",
-        "crossing, and none means that the run printed no value.",
-        "",
-    ]
+        "crossing, and none means that the run printed no value. A limit followed by corners belongs to a",
+        "row that holds at those corners only, and gets no verdict here.")
     rows = []
     for bench, by_corner in by_bench.items():
         order = []
@@ -376,9 +402,10 @@ def crossings_document(config, corners, runs):
                     continue
                 values = [value for point in run.points for value in point.values.get(name, [None])]
                 text = spread(values)
-                verdicts = sorted({verdict(run.rows[row][0]) for row, _ in bounds.get(key, []) if row in run.rows})
+                verdicts = sorted({verdict(run.rows[row["name"]][0]) for row in bounds.get(key, [])
+                                   if row["name"] in run.rows and holds(row, corner)})
                 cells.append(text + (f" ({', '.join(verdicts)})" if verdicts else ""))
-            limit = "; ".join(text for _, text in bounds.get(key, []))
+            limit = "; ".join(dict.fromkeys(limit_text(row, names[0]) for row in bounds.get(key, [])))
             rows.append([bench, name, limit, *cells])
     lines += table(["Bench", "Figure", "Limit", *names], rows)
 
@@ -394,13 +421,28 @@ def crossings_document(config, corners, runs):
 
 
 def failure_text(run):
-    said = []
+    """The bench's own words where it gave any, else the simulator's and signoff's, then the missed rows.
+    Messages are grouped by supply and temperature where the run has several points."""
+    said = {}
     for point in run.points:
-        said += [message for message in point.messages if message not in said]
-    said += [fault for fault in run.faults + run.misses if fault not in said]
+        where = f"{point.vdd:.1f} V, {point.temp:g} C" if len(run.points) > 1 else ""
+        for message in point.messages:
+            said.setdefault(where, []).append(message)
     if not said:
-        said = [f"signoff sim exited {run.record['exit']}"]
-    return " ".join(f"``{text}``" for text in said)
+        for point in run.points:
+            where = f"{point.vdd:.1f} V, {point.temp:g} C" if len(run.points) > 1 else ""
+            said.setdefault(where, []).extend(point.simulator[:3])
+        said.setdefault("", []).extend(run.faults)
+    plain = [miss for miss in run.misses if ", not measured: " not in miss or not any(said.values())]
+    said.setdefault("", []).extend(plain)
+    if not any(said.values()):
+        said[""] = [f"signoff sim exited {run.record['exit']}"]
+    parts = []
+    for where, texts in said.items():
+        quoted = ", ".join(f"``{text}``" for text in dict.fromkeys(texts))
+        if quoted:
+            parts.append(f"{where}: {quoted}" if where else quoted)
+    return "; ".join(parts)
 
 
 # start-up on the mismatch samples
@@ -414,7 +456,7 @@ def startup_samples(simulating, jobs):
     if simulating:
         at = (("vdd", (STARTUP_VDD,)), ("temp", STARTUP_TEMPS))
         simulate(CONFIG, "startup", STARTUP_CORNER, out, "startup-samples", at, STARTUP_SAMPLES, jobs)
-    run = read_run(out)
+    run = read_run(out, config)
     entries = startup_entries(run)
     write("doc/startup_samples.rst", startup_document(config, run, entries))
     return [run]
@@ -439,17 +481,14 @@ def startup_entries(run):
 def startup_document(config, run, entries):
     temps = sorted({entry["temp"] for entry in entries})
     lines = section("Start-up on the mismatch samples", "=")
-    lines += [
-        f"The startup bench runs at {STARTUP_CORNER}, {STARTUP_VDD:g} V, at both ends of the temperature range, on",
-        f"the {STARTUP_SAMPLES} mismatch samples that signoff draws for a row with samples (seeds 1 to {STARTUP_SAMPLES})",
-        "and on the nominal sample (0), at the nominal codes (SLOPE 8, MAG 13). The settling time is the time",
-        "from the start of the supply ramp until VREF stays within 1% of its final value. start_released is 1",
-        "once the injector has let go, and start_op_error_pct compares the final VREF with the released DC",
-        "operating point.",
-        "",
-        provenance("startup-samples", [run], config.get("library", {}).get("cells", [])),
-        "",
-    ]
+    lines += paragraph(
+        f"The startup bench runs at {STARTUP_CORNER}, {STARTUP_VDD:.1f} V, at both ends of the temperature range,",
+        f"on the {STARTUP_SAMPLES} mismatch samples that signoff draws for a row with samples (seeds 1 to",
+        f"{STARTUP_SAMPLES}) and on the nominal sample (0), at the nominal codes (SLOPE 8, MAG 13). settle_us is",
+        "the time from the start of the supply ramp until VREF stays within 1% of its final value,",
+        "start_released is 1 once the injector has let go, and start_op_error_pct compares the final VREF",
+        "with the released DC operating point.")
+    lines += paragraph(provenance("startup-samples", [run], config.get("library", {}).get("cells", [])))
     bounds = limits(config)
     lines += section("Worst samples")
     rows = []
@@ -459,7 +498,7 @@ def startup_document(config, run, entries):
             found, missing = worst(chosen, name, largest)
             text = "none" if found is None else f"{number(found[name])} (sample {found['sample']})"
             gaps = ", ".join(str(entry["sample"]) for entry in missing)
-            limit = "; ".join(text for _, text in bounds.get(f"startup.{name}", []))
+            limit = "; ".join(dict.fromkeys(limit_text(row) for row in bounds.get(f"startup.{name}", [])))
             rows.append([name, f"{temp:g}", limit, text, gaps or "none"])
     lines += table(["Figure", "Temperature (C)", "Limit", "Worst", "Samples with no value"], rows)
 
@@ -507,7 +546,7 @@ def shunt(simulating, jobs):
         (ROOT / copy).write_text(without_shunt((ROOT / CONFIG).read_text()))
         for bench, corner, at, shunted, out in shunt_runs():
             simulate(CONFIG if shunted else copy, bench, corner, out, "shunt", at, 0, jobs)
-    runs = {(bench, corner, shunted): read_run(out) for bench, corner, _, shunted, out in shunt_runs()}
+    runs = {(bench, corner, shunted): read_run(out, config) for bench, corner, _, shunted, out in shunt_runs()}
     write("doc/shunt.rst", shunt_document(config, runs))
     return list(runs.values())
 
@@ -525,7 +564,7 @@ def shunt_figures(run, bench):
         values = [value for point in points for value in point.values.get("psrr_dc_db", [])]
         nominal = values[0] if values else None
         least = None if not values or None in values else min(values)
-        pairs += [(f"psrr_dc_db at {vdd:g} V, nominal codes", nominal), (f"psrr_dc_db at {vdd:g} V, worst code set", least)]
+        pairs += [(f"psrr_dc_db at {vdd:.1f} V, nominal codes", nominal), (f"psrr_dc_db at {vdd:.1f} V, worst code set", least)]
     return pairs
 
 
@@ -537,17 +576,15 @@ def first(run, name):
 def shunt_document(config, runs):
     option = re.search(r"rshunt=\S+?(?=[\s\"])", (ROOT / CONFIG).read_text())
     lines = section("The node shunt", "=")
-    lines += [
+    lines += paragraph(
         f"Every bench runs with ``{option[0] if option else 'rshunt'}`` in the simulator options, a 100 GOhm",
         "shunt from every node to ground, because the transient operating point stalls at -40 C without it.",
-        "The shunts draw current from the resistor strings, so they move VREF, the supply rejection and the",
-        "trimmed temperature coefficient a little. The table compares runs of the same benches with the",
-        "configuration as it is and with a copy whose options leave rshunt out. The psrr bench prints the",
-        "nominal codes first, and the trim bench trims the nominal sample.",
-        "",
-        provenance("shunt", list(runs.values()), config.get("library", {}).get("cells", [])),
-        "",
-    ]
+        "The shunts draw current from the resistor strings and can move VREF, the supply rejection and the",
+        "trimmed temperature coefficient. The table compares runs of the same benches with the configuration",
+        "as it is and with a copy whose options leave rshunt out, made from it at the time of the run",
+        f"(``{RUNS}/shunt/vref_noshunt.toml``). The psrr bench prints the nominal codes first, and the trim",
+        "bench trims the nominal sample.")
+    lines += paragraph(provenance("shunt", list(runs.values()), config.get("library", {}).get("cells", [])))
     lines += section("Figures")
     rows = []
     for corner in SHUNT_CORNERS:

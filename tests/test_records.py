@@ -16,7 +16,8 @@ SPEC.loader.exec_module(records)
 def samples():
     with open(CASES / "records_samples.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    return [{key: float(value) if value else None for key, value in row.items()} for row in rows]
+    entries = [{key: float(value) if value else None for key, value in row.items()} for row in rows]
+    return [dict(entry, sample=int(entry["sample"])) for entry in entries]
 
 
 def run_folder(tmp_path, log="records_startup.log", point="ss_cold_temp_-40.0_vdd_1.0_sample_7", exit_status=1):
@@ -93,6 +94,7 @@ def test_worst_with_no_values():
 
 def test_spread_counts_gaps():
     assert records.spread([3.0, 1.0, None]) == "1 to 3, none at 1 of 3"
+    assert records.spread([452.24, 452.19]) == "452.19 to 452.24"
     assert records.spread([None]) == "none"
     assert records.spread([2.5]) == "2.5"
 
@@ -112,11 +114,38 @@ def test_run_is_read(tmp_path):
         "schematic netlists"
 
 
+def test_row_of_another_corner_is_excused(tmp_path):
+    folder = run_folder(tmp_path)
+    output = (folder / "sim.log").read_text().splitlines()
+    (folder / "sim.log").write_text("\n".join(line for line in output if "runs failed" not in line) + "\n")
+    config = {"spec": [{"name": "startup", "figure": "startup.settle_us", "max": 100, "corners": ["tt"]}]}
+    run = records.read_run(folder, config)
+    assert run.misses == []
+    assert len(run.excused) == 1
+    assert not run.failed
+    bound = records.read_run(folder, {"spec": [{"name": "startup", "figure": "startup.settle_us", "max": 100}]})
+    assert bound.failed
+
+
+def test_limit_names_the_corners_of_its_row():
+    row = {"name": "vref_typical", "min": 441, "max": 459, "corners": ["tt"]}
+    assert records.limit_text(row, "ss_hot") == "≥ 441, ≤ 459 (at tt)"
+    assert records.limit_text({"name": "psrr_100k_stretch", "min": 20, "stretch": True}, "ss_hot") == "≥ 20 (stretch)"
+
+
 def test_extracted_core_is_named(tmp_path):
     run = records.read_run(run_folder(tmp_path))
     run.netlists = "Schematic of vref_ota_p, vref_ota_n, vref_start, vref_cap"
     words = records.netlist_words([run], ["vref_core", "vref_ota_p", "vref_ota_n", "vref_start", "vref_cap"])
-    assert words.startswith("extracted netlists of vref_core with schematic")
+    assert words == "extracted netlists of vref_core and the schematic netlists of the other cells"
+
+
+def test_cells_of_several_benches_add_up(tmp_path):
+    first = records.read_run(run_folder(tmp_path))
+    second = records.read_run(first.folder)
+    first.netlists = "Schematic of vref_core"
+    second.netlists = "Schematic of vref_ota_p"
+    assert records.netlist_words([first, second], ["vref_core", "vref_ota_p"]) == "schematic netlists"
 
 
 def test_missing_log_fails(tmp_path):
@@ -177,3 +206,27 @@ def test_configuration_joins_its_includes():
     names = [corner["name"] for corner in config["corner"]]
     assert {"tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"} <= set(names)
     assert any(bench["name"] == "startup" for bench in config["bench"])
+
+
+# documents
+
+def test_startup_document_names_worst_and_failures(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    entries = [dict(entry, messages=[]) for entry in samples()]
+    entries[2]["messages"] = ["startup: injector has not released, no settling time"]
+    lines = records.startup_document({"library": {"cells": ["vref_core"]}, "spec": []}, run, entries)
+    text = "\n".join(lines)
+    assert "58.9 (sample 2)" in text
+    assert "0 (sample 3)" in text
+    assert "``startup: injector has not released, no settling time``" in text
+    assert "make startup-samples``, run on 2026-12-25" in text
+
+
+def test_crossings_document_lists_a_failed_run(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    corners = [{"name": "ss_cold", "process": "ss", "res": "wcs", "vdd": 1.0, "temp": -40}]
+    lines = records.crossings_document({"library": {"cells": ["vref_core"]}, "spec": []}, corners, [run])
+    text = "\n".join(lines)
+    assert "     - settle_us" not in text
+    assert "     - start_released" in text
+    assert "``startup: final vref is off the released operating point, no settling time``" in text

@@ -108,7 +108,13 @@ prints, and that the reference is not signed off.
 | `make rules` | LU.b and the wide-metal spacing measured by layout/rules.py on the drawn core (build/gds/vref_core.gds), one line a rule with its count of violations, failing on any violation |
 | `make core-tc` | temperature sweep of the core at each corner, printing the diode slopes and R1/R2 |
 | `make schematics` | types out the regular schematics again from their generators |
+| `make crossings` | every bench once at the crossings of process, supply, temperature and passives in tb/crossings.toml, outside CI, written to doc/crossings.rst |
+| `make startup-samples` | the startup bench at ss_cold, 1.0 V, -40 and 85 C on the 40 mismatch samples, written to doc/startup_samples.rst |
+| `make shunt` | the whole, psrr and trim benches at ss_cold and ff_hot with and without the 100 GOhm node shunt, written to doc/shunt.rst |
 | `bash .ci/run` | installs what the checks use, then `make check` |
+
+The three records run outside CI. `python3 tb/records.py NAME --from-runs` writes a record's document
+again from the runs left in build/records, and `RECORD_JOBS=1` halves the cores that each run takes.
 
 The tools are those of the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk): ngspice with the
 kit's OSDI models, xschem, and Python 3 with pytest.
