@@ -37,8 +37,8 @@ so only the process and the passives of a crossing act on it.
      - 1.0
      - 85
 
-Every figure comes from ``make crossings``, run on 2026-12-25 on the schematic netlists. The run
-folders are in ``build/records/crossings``.
+Every figure comes from ``make crossings``, run on 2026-12-25 on the schematic netlists. The runs
+took 27 minutes in all with ``-j 1``, and their folders are in ``build/records/crossings``.
 
 Figures
 -------

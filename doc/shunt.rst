@@ -9,8 +9,8 @@ copy whose options leave rshunt out, made from it at the time of the run
 (``build/records/shunt/vref_noshunt.toml``). The psrr bench prints the nominal codes first, and the
 trim bench trims the nominal sample.
 
-Every figure comes from ``make shunt``, run on 2026-12-25 on the schematic netlists. The run folders
-are in ``build/records/shunt``.
+Every figure comes from ``make shunt``, run on 2026-12-25 on the schematic netlists. The runs took
+21 minutes in all with ``-j 1``, and their folders are in ``build/records/shunt``.
 
 Figures
 -------

@@ -262,9 +262,23 @@ def run_dates(runs):
     return days[0] if len(days) == 1 else f"{days[0]} to {days[-1]}"
 
 
+def run_minutes(runs):
+    seconds = 0.0
+    for run in runs:
+        try:
+            started, finished = (datetime.datetime.fromisoformat(run.record[key]) for key in ("started", "finished"))
+        except (KeyError, ValueError) as error:
+            raise RecordError(f"{run.folder}: no time of the run ({error})") from None
+        seconds += (finished - started).total_seconds()
+    return seconds / 60
+
+
 def provenance(target, runs, cells):
+    cores = sorted({run.record["command"][run.record["command"].index("-j") + 1] for run in runs
+                    if "-j" in run.record.get("command", [])})
     return (f"Every figure comes from ``make {target}``, run on {run_dates(runs)} on the "
-            f"{netlist_words(runs, cells)}. The run folders are in ``{RUNS}/{target}``.")
+            f"{netlist_words(runs, cells)}. The runs took {run_minutes(runs):.0f} minutes in all"
+            + f" with ``-j {', '.join(cores)}``" * bool(cores) + f", and their folders are in ``{RUNS}/{target}``.")
 
 
 # figures

@@ -27,7 +27,7 @@ def run_folder(tmp_path, log="records_startup.log", point="ss_cold_temp_-40.0_vd
     shutil.copy(CASES / log, spec / "run.log")
     shutil.copy(CASES / "records_startup.sp", spec / "run.sp")
     shutil.copy(CASES / "records_sim.log", folder / "sim.log")
-    record = {"target": "startup-samples", "command": ["signoff", "sim"], "bench": "startup", "corner": "ss_cold",
+    record = {"target": "startup-samples", "command": ["signoff", "sim", "-j", "2"], "bench": "startup", "corner": "ss_cold",
               "config": "signoff/vref.toml", "exit": exit_status,
               "started": "2026-12-25T14:40:00+00:00", "finished": "2026-12-25T14:52:00+00:00"}
     (folder / "record.json").write_text(json.dumps(record))
