@@ -23,6 +23,7 @@ STARTUP_CORNER = "ss_cold"
 STARTUP_VDD = 1.0
 STARTUP_TEMPS = (-40, 85)
 STARTUP_SAMPLES = 40
+STARTUP_DECK = "tb/startup.spice"
 
 # figures as the benches echo them; ngspice prints its own measures padded ('name    =  value'), and
 # those intermediate results are left out of the records
@@ -100,7 +101,7 @@ def without_shunt(text):
 
 # runs
 
-def simulate(config, bench, corner, out, target, at=(), samples=0, jobs=2):
+def simulate(config, bench, corner, out, target, at=(), samples=0, jobs=2, prefix=None):
     """One signoff sim, with its output and exit status kept beside the run folder."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(samples),
                "--out", str(out), "-j", str(jobs)]
@@ -115,8 +116,8 @@ def simulate(config, bench, corner, out, target, at=(), samples=0, jobs=2):
     folder = ROOT / out
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(completed.stdout + completed.stderr)
-    record = {"target": target, "command": command, "bench": bench, "corner": corner, "config": str(config),
-              "exit": completed.returncode, "started": started, "finished": now()}
+    record = {"target": target, "command": command, "bench": bench, "prefix": prefix or bench, "corner": corner,
+              "config": str(config), "exit": completed.returncode, "started": started, "finished": now()}
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
     print((completed.stdout + completed.stderr).rstrip(), flush=True)
 
@@ -178,12 +179,14 @@ def simulator_faults(text):
     return [line.strip() for line in text.splitlines() if SIMULATOR_FAULT.search(line.strip())]
 
 
-def read_point(folder, bench):
+def read_point(folder, prefix):
     logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
     decks = [folder / name for name in ("run.sp", "header.spice") if (folder / name).is_file()]
     if len(logs) != 1 or not decks:
         raise RecordError(f"{folder}: no log or no deck of the run")
-    text = logs[0].read_text(errors="replace")
+    if (folder / "post.log").is_file():
+        logs.append(folder / "post.log")
+    text = "\n".join(log.read_text(errors="replace") for log in logs)
     deck = decks[0].read_text(errors="replace")
     temp = re.search(r"(?m)^\.temp\s+(\S+)", deck)
     vdd = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", deck)
@@ -195,7 +198,7 @@ def read_point(folder, bench):
     except ValueError:
         raise RecordError(f"{decks[0]}: garbled .temp or vdd line") from None
     return Point(folder, *conditions, int(sample[1]) if sample else 0,
-                 figures(text, logs[0]), messages(text, bench), simulator_faults(text))
+                 figures(text, folder), messages(text, prefix), simulator_faults(text))
 
 
 def read_run(folder, config=None):
@@ -205,10 +208,11 @@ def read_run(folder, config=None):
     try:
         record = json.loads((folder / "record.json").read_text())
         bench, exit_status = record["bench"], int(record["exit"])
+        prefix = record.get("prefix", bench)
         output = (folder / "sim.log").read_text()
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RecordError(f"{folder}: the run's record cannot be read ({error})") from None
-    points = sorted((read_point(point, bench) for point in (folder / "spec" / bench).glob("*") if point.is_dir()),
+    points = sorted((read_point(point, prefix) for point in (folder / "spec" / bench).glob("*") if point.is_dir()),
                     key=lambda point: (point.sample, point.temp, point.vdd))
     netlists = NETLISTS.search(output)
     rows = {}
@@ -464,21 +468,51 @@ def failure_text(run):
 STARTUP_FIGURES = (("settle_us", True), ("start_released", False), ("start_op_error_pct", True))
 
 
+def nominal_deck(text, source):
+    """The startup deck cut down to its first code set, which must be the nominal codes of its .param lines."""
+    slope = re.findall(r"(?m)^\s*compose slope_codes values (.+)$", text)
+    mag = re.findall(r"(?m)^\s*compose mag_codes values (.+)$", text)
+    loop = re.findall(r"(?m)^(\s*while index lt )(\d+)\s*$", text)
+    if not (slope or mag or loop):
+        return text
+    if not (len(slope) == len(mag) == len(loop) == 1):
+        raise RecordError(f"{source}: expected one slope_codes, one mag_codes and one 'while index lt N', "
+                          f"found {len(slope)}, {len(mag)} and {len(loop)}")
+    codes = slope[0].split(), mag[0].split()
+    if not len(codes[0]) == len(codes[1]) == int(loop[0][1]):
+        raise RecordError(f"{source}: {len(codes[0])} slope codes, {len(codes[1])} magnitude codes and a loop of {loop[0][1]}")
+    nominal = [re.search(rf"(?m)^\.param {name}\s*=\s*(\S+)", text) for name in ("slope", "mag")]
+    if not all(nominal) or [match[1] for match in nominal] != [codes[0][0], codes[1][0]]:
+        raise RecordError(f"{source}: the first code set is not the nominal one of its .param lines")
+
+    # ngspice cannot index a vector of one value, so the codes stay and the loop stops after the first
+    title, rest = text.split("\n", 1)
+    rest = rest.replace("".join(loop[0]), loop[0][0] + "1")
+    return f"{title}\n* generated by tb/records.py from {source}, first code set only\n{rest}"
+
+
 def startup_samples(simulating, jobs):
     config = configuration(CONFIG)
-    out = RUNS / "startup-samples" / "startup"
+    folder = RUNS / "startup-samples"
+    outs = [folder / "nominal", folder / "samples"]
     if simulating:
+        (ROOT / folder).mkdir(parents=True, exist_ok=True)
+        deck = folder / "startup_nominal.spice"
+        (ROOT / deck).write_text(nominal_deck((ROOT / STARTUP_DECK).read_text(), STARTUP_DECK))
+        records_config = folder / "records.toml"
+        (ROOT / records_config).write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "startup_nominal"\ndeck = "{deck}"\n')
         at = (("vdd", (STARTUP_VDD,)), ("temp", STARTUP_TEMPS))
-        simulate(CONFIG, "startup", STARTUP_CORNER, out, "startup-samples", at, STARTUP_SAMPLES, jobs)
-    run = read_run(out, config)
-    entries = startup_entries(run)
-    write("doc/startup_samples.rst", startup_document(config, run, entries))
-    return [run]
+        for out, samples in zip(outs, (0, STARTUP_SAMPLES)):
+            simulate(records_config, "startup_nominal", STARTUP_CORNER, out, "startup-samples", at, samples, jobs, "startup")
+    runs = [read_run(out, config) for out in outs]
+    entries = startup_entries(runs)
+    write("doc/startup_samples.rst", startup_document(config, runs, entries))
+    return runs
 
 
-def startup_entries(run):
+def startup_entries(runs):
     entries = []
-    for point in run.points:
+    for point in (point for run in runs for point in run.points):
         entry = {"sample": point.sample, "temp": point.temp, "messages": point.messages}
         for name, _ in STARTUP_FIGURES:
             values = point.values.get(name, [])
@@ -488,21 +522,22 @@ def startup_entries(run):
         entries.append(entry)
     samples = {entry["sample"] for entry in entries if entry["sample"]}
     if len(samples) != STARTUP_SAMPLES:
-        raise RecordError(f"{run.folder}: {len(samples)} samples read, not {STARTUP_SAMPLES}")
+        raise RecordError(f"{', '.join(str(run.folder) for run in runs)}: {len(samples)} samples read, not {STARTUP_SAMPLES}")
     return entries
 
 
-def startup_document(config, run, entries):
+def startup_document(config, runs, entries):
     temps = sorted({entry["temp"] for entry in entries})
     lines = section("Start-up on the mismatch samples", "=")
     lines += paragraph(
         f"The startup bench runs at {STARTUP_CORNER}, {STARTUP_VDD:.1f} V, at both ends of the temperature range,",
         f"on the {STARTUP_SAMPLES} mismatch samples that signoff draws for a row with samples (seeds 1 to",
-        f"{STARTUP_SAMPLES}) and on the nominal sample (0), at the nominal codes (SLOPE 8, MAG 13). settle_us is",
-        "the time from the start of the supply ramp until VREF stays within 1% of its final value,",
-        "start_released is 1 once the injector has let go, and start_op_error_pct compares the final VREF",
-        "with the released DC operating point.")
-    lines += paragraph(provenance("startup-samples", [run], config.get("library", {}).get("cells", [])))
+        f"{STARTUP_SAMPLES}) and on the nominal sample (0). Its deck ({STARTUP_DECK}) is cut down to its first",
+        "code set, the nominal codes (SLOPE 8, MAG 13), in a copy that the record writes beside its runs.",
+        "settle_us is the time from the start of the supply ramp until VREF stays within 1% of its final",
+        "value, start_released is 1 once the injector has let go, and start_op_error_pct compares the final",
+        "VREF with the released DC operating point.")
+    lines += paragraph(provenance("startup-samples", runs, config.get("library", {}).get("cells", [])))
     bounds = limits(config)
     lines += section("Worst samples")
     rows = []
@@ -529,12 +564,12 @@ def startup_document(config, run, entries):
 
     lines += section("Failures")
     failed = [entry for entry in entries if any(entry[name] is None for name, _ in STARTUP_FIGURES) or entry["messages"]]
-    if not failed and not run.failed:
+    if not failed and not any(run.failed for run in runs):
         lines += ["Every sample released and settled with all three figures.", ""]
     else:
         rows = [[str(entry["sample"]), f"{entry['temp']:g}", " ".join(f"``{text}``" for text in entry["messages"])
                  or "a figure is missing"] for entry in failed]
-        rows += [["", "", f"``{fault}``"] for fault in run.faults]
+        rows += [["", "", f"``{fault}``"] for run in runs for fault in run.faults + run.misses]
         lines += table(["Sample", "Temperature (C)", "Message"], rows)
     return lines
 

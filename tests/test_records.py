@@ -184,7 +184,7 @@ def test_clean_exit_without_runs_fails(tmp_path):
 def test_too_few_samples_fail(tmp_path):
     run = records.read_run(run_folder(tmp_path))
     with pytest.raises(records.RecordError, match="1 samples read, not 40"):
-        records.startup_entries(run)
+        records.startup_entries([run])
 
 
 # configuration without the shunt
@@ -214,7 +214,7 @@ def test_startup_document_names_worst_and_failures(tmp_path):
     run = records.read_run(run_folder(tmp_path))
     entries = [dict(entry, messages=[]) for entry in samples()]
     entries[2]["messages"] = ["startup: injector has not released, no settling time"]
-    lines = records.startup_document({"library": {"cells": ["vref_core"]}, "spec": []}, run, entries)
+    lines = records.startup_document({"library": {"cells": ["vref_core"]}, "spec": []}, [run], entries)
     text = "\n".join(lines)
     assert "58.9 (sample 2)" in text
     assert "0 (sample 3)" in text
@@ -230,3 +230,32 @@ def test_crossings_document_lists_a_failed_run(tmp_path):
     assert "     - settle_us" not in text
     assert "     - start_released" in text
     assert "``startup: final vref is off the released operating point, no settling time``" in text
+
+
+# nominal codes of the startup deck
+
+def test_nominal_deck_stops_after_the_first_code_set():
+    text = (CASES / "records_startup_loop.spice").read_text()
+    deck = records.nominal_deck(text, "tb/startup.spice")
+    lines = deck.splitlines()
+    assert lines[0] == text.splitlines()[0]
+    assert "while index lt 1" in lines
+    assert "while index lt 5" not in deck
+    assert "compose slope_codes values 8 0 0 15 15" in lines
+
+
+def test_deck_of_one_code_set_is_kept():
+    text = (CASES / "records_startup_loop.spice").read_text()
+    single = "\n".join(line for line in text.splitlines() if "compose" not in line and "index" not in line) + "\n"
+    assert records.nominal_deck(single, "tb/startup.spice") == single
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("while index lt 5", "while index lt 4", "loop of 4"),
+    ("compose mag_codes values 13 0 31 0 31\n", "", "found 1, 0 and 1"),
+    ("compose slope_codes values 8 0", "compose slope_codes values 0 8", "not the nominal"),
+])
+def test_nominal_deck_refuses(old, new, message):
+    text = (CASES / "records_startup_loop.spice").read_text().replace(old, new)
+    with pytest.raises(records.RecordError, match=message):
+        records.nominal_deck(text, "tb/startup.spice")
