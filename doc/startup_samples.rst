@@ -2,14 +2,15 @@ Start-up on the mismatch samples
 ================================
 
 The startup bench runs at ss_cold, 1.0 V, at both ends of the temperature range, on the 40 mismatch
-samples that signoff draws for a row with samples (seeds 1 to 40) and on the nominal sample (0), at
-the nominal codes (SLOPE 8, MAG 13). settle_us is the time from the start of the supply ramp until
-VREF stays within 1% of its final value, start_released is 1 once the injector has let go, and
+samples that signoff draws for a row with samples (seeds 1 to 40) and on the nominal sample (0). Its
+deck (tb/startup.spice) is cut down to its first code set, the nominal codes (SLOPE 8, MAG 13), in a
+copy that the record writes beside its runs. settle_us is the time from the start of the supply ramp
+until VREF stays within 1% of its final value, start_released is 1 once the injector has let go, and
 start_op_error_pct compares the final VREF with the released DC operating point.
 
 Every figure comes from ``make startup-samples``, run on 2026-12-25 on the schematic netlists. The
-runs took 31 minutes in all with ``-j 1``, and their folders are in ``build/records/startup-
-samples``.
+runs took 15 minutes in all with ``-j 2``, and their folders are in
+``build/records/startup-samples``.
 
 Worst samples
 -------------
@@ -407,4 +408,4 @@ Failures
      - ``startup: no released operating point to compare with``
    * -  
      -  
-     - ``startup ss_cold temp=-40.0 vdd=1.0 mismatch: 14 of 40 runs failed: ngspice: exit code 1; see build/records/startup-samples/startup/spec/startup/ss_cold_temp_-40.0_vdd_1.0_sample_2/run.log``
+     - ``startup_nominal ss_cold temp=-40.0 vdd=1.0 mismatch: 14 of 40 runs failed: ngspice: exit code 1; see build/records/startup-samples/samples/spec/startup_nominal/ss_cold_temp_-40.0_vdd_1.0_sample_2/run.log``

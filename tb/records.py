@@ -327,7 +327,7 @@ def cell(text):
 
 
 def paragraph(*sentences):
-    return textwrap.wrap(" ".join(sentences), 100) + [""]
+    return textwrap.wrap(" ".join(sentences), 100, break_on_hyphens=False, break_long_words=False) + [""]
 
 
 def section(title, level="-"):
@@ -611,7 +611,9 @@ def shunt_figures(run, bench):
     for vdd in SUPPLIES:
         points = [point for point in run.points if math.isclose(point.vdd, vdd)]
         values = [value for point in points for value in point.values.get("psrr_dc_db", [])]
-        nominal = values[0] if values else None
+        # a code set whose measure failed prints nothing, so the first value is the nominal one only on a clean run
+        clean = points and not any(point.messages for point in points)
+        nominal = values[0] if values and clean else None
         least = None if not values or None in values else min(values)
         pairs += [(f"psrr_dc_db at {vdd:.1f} V, nominal codes", nominal), (f"psrr_dc_db at {vdd:.1f} V, worst code set", least)]
     return pairs
