@@ -5,8 +5,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := build/gds/vref_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+RECORD_JOBS ?= 2
 
-.PHONY: all netlists layouts plot schematics whole check signoff rules test core-tc clean
+.PHONY: all netlists layouts plot schematics whole check signoff rules test core-tc crossings startup-samples shunt clean
 
 all: netlists layouts whole
 
@@ -43,6 +44,17 @@ core-tc: netlists layouts
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
 
 check: netlists layouts signoff rules test
+
+# records too long for CI, each written to doc/ from its own runs in build/records
+crossings: netlists layouts
+	$(PYTHON) tb/records.py crossings -j $(RECORD_JOBS)
+
+startup-samples: netlists layouts
+	$(PYTHON) tb/records.py startup-samples -j $(RECORD_JOBS)
+
+shunt: netlists layouts
+	$(PYTHON) tb/records.py shunt -j $(RECORD_JOBS)
+
 
 signoff: netlists layouts
 	@for config in $(CONFIGS); do \
