@@ -15,17 +15,17 @@ PORTS = ["VDD", "VSS", "PG", "NG", "A", "TAP", "E", "F", "VREF", "NBIAS",
          "SLOPE0", "SLOPE1", "SLOPE2", "SLOPE3", "MAG0", "MAG1", "MAG2", "MAG3", "MAG4"]
 
 # rppd 0.5 um wide: a tap unit 3.6 um long (1.97 kOhm at tt), a strip five units long
-# (9.28 kOhm) and a magnitude step 8.4 um long (4.41 kOhm)
+# (9.28 kOhm), a slope step 8.4 um long (4.41 kOhm) and a magnitude step 9.6 um long (5.02 kOhm)
 WIDTH = "0.5e-6"
-LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6"}
+LENGTH = {"unit": "3.6e-6", "strip": "18e-6", "step": "8.4e-6", "mag": "9.6e-6"}
 
 # resistor kind of one slope step on R2 and of one magnitude step on R3
-TAP_KIND = {"slope": "step", "mag": "step"}
+TAP_KIND = {"slope": "step", "mag": "mag"}
 
 # string makeup as (strips, units)
 R1 = (36, 1)
 R2_BELOW_TAP0 = (46, 3)
-R3_BELOW_TAP0 = (41, 4)
+R3_BELOW_TAP0 = (41, 0)
 
 # device sizes as (w, l), shared with the layout script
 SIZES = {
@@ -121,8 +121,8 @@ def build():
     mag_taps = [f"tm{index}" for index in range(32)]
     for index in range(31, 0, -1):
         unit(sheet, f"Rstep{index}", mag_taps[index], mag_taps[index - 1],
-             "one step, 0.99% of R3 at code 13" if index == 31 else None, TAP_KIND["mag"])
-    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.87 of R3 at code 13, so codes 0 and 31 give -12.9% and +17.8%")
+             "one step, 1.13% of R3 at code 13" if index == 31 else None, TAP_KIND["mag"])
+    string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.85 of R3 at code 13, so codes 0 and 31 give -14.6% and +20.3%, which the crossings need")
 
     # bit inverters
     sheet.next_column()

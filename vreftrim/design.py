@@ -44,8 +44,8 @@ class Design:
     mag_min: int = 0
     mag_max: int = 31
     mag_nominal: int = 13
-    mag_offset: float = 0.8714
-    mag_step: float = 0.009895
+    mag_offset: float = 0.8535
+    mag_step: float = 0.01126
 
     # readings
     repeat_tolerance_mv: float = 0.3
