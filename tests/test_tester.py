@@ -144,3 +144,133 @@ def test_a_deck_without_end_cannot_be_seeded(tmp_path):
     deck.write_text("trim deck\n.include fixture.spice\n")
     with pytest.raises(tester.SimulationError, match=".end"):
         tester.SpiceTester(deck, spice=object()).seeded_deck("dc", {"vref": 0.45})
+
+
+# restarts and seeds
+
+GOOD_NODES = {"vref": 0.45, "xvref.a": 0.3, "xvref.xcore.d2": 0.0, "xvref.tap": 0.3, "xvref.e": 0.9, "xvref.f": 0.9}
+
+
+class FakeTransient:
+    """Stands in for a transient, recording how it was started."""
+
+    made = []
+
+    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False, outcomes=(450.0,)):
+        self.spice, self.deck, self.temp_c, self.seeded = spice, deck, temp_c, seeded
+        self.vdd, self.codes = vdd, (slope, mag)
+        self.started_at = (vdd, (slope, mag))
+        self.outcomes = list(outcomes)
+        self.settled = False
+        self.settled_points = {}
+        FakeTransient.made.append(self)
+
+    def set_supply(self, vdd):
+        self.vdd = vdd
+
+    def set_codes(self, slope, mag):
+        self.codes = (slope, mag)
+
+    def settle(self):
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        self.settled = True
+        return outcome
+
+    def state(self, names=None, index=None):
+        values = {**GOOD_NODES, "index": -1 if index is None else index}
+        return values if names is None else {name: values[name] for name in names}
+
+
+@pytest.fixture
+def part(tmp_path, monkeypatch):
+    deck = tmp_path / "trim.spice"
+    deck.write_text("trim deck\n.end\n")
+    FakeTransient.made = []
+    monkeypatch.setattr(tester, "Transient", FakeTransient)
+    return tester.SpiceTester(deck, spice=object())
+
+
+def nodesets(deck):
+    return dict(line[len(".nodeset v("):].split(")=") for line in deck.read_text().splitlines() if line.startswith(".nodeset"))
+
+
+def test_a_new_temperature_starts_from_a_state_settled_at_its_codes(part):
+    room = FakeTransient(None, part.deck, DESIGN, 27.0, 1.2, 12, 13)
+    room.settled = True
+    room.settled_points = {(1.2, (4, 13)): 17, (1.2, (12, 13)): 40}
+    part.transients[27.0] = room
+    hot = part.start("spice", 85.0, 1.2, 4, 13)
+    assert hot.seeded and hot.started_at == (1.2, (4, 13))
+    assert nodesets(hot.deck)["index"] == "17"
+
+
+def test_a_new_temperature_takes_the_codes_of_its_seed_when_none_match(part):
+    room = FakeTransient(None, part.deck, DESIGN, 27.0, 1.2, 12, 13)
+    room.settled = True
+    room.settled_points = {(1.2, (12, 13)): 40}
+    part.transients[27.0] = room
+    hot = part.start("spice", 85.0, 1.2, 4, 13)
+    assert hot.seeded and hot.started_at == (1.2, (12, 13))
+    assert nodesets(hot.deck)["index"] == "-1"
+
+
+def test_the_first_transient_powers_up(part):
+    room = part.start("spice", 27.0, 1.2, 4, 13)
+    assert not room.seeded and room.deck == part.deck
+
+
+def test_a_restart_takes_no_state_at_other_codes(part):
+    room = FakeTransient(None, part.deck, DESIGN, 27.0, 1.2, 12, 13)
+    room.settled = True
+    room.settled_points = {(1.2, (12, 13)): 40}
+    part.transients[27.0] = room
+    hot = part.start("spice", 85.0, 1.2, 4, 13, other_codes=False)
+    assert not hot.seeded and hot.started_at == (1.2, (4, 13))
+
+
+def test_a_stalled_step_is_retried_once(part):
+    stall = tester.SimulationError("timestep too small")
+    room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13, outcomes=[stall])
+    part.transients[27.0] = room
+    assert part.read(27.0, 1.2, 8, 13) == 450.0
+    again = part.transients[27.0]
+    assert again is FakeTransient.made[-1] is not room
+    assert again.spice == "spice" and not again.seeded and again.started_at == (1.2, (8, 13))
+    assert part.retries == ["the reading at 27 C, 1.2 V, SLOPE 8, MAG 13"]
+
+
+def test_a_step_that_stalls_twice_fails(part, monkeypatch):
+    stall = tester.SimulationError("timestep too small")
+    room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13, outcomes=[stall])
+    part.transients[27.0] = room
+
+    def stalled_start(spice, temp_c, vdd, slope, mag, other_codes=True):
+        return FakeTransient(spice, part.deck, DESIGN, temp_c, vdd, slope, mag, outcomes=[stall])
+
+    monkeypatch.setattr(part, "start", stalled_start)
+    with pytest.raises(tester.SimulationError, match="two attempts"):
+        part.read(27.0, 1.2, 8, 13)
+    assert part.retries == []
+
+
+def test_a_dead_core_after_a_retry_still_fails(part, monkeypatch):
+    room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13)
+    part.transients[27.0] = room
+    monkeypatch.setattr(room, "state", lambda names=None, index=None: {name: 0.0 for name in names})
+    with pytest.raises(tester.SimulationError, match="has not started"):
+        part.read(27.0, 1.2, 12, 13)
+
+
+def test_the_dc_seed_is_taken_at_the_trim_supply(part, monkeypatch):
+    loaded = []
+    monkeypatch.setattr(tester, "Circuit", lambda spice, deck, design: loaded.append(deck) or "dc")
+    monkeypatch.setattr(part, "simulator", lambda: "spice")
+    room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 9, 4)
+    part.transients[27.0] = room
+    part.seed_dc(27.0, 9, 4)
+    assert room.vdd == DESIGN.trim_vdd and room.codes == (9, 4)
+    assert part.dc == "dc" and loaded == [part.deck.with_name("trim_dc.spice")]
+    part.seed_dc(27.0, 9, 4)
+    assert len(loaded) == 1

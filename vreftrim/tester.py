@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import tempfile
+import time
 from pathlib import Path
 
 from . import measure
@@ -117,6 +118,7 @@ class Ngspice:
         self.sweep_points = 0
         self.transient_ops = 0
         self.windows = 0
+        self.seconds = {"loads": 0.0, "windows": 0.0, "sweeps": 0.0}
 
         def send_char(text, ident, user):
             self.lines.append(text.decode(errors="replace"))
@@ -164,11 +166,13 @@ class Ngspice:
         deck = Path(deck)
         if not deck.is_file():
             raise SimulationError(f"deck {deck} is missing")
+        start = time.monotonic()
         if self.loaded:
             self.command("remcirc")
         self.command("destroy all")
         self.command(f"source {deck}")
         self.loaded = True
+        self.seconds["loads"] += time.monotonic() - start
 
     def stepped(self, command, output):
         """Check the homotopies that an operating point went through and count transient operating points."""
@@ -180,7 +184,11 @@ class Ngspice:
     def sweep(self, command, nodes, count):
         """Run a dc sweep and return each node's values, which must number count."""
         before = self.plot()
-        output = self.command(command, allow=STEPPING)
+        start = time.monotonic()
+        try:
+            output = self.command(command, allow=STEPPING)
+        finally:
+            self.seconds["sweeps"] += time.monotonic() - start
         self.stepped(command, output)
         after = self.plot()
         if after == before or not after.startswith("dc"):
@@ -195,7 +203,11 @@ class Ngspice:
         """Start or resume a transient and halt it at the first time point past stop_s."""
         self.command("delete all")
         self.command(f"stop when time > {stop_s:.12g}")
-        output = self.command(command, allow=STEPPING)
+        start = time.monotonic()
+        try:
+            output = self.command(command, allow=STEPPING)
+        finally:
+            self.seconds["windows"] += time.monotonic() - start
         self.stepped(command, output)
         if not any(HALTED.search(line) for line in output):
             raise SimulationError(f"ngspice '{command}' did not halt at {stop_s:g} s")
@@ -335,6 +347,8 @@ class Transient(Circuit):
         step = design.window_s / design.window_points
         self.window_mv = self.advance(f"tran {step:.6g} {RUN_LIMIT_S:g} 0 {step:.6g}{'' if seeded else ' uic'}")
         self.settled = False
+        # the point at which each supply and code pair last settled, whose state seeds other temperatures
+        self.settled_points = {}
 
     def set_temperature(self, temp_c):
         if self.temp_c is not None and temp_c != self.temp_c:
@@ -376,13 +390,19 @@ class Transient(Circuit):
             raise SimulationError(f"VREF at {self.temp_c:g} C, {self.vdd:g} V, SLOPE {self.codes[0]}, MAG {self.codes[1]} "
                                   f"has not settled: {error}") from None
         self.settled = True
+        self.settled_points[(self.vdd, self.codes)] = self.index
         return self.window_mv
 
-    def state(self, names=None):
-        """The node voltages at the last time point, of every node unless names are given."""
+    def state(self, names=None, index=None):
+        """The node voltages at the end of the last window or at the point index, of every node unless names are given."""
         if names is None:
-            names = [name for name in self.spice.names() if name != "time" and "#" not in name]
-        return {name: self.spice.tail(name, self.index)[-1] for name in names}
+            names = self.node_names()
+        if index is None:
+            return {name: self.spice.tail(name, self.index)[-1] for name in names}
+        return {name: self.spice.tail(name, index)[0] for name in names}
+
+    def node_names(self):
+        return [name for name in self.spice.names() if name != "time" and "#" not in name]
 
 
 class SpiceTester:
@@ -426,20 +446,51 @@ class SpiceTester:
             self.transients[temp_c] = self.start(self.simulator(), temp_c, vdd, slope, mag)
         return self.transients[temp_c]
 
-    def start(self, spice, temp_c, vdd, slope, mag, fresh=False):
-        """A transient at temp_c, from the settled state of one at another temperature where there is one.
+    def start(self, spice, temp_c, vdd, slope, mag, other_codes=True):
+        """A transient at temp_c, from a settled state of one at another temperature where there is one.
 
         Newton converges across the temperature step from that state at its own codes and supply, which
-        the new transient takes. Unless fresh, a state at other codes will do. Otherwise the part powers up
+        the new transient takes. A state settled earlier at the codes and supply asked for is preferred,
+        because a code step soon after the start stopped the transient at timestep too small more often
+        than not. A state at other codes will do unless other_codes is false. Otherwise the part powers up
         at the codes asked for.
         """
-        seeds = [circuit for other, circuit in self.transients.items() if other != temp_c and circuit.settled]
-        matching = [circuit for circuit in seeds if (circuit.vdd, circuit.codes) == (vdd, (slope, mag))]
-        seed = matching[0] if matching else None if fresh or not seeds else seeds[0]
-        if seed is None:
-            return Transient(spice, self.deck, self.design, temp_c, vdd, slope, mag)
-        deck = self.seeded_deck(f"{temp_c:g}c", seed.state())
-        return Transient(spice, deck, self.design, temp_c, seed.vdd, *seed.codes, seeded=True)
+        others = [circuit for other, circuit in self.transients.items() if other != temp_c]
+        for circuit in others:
+            index = circuit.settled_points.get((vdd, (slope, mag)))
+            if index is not None:
+                deck = self.seeded_deck(f"{temp_c:g}c", circuit.state(index=index))
+                return Transient(spice, deck, self.design, temp_c, vdd, slope, mag, seeded=True)
+        for circuit in others:
+            if other_codes and circuit.settled:
+                deck = self.seeded_deck(f"{temp_c:g}c", circuit.state())
+                return Transient(spice, deck, self.design, temp_c, circuit.vdd, *circuit.codes, seeded=True)
+        return Transient(spice, self.deck, self.design, temp_c, vdd, slope, mag)
+
+    def settle_at(self, temp_c, vdd, slope, mag, where):
+        """The transient at temp_c settled at the supply and codes given, checked, and its mean VREF in mV."""
+        circuit = self.transient(temp_c, vdd, slope, mag)
+        try:
+            circuit.set_supply(vdd)
+            circuit.set_codes(slope, mag)
+            value_mv = circuit.settle()
+        except SimulationError as first:
+            # After a step of the codes the transient now and then stops at timestep too small, on the
+            # extracted core always on the second time point after a resume and at any step size. A new
+            # transient starts at the new codes, from a state settled at them at the other temperature or
+            # else from power-up. A restart at the old codes stopped again at the same step, and an
+            # operating point at the new codes from the last settled state often needed the 300 us
+            # transient operating point at ss_cold, about 25 s against 8 s for the power-up.
+            try:
+                circuit = self.start(circuit.spice, temp_c, vdd, slope, mag, other_codes=False)
+                self.transients[temp_c] = circuit
+                value_mv = circuit.settle()
+            except SimulationError as second:
+                raise SimulationError(f"no settled value for {where} in two attempts: {second}") from first
+            # the first error is left out, since any ngspice error text in the output voids the run
+            self.retries.append(where)
+        self.check(circuit.state(self.nodes()), where)
+        return circuit, value_mv
 
     def nodes(self):
         nets = {self.design.output_node}
@@ -469,38 +520,22 @@ class SpiceTester:
 
     def read(self, temp_c, vdd, slope, mag):
         where = f"the reading at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
-        circuit = self.transient(temp_c, vdd, slope, mag)
-        try:
-            circuit.set_supply(vdd)
-            circuit.set_codes(slope, mag)
-            value_mv = circuit.settle()
-        except SimulationError as first:
-            # a code step now and then stalls the transient at timestep too small where a switch tree is
-            # half open, so the transient starts once more at the new codes before the part is given up
-            circuit = self.start(circuit.spice, temp_c, vdd, slope, mag, fresh=True)
-            self.transients[temp_c] = circuit
-            try:
-                circuit.set_supply(vdd)
-                circuit.set_codes(slope, mag)
-                value_mv = circuit.settle()
-            except SimulationError as second:
-                raise SimulationError(f"no settled value for {where} in two attempts: {second}") from first
-            self.retries.append(where)
-        self.check(circuit.state(self.nodes()), where)
-        return value_mv
+        return self.settle_at(temp_c, vdd, slope, mag, where)[1]
 
-    def seed_dc(self, temp_c, vdd, slope, mag):
-        """Load the deck for dc sweeps, with nodesets from the settled transient at their first point."""
-        if self.dc is not None and self.dc_seed == (temp_c, vdd, slope, mag):
+    def seed_dc(self, temp_c, slope, mag):
+        """Load the deck for dc sweeps, with nodesets from the transient settled at temp_c, the trim supply and the codes.
+
+        The seed stays at the trim supply, where the procedure left the part, and Newton converges from it at
+        the first point of a sweep of the supply as well.
+        """
+        if self.dc is not None and self.dc_seed == (temp_c, slope, mag):
             return
-        seed = self.transient(temp_c, vdd, slope, mag)
-        seed.set_supply(vdd)
-        seed.set_codes(slope, mag)
-        seed.settle()
-        self.check(seed.state(self.nodes()), f"the seed of the dc sweeps at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}")
+        vdd = self.design.trim_vdd
+        where = f"the seed of the dc sweeps at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
+        seed, _ = self.settle_at(temp_c, vdd, slope, mag, where)
         deck = self.seeded_deck("dc", seed.state())
         self.dc = Circuit(self.dc.spice if self.dc else self.simulator(), deck, self.design)
-        self.dc_seed = (temp_c, vdd, slope, mag)
+        self.dc_seed = (temp_c, slope, mag)
 
     def sweep(self, inner, outer, slope, mag, temp_c=None, vdd=None):
         """Solve every point of a nested dc sweep, inner fastest, and return (inner, outer, node values) for each.
@@ -514,7 +549,7 @@ class SpiceTester:
         vdd = first.get(design.supply_source, vdd)
         if temp_c is None or vdd is None:
             raise SimulationError(f"a sweep of {inner[0]} and {outer[0]} needs a temperature and a supply to start from")
-        self.seed_dc(temp_c, vdd, slope, mag)
+        self.seed_dc(temp_c, slope, mag)
         circuit = self.dc
         circuit.set_temperature(temp_c)
         circuit.set_supply(vdd)
@@ -561,4 +596,5 @@ class SpiceTester:
         simulators = self.simulators
         return (f"{len(self.transients)} transients, {sum(spice.windows for spice in simulators)} windows, "
                 f"{sum(spice.sweeps for spice in simulators)} dc sweeps of {sum(spice.sweep_points for spice in simulators)} points, "
-                f"{sum(spice.transient_ops for spice in simulators)} transient operating points")
+                f"{sum(spice.transient_ops for spice in simulators)} transient operating points, "
+                + ", ".join(f"{sum(spice.seconds[kind] for spice in simulators):.1f} s in {kind}" for kind in ("loads", "windows", "sweeps")))
