@@ -176,7 +176,7 @@ def test_mag_prediction():
 @pytest.mark.parametrize("reading", [360.0, 530.0])
 def test_mag_fit_out_of_range_is_not_clamped(reading):
     with pytest.raises(ValueError, match="outside 0 to 31"):
-        measure.fit_mag(13, reading, 450.0)
+        measure.fit_mag(13, reading, 450.0, offset=0.86, step=0.01065)
 
 
 @pytest.mark.parametrize("reading, message", [("44O", "not a number"), (None, "missing"), (-450.0, "positive"), (True, "not a number")])
