@@ -160,7 +160,7 @@ def build():
     def sense_switch(name, child, parent, bit, value):
         high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
         transmission_gate(sheet, f"MK{name}", parent, child, high, low, SIZES["sense_n"], SIZES["sense_p"],
-                          "no dc current; below threshold at ss_cold, -40 C, 1.0 V, sized with the 10 pF filter for start-up "
+                          "no dc current; below threshold at ss_cold, -40 C, 1.0 V, sized with the 15 pF filter for start-up "
                           "there; nmos narrow since its gate leakage reaches R3 at 1.3 V; pmos wells on X" if name.endswith("0_0") else None, well="X")
 
     tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)

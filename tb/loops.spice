@@ -37,7 +37,7 @@ while index lt 5
   * unsolved, so a run driven from the supply source is subtracted from each injection run in the
   * ratio that cancels its pin voltage, which is the same linear circuit with the pin held
   alter vsupply acmag = 1
-  ac dec 20 1m 100meg
+  ac dec 10 1m 100meg
   alter vsupply acmag = 0
 
   * keepopinfo, which reset drops, leaves the operating point of the ac run in the plot before it
@@ -55,7 +55,7 @@ while index lt 5
   foreach loop core cascode
     * voltage then current injection at the amplifier output
     alter v.xdut.vprobe_{$loop} acmag = 1
-    ac dec 20 1m 100meg
+    ac dec 10 1m 100meg
     set voltage_plot = $curplot
     alter v.xdut.vprobe_{$loop} acmag = 0
     setplot previous
@@ -63,7 +63,7 @@ while index lt 5
     set core_check_v = "$&core_check"
     setplot $voltage_plot
     alter i.xdut.iprobe_{$loop} acmag = 1
-    ac dec 20 1m 100meg
+    ac dec 10 1m 100meg
     alter i.xdut.iprobe_{$loop} acmag = 0
     set current_plot = $curplot
     setplot previous

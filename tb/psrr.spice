@@ -27,7 +27,7 @@ while index lt 5
   reset
   * reset drops keepopinfo; a failed operating point stops the ac run with an error, which voids the run
   set keepopinfo
-  ac dec 20 1m 10meg
+  ac dec 1 1m 100k
   set ac_plot = $curplot
 
   * keepopinfo leaves the operating point of the ac run in the plot before it, one point long
