@@ -192,7 +192,8 @@ left VREF 0.6 mV short of its tap, with a charging current through switches whos
 follows the supply, which the ``psrr`` bench read as a supply dependence. Widening only the PMOS
 halves to 12 and 36 um did not help, and 36 um was slower, since below threshold the PMOS with its
 well at VDD carries far less than the NMOS. The switches became 2 um NMOS and 2 um PMOS halves
-and the filter 10 pF, which brought the start-up at ss_cold, -40 C to 51.6 us. Since the gate
+and the filter 10 pF, which brought the start-up at ss_cold, -40 C to 51.6 us (later 15 pF, see Ripple
+outside the start-up band at ff_hot). Since the gate
 leakage of the ON NMOS halves reaches R3 (the ``psrr`` bench at tt fell from 62.5 to 57.6 dB at
 worst with 2 um), the NMOS halves went back to 1 um once the PMOS wells were moved to X (see Supply
 rejection at ff_hot), where the PMOS halves carry; the start-up at ss_cold, -40 C is then 59.0 us
@@ -227,3 +228,27 @@ After the switch changes above, the full sign-off run trimmed the ff_hot samples
 procedure aimed at. The targets come from the nominal samples, and the leakage of the switches at
 85 C had moved both the untrimmed output and the curvature. The three points were taken again from
 trim runs of the nominal samples, which lowered the nominal ff_hot part from 137 to 108 ppm/C.
+
+Ripple outside the start-up band at ff_hot
+------------------------------------------
+
+In the full sign-off run after the mirror was widened, the start-up at ff_hot, 85 C, with SLOPE 0
+and MAG 0 gave 148.9 us against 100 us, while the other 29 start-up values lay between 20 and
+59.7 us. Vref settles there at 315.5 mV, so the 1% band is only 3.2 mV wide, and the 100 kHz ripple
+on VREF (8.3 dB of rejection at that code set in the ``psrr`` bench, about 7.3 mV peak-to-peak from
+19 mV at the pin) crossed it until the end of the run. The rejection at 100 kHz fell by about 7 dB
+when the mirror moved into moderate inversion, since the supply reaches Vref through the VSG of
+MP3 with a gain of gm3 R3, which rises with gm/Id. The filter went from 10 to 15 pF. ``signoff sim``
+runs of the ``startup`` bench then gave 29.5 to 39.7 us at ff_hot, 85 C, and 49.4 to 80.6 us at
+ss_cold, -40 C, where the filter charges through the sense tree, over the five code sets.
+
+Trim bench stalls on the extracted core
+---------------------------------------
+
+On the extracted core two ss_cold samples of the full sign-off run ended the trim bench with
+"Timestep too small" at the second time point after a resume, once after the 1.2 to 1.3 V supply
+step of the check and once after a code step. The stall does not depend on the integration method
+or the pin slew, and it was not traced further. The check now starts its supply sweeps from
+nodesets of the part settled at 1.2 V, the 85 C transient starts from the state settled at 27 C,
+and a step that stalls is run once more as a new transient from a settled state at the new codes;
+a second stall still fails the bench. Both samples then trimmed (42.3 and 41.6 ppm/C).

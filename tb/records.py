@@ -669,10 +669,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="records too long for CI")
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("--from-runs", action="store_true", help="write the document from the runs already in build/records")
-    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim, at most 2")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim, at most 8")
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= 2:
-        parser.error("-j takes 1 or 2")
+    if not 1 <= args.jobs <= 8:
+        parser.error("-j takes 1 to 8")
     try:
         runs = RECORDS[args.record](not args.from_runs, args.jobs)
     except RecordError as error:

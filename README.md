@@ -2,10 +2,12 @@
 
 anodyne-vref is a trimmed 450 mV voltage reference hard macro in IHP SG13G2 for RF
 energy-harvesting chips, supplied from a rectified rail of 1.0 to 1.3 V. It is a Banba
-current-summing reference whose bipolars are replaced by weak-inversion, diode-connected sg13_lv
-NMOS devices, so the core needs about 0.25 V of headroom. The headroom left over pays for a
+current-summing reference whose bipolars are replaced by diode-connected sg13_lv NMOS devices near
+weak inversion, so the core needs about 0.3 V of headroom. The headroom left over pays for a
 regulated-cascode output mirror, which gives the supply rejection. A 4-bit slope trim and a 5-bit
-magnitude trim are static pins, and a Python procedure for the production tester sets them.
+magnitude trim are static pins, and a Python procedure for the production tester sets them. The
+core (vref_core) is drawn by a script and simulated from its extraction; the amplifiers, the
+start-up injector and the output filter stay schematic.
 
 ## Block diagram
 
@@ -20,7 +22,7 @@ magnitude trim are static pins, and a Python procedure for the production tester
         +-- R1a        |   +-- M2 (x8) |
         |              +-- R1b         R3 string ---- sense tree [MAG] ---- VREF
         |              |               |                                    |
-       VSS      slope tap [SLOPE]     VSS                           vref_cap 10 pF
+       VSS      slope tap [SLOPE]     VSS                           vref_cap 15 pF
                        |
    vref_ota_p:  TAP vs A  -> PG   (loop 1, core)
    vref_ota_n:  F   vs E  -> NG   (loop 2, regulated cascode)
@@ -71,39 +73,48 @@ spec/values.csv, spec/table.md and run logs), which `.ci/run` repeats on a clean
 
 ## Status
 
-The whole circuit is built as schematics. It meets its rows at the typical corner, and at ss_cold
-and ff_hot every row but two: one mismatch sample at ff_hot trims to 156 ppm/C, and the core loop
-at ss_cold reads at -180 degrees at low frequency for some code sets, so that the loops bench gives
-no margin there although transients from those operating points hold still. The Verilog-A model,
-the drawn core, the planted faults and the datasheet are not built yet. Each of these stands in
-`signoff/pending` with its reason and figure, and doc/failures.rst keeps the design failures met so
-far with their causes.
+Every row of the specification but the model's is built and run at tt, ss_cold and ff_hot, the
+trim rows on 40 mismatch samples a corner and the DC rejection on 10 samples at tt, with vref_core
+simulated from its extraction. The Verilog-A model with its bench, its planted fault and
+model_agreement, the datasheet, and hand-drawn sheets for vref_ota_p, vref_ota_n and vref_start are
+not built yet and stand in `signoff/pending`. doc/failures.rst keeps the design failures met so far
+with their causes and fixes, and doc/design_review.rst the review cases with the runs that cover
+them.
 
-The trim bench takes 44 s a sample at tt, 70 s at ss_cold and 18 s at ff_hot (medians over 40
-samples, eight samples at a time, in the run of the table), against an aim of 10 s. Each new pair
-of codes needs an operating point from scratch, about 1,000 iterations of source stepping and now
-and then the transient operating point, because Newton iteration does not converge from the
-solution at the previous codes. Moving the codes inside one dc sweep, with the pins stepped or
-ramped between codes, was tried and was slower: the half-switched trees stall Newton at every step.
-The whole sign-off run takes 21 minutes on 8 cores.
+The core is drawn by layout/vref_core.py from the sizes and string makeups in
+cells/vref_core_gen.py, so a resize redraws it. Its configuration, signoff/vref_core.toml, holds the
+kit's DRC and LVS, the extraction and one row of its own on the core alone (core_dvgs, the dVGS of
+the 1:8 pair from the core temperature sweep). layout/rules.py measures two kit rules on the same
+layout (LU.b and the wide-metal spacing), and `make plot` draws doc/vref_core_layout.png.
+
+Two planted faults are `[[fault]]` entries whose patches sign-off applies to a copy: the inputs of
+vref_ota_n exchanged in vref_top (caught by vref_typical) and two magnitude tap leaves crossed in
+the core layout (caught by LVS).
 
 Every bench runs with `rshunt=1e11` (a 100 GOhm shunt on each node) and a 300 us transient
 operating point that ramps the supplies over its first 20 us, because no DC operating point
-converges at -40 C without them. The shunts lower Vref by 0.11 mV at tt, 1.2 V and the nominal
-codes (operating points with and without them).
+converges at -40 C without them. doc/shunt.rst gives the shunt's effect at ss_cold and ff_hot.
+
+Records too long for CI are make targets whose results are written to doc/: `make crossings`
+(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst) and `make shunt`
+(doc/shunt.rst).
 
 ## Sign-off
 
-The project needs the `signoff` command (read `signoff help`), which judges every row of the
-specification from the benches in tb/. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which the run
-prints, and that the reference is not signed off.
+The project requires the `signoff` command (read `signoff help`), which judges every row of the
+specification from the benches in tb/, and the drawn core's DRC, LVS and extraction. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list in `signoff/pending`, which the run prints, and that the reference is not signed off.
+signoff/vref.toml holds the locked rows of the whole reference and the project's own rows;
+signoff/vref_core.toml, of kind analog, holds the drawn core.
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | netlists from the xschem schematics, then the whole circuit at tt, printing Vref |
+| `make` | netlists from the xschem schematics and the core's GDS from layout/vref_core.py, then the whole circuit at tt, printing Vref |
+| `make layouts` | build/gds/vref_core.gds from layout/vref_core.py |
+| `make plot` | doc/vref_core_layout.png from the core's GDS |
 | `make check` | `signoff run` on each configuration in signoff/, then `make rules` and the unit tests |
 | `make rules` | LU.b and the wide-metal spacing measured by layout/rules.py on the drawn core (build/gds/vref_core.gds), one line a rule with its count of violations, failing on any violation |
 | `make core-tc` | temperature sweep of the core at each corner, printing the diode slopes and R1/R2 |
@@ -117,15 +128,17 @@ The three records run outside CI. `python3 tb/records.py NAME --from-runs` write
 again from the runs left in build/records, and `RECORD_JOBS=1` halves the cores that each run takes.
 
 The tools are those of the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk): ngspice with the
-kit's OSDI models, xschem, and Python 3 with pytest.
+kit's OSDI models, xschem, KLayout with its Python module, Magic and Netgen (which `signoff` runs
+for LVS and extraction), and Python 3 with pytest.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics with their generators, and vref_top.spice, the hand-written top level |
+| layout/ | the layout script of vref_core, its plot and the project's own rule measurements |
 | tb/ | benches and fixtures |
 | vreftrim/ | the production trim procedure |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
-| tests/ | unit tests, with their inputs in tests/cases |
+| doc/ | design review, design failures, the records made outside CI and the layout plot |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
