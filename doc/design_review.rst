@@ -52,7 +52,7 @@ Findings of the first review
      - The output pole gives only 8 dB at 100 kHz against the 17 dB of gm3 R3, so pin ripple
        reaches Vref amplified.
      - serious
-     - 10 pF of cap_cmim on VREF behind the sense tree, and loop-1 gain at 100 kHz. Every transient
+     - 15 pF of cap_cmim on VREF behind the sense tree, and loop-1 gain at 100 kHz. Every transient
        bench runs with the ripple on. The filter is bounded by its settling at ss_cold (second reading,
        case 2), so the 100 kHz rejection misses its stretch row; see the results table.
      - ``startup`` with ripple at both temperature ends; ``psrr_100k_db`` beside ``psrr_dc_db``;
@@ -81,8 +81,8 @@ Findings of the first review
        release at a third of nominal can fall back to zero.
      - moderate
      - The injector compares VA with a replica diode and releases with hysteresis.
-     - ``startup`` at ss_cold on the samples with the largest ota_p offsets (pending as
-       ``start_offset_samples``)
+     - ``make startup-samples``: the startup bench at ss_cold, -40 and 85 C, on the 40 mismatch
+       samples, recorded in doc/startup_samples.rst
 
 Cases of the second reading
 ---------------------------
@@ -110,8 +110,9 @@ Cases of the second reading
      - serious
      - The filter is on VREF behind the sense tree, which carries no current. Its size is bounded by
        settling: at ss_cold, -40 C, 1.0 V the sense switches sit below threshold, and the filter
-       charges through them and through R3 below the tap. The switches are 2 um transmission gates
-       and the filter 10 pF (see Design failures, Output filter charged through the sense tree).
+       charges through them and through R3 below the tap. The sense switches are 1 um NMOS and 2 um
+       PMOS halves and the filter 15 pF (see Design failures, Output filter charged through the sense
+       tree, and Ripple outside the start-up band at ff_hot).
      - ``psrr_100k_db`` at every corner; ``startup`` and ``start_op_error`` at ss_cold
    * - 3
      - The start-up row passes a part that settles in a wrong state, because settling is measured
@@ -133,9 +134,11 @@ Cases of the second reading
        and 1.0 V. The core loop gives no margin at slope 15 at ss_cold (see Design failures, Core
        loop read at -180 degrees at ss_cold); open and listed under ``pm_core_loop``.
 
-Headroom at ss_cold, -40 C, 1.0 V, from DC operating points of the ``psrr`` bench's circuit (the
-whole circuit on the rectifier model, 0.99 V at the pin), one a code set. The force tap is read as
-VREF, which the sense tree ties to it without current:
+Headroom at ss_cold, -40 C, 1.0 V, from DC operating points of the ``psrr`` bench's circuit with
+the core's schematic (the whole circuit on the rectifier model, 0.994 V at the pin), one a code set,
+for the circuit with the widened mirror, the denser diodes and the magnitude range of -14.6% to
++20.3%. The force tap is read as VREF, which the sense tree ties to it without current. MP1 to MP3
+keep about 200 mV, against a VDSsat of 144 mV:
 
 .. list-table::
    :header-rows: 1
@@ -147,29 +150,35 @@ VREF, which the sense tree ties to it without current:
      - E (mV)
      - VSD of MPC3 (mV)
    * - 8, 13
-     - 486.0
-     - 551.6
-     - 65.6
-     - 779.0
-     - 227.4
+     - 486.5
+     - 549.3
+     - 62.8
+     - 792.5
+     - 243.2
+   * - 0, 0
+     - 388.7
+     - 539.6
+     - 150.9
+     - 798.0
+     - 258.4
    * - 0, 31
-     - 549.2
-     - 574.7
-     - 25.5
-     - 783.6
-     - 208.9
+     - 547.4
+     - 571.9
+     - 24.5
+     - 798.0
+     - 226.1
    * - 15, 0
-     - 440.8
-     - 549.6
-     - 108.8
-     - 774.3
-     - 224.7
+     - 442.6
+     - 547.5
+     - 104.9
+     - 787.1
+     - 239.6
    * - 15, 31
-     - 608.7
-     - 621.9
-     - 13.2
-     - 774.3
-     - 152.4
+     - 623.4
+     - 634.1
+     - 10.7
+     - 787.1
+     - 153.0
 
 Review of the first cut
 -----------------------
