@@ -44,10 +44,11 @@ while index lt 5
   set supply_plot = $curplot
   setplot previous
   let core_points = length(v(core_ua))
+  set core_points = "$&core_points"
   let core_dc_ua = v(core_ua)
   set core_dc = "$&core_dc_ua"
   setplot $supply_plot
-  if core_points ne 1
+  if $core_points ne 1
     echo "error: slope $&slope_code mag $&mag_code, no operating point"
     quit 1
   end

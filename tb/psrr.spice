@@ -33,10 +33,11 @@ while index lt 5
   * keepopinfo leaves the operating point of the ac run in the plot before it, one point long
   setplot previous
   let core_points = length(v(core_ua))
+  set core_points = "$&core_points"
   let core_dc_ua = v(core_ua)
   set core_dc = "$&core_dc_ua"
   setplot $ac_plot
-  if core_points ne 1
+  if $core_points ne 1
     echo "error: slope $&slope_code mag $&mag_code, no operating point beside the ac run"
     quit 1
   end
