@@ -263,3 +263,21 @@ design values of the procedure (chord and 27 C change a slope code, the chord po
 magnitude gain) were taken again from trim runs of the nominal samples, twice, each run with the
 points of the run before. The nominal samples then trimmed to 51, 50 and 49 ppm/C at ff_hot, tt and
 ss_cold (``signoff sim`` runs of the ``trim`` bench on the schematic).
+
+High-current state at ss_cold, -40 C on three samples
+-----------------------------------------------------
+
+``make startup-samples`` on the current circuit released and settled 37 of the 40 samples at
+ss_cold, -40 C within 88.8 us, and all 40 at 85 C, but the DC operating points that the runs of
+samples 8, 27 and 36 are compared with did not land on the reference's operating point. Those of
+samples 8 and 36 carry no core current, so the injector did not act in them. The one of sample 27
+(an ngspice operating point of its run, with the configuration's transient operating point) has PG
+at 48 mV and NG at 0 V, both amplifiers at a rail, node A at 683 mV against 594 mV at the slope tap,
+and 2.8 uA in the core. With A that high at 0.97 V on the pin, the p-input pair of vref_ota_p has no
+room for its VSG and tail, so the amplifier no longer senses the tap against A and its output stage
+holds PG low, which keeps A high. The power-up transients of all three samples went to the right
+operating point, but both states solve in DC and the high-current one is reachable from the slower
+ramp of the transient operating point, so this is a fault of the circuit, not of the bench. It is
+open: the first stage of vref_ota_p needs a defined output when its pair is starved (for example a
+weak pull-down of its output, so that the driver lets PG rise), and the zero-current solutions of
+samples 8 and 36 need the injector's keeper and comparator checked at -40 C on those samples.

@@ -8,9 +8,9 @@ copy that the record writes beside its runs. settle_us is the time from the star
 until VREF stays within 1% of its final value, start_released is 1 once the injector has let go, and
 start_op_error_pct compares the final VREF with the released DC operating point.
 
-Every figure comes from ``make startup-samples``, run on 2026-12-25 on the schematic netlists. The
-runs took 15 minutes in all with ``-j 2``, and their folders are in
-``build/records/startup-samples``.
+Every figure comes from ``make startup-samples``, run on 2026-12-25 on the extracted netlists of
+vref_core and the schematic netlists of the other cells. The runs took 33 minutes in all with ``-j
+3``, and their folders are in ``build/records/startup-samples``.
 
 Worst samples
 -------------
@@ -26,17 +26,17 @@ Worst samples
    * - settle_us
      - -40
      - ≤ 100
-     - 60.836 (sample 11)
-     - 2, 4, 5, 6, 7, 12, 16, 20, 23, 26, 28, 33, 37, 40
+     - 88.759 (sample 1)
+     - 8, 27, 36
    * - settle_us
      - 85
      - ≤ 100
-     - 39.163 (sample 28)
+     - 51.013 (sample 33)
      - none
    * - start_released
      - -40
      - ≥ 1
-     - 0 (sample 4)
+     - 1 (sample 1)
      - none
    * - start_released
      - 85
@@ -46,12 +46,12 @@ Worst samples
    * - start_op_error_pct
      - -40
      - ≤ 1
-     - 0.006234 (sample 38)
-     - 2, 4, 5, 6, 7, 12, 16, 20, 23, 26, 28, 33, 37, 40
+     - 46.427 (sample 27)
+     - 8, 36
    * - start_op_error_pct
      - 85
      - ≤ 1
-     - 0.0085223 (sample 29)
+     - 0.053877 (sample 21)
      - none
 
 Every sample
@@ -68,292 +68,292 @@ Every sample
      - start_released at 85 C
      - start_op_error_pct at 85 C
    * - 0
-     - 58.934
+     - 80.61
      - 1
-     - 0.005946
-     - 38.957
+     - 0.049249
+     - 50.819
      - 1
-     - 0.0066153
+     - 0.03985
    * - 1
-     - 59.404
+     - 88.759
      - 1
-     - 0.0057621
-     - 38.973
+     - 0.069146
+     - 50.913
      - 1
-     - 0.0062618
+     - 0.049893
    * - 2
-     - none
+     - 79.679
      - 1
-     - none
-     - 39.054
+     - 0.072981
+     - 50.913
      - 1
-     - 0.0044929
+     - 0.045307
    * - 3
-     - 52.699
+     - 80.783
      - 1
-     - 0.0054833
-     - 38.972
+     - 0.047293
+     - 50.92
      - 1
-     - 0.0063251
+     - 0.039022
    * - 4
-     - none
-     - 0
-     - none
-     - 38.955
+     - 79.513
      - 1
-     - 0.007559
+     - 0.037074
+     - 50.818
+     - 1
+     - 0.036223
    * - 5
-     - none
-     - 0
-     - none
-     - 38.972
+     - 80.1
      - 1
-     - 0.0066376
+     - 0.071774
+     - 50.83
+     - 1
+     - 0.048401
    * - 6
-     - none
-     - 0
-     - none
-     - 39.046
+     - 81.908
      - 1
-     - 0.0077696
+     - 0.049337
+     - 51.013
+     - 1
+     - 0.047132
    * - 7
-     - none
-     - 0
-     - none
-     - 38.97
+     - 81.757
      - 1
-     - 0.0065486
+     - 0.081408
+     - 50.911
+     - 1
+     - 0.047723
    * - 8
-     - 57.995
+     - none
      - 1
-     - 0.0054811
-     - 38.911
+     - none
+     - 50.906
      - 1
-     - 0.0055058
+     - 0.051342
    * - 9
-     - 58.947
+     - 80.812
      - 1
-     - 0.0056332
-     - 38.983
+     - 0.04994
+     - 50.923
      - 1
-     - 0.0058637
+     - 0.041323
    * - 10
-     - 58.861
+     - 80.876
      - 1
-     - 0.0050966
-     - 38.976
+     - 0.039181
+     - 50.917
      - 1
-     - 0.0062483
+     - 0.039337
    * - 11
-     - 60.836
+     - 80.182
      - 1
-     - 0.0059266
-     - 39.138
+     - 0.066402
+     - 50.815
      - 1
-     - 0.0072102
+     - 0.046968
    * - 12
-     - none
+     - 81.457
      - 1
-     - none
-     - 39.063
+     - 0.057597
+     - 50.915
      - 1
-     - 0.0065176
+     - 0.039076
    * - 13
-     - 53.157
+     - 78.525
      - 1
-     - 0.0049239
-     - 38.865
+     - 0.046841
+     - 50.817
      - 1
-     - 0.0067322
+     - 0.038721
    * - 14
-     - 58.959
+     - 80.007
      - 1
-     - 0.0022483
-     - 39.056
+     - 0.03868
+     - 50.818
      - 1
-     - 0.0074044
+     - 0.043771
    * - 15
-     - 58.961
+     - 80.309
      - 1
-     - 0.0056089
-     - 38.971
+     - 0.059177
+     - 50.816
      - 1
-     - 0.0034281
+     - 0.045061
    * - 16
-     - none
+     - 78.566
      - 1
-     - none
-     - 38.928
+     - 0.053389
+     - 50.813
      - 1
-     - 0.0077218
+     - 0.046321
    * - 17
-     - 58.796
+     - 80.039
      - 1
-     - 0.0051753
-     - 38.965
+     - 0.070579
+     - 50.814
      - 1
-     - 0.0066797
+     - 0.046241
    * - 18
-     - 51.918
+     - 80.005
      - 1
-     - 0.0012539
-     - 38.945
+     - 0.029087
+     - 50.825
      - 1
-     - 0.0076575
+     - 0.034397
    * - 19
-     - 59.932
+     - 78.963
      - 1
-     - 0.006214
-     - 39.078
+     - 0.02139
+     - 50.823
      - 1
-     - 0.006126
+     - 0.033181
    * - 20
-     - none
-     - 0
-     - none
-     - 39.057
+     - 80.415
      - 1
-     - 0.0041286
+     - 0.03232
+     - 50.831
+     - 1
+     - 0.034385
    * - 21
-     - 58.718
+     - 79.224
      - 1
-     - 0.0021976
-     - 39.054
+     - 0.07536
+     - 50.814
      - 1
-     - 0.0042038
+     - 0.053877
    * - 22
-     - 60.135
+     - 80.055
      - 1
-     - 0.0062024
-     - 39.153
+     - 0.027419
+     - 50.831
      - 1
-     - 0.003779
+     - 0.0347
    * - 23
-     - none
-     - 0
-     - none
-     - 39.033
+     - 80.12
      - 1
-     - 0.0083646
+     - 0.093546
+     - 50.818
+     - 1
+     - 0.051084
    * - 24
-     - 57.88
+     - 80.627
      - 1
-     - 0.0051931
-     - 38.974
+     - 0.049125
+     - 50.914
      - 1
-     - 0.0064752
+     - 0.038988
    * - 25
-     - 58.579
+     - 80.133
      - 1
-     - 0.0053183
-     - 38.983
+     - 0.040441
+     - 50.822
      - 1
-     - 0.0058135
+     - 0.041479
    * - 26
-     - none
-     - 0
-     - none
-     - 38.956
+     - 80.506
      - 1
-     - 0.0073841
+     - 0.04269
+     - 50.82
+     - 1
+     - 0.041212
    * - 27
-     - 59.587
+     - none
      - 1
-     - 0.0058094
-     - 39.072
+     - 46.427
+     - 50.929
      - 1
-     - 0.0063613
+     - 0.035484
    * - 28
-     - none
+     - 81.587
      - 1
-     - none
-     - 39.163
+     - 0.061991
+     - 50.919
      - 1
-     - 0.006725
+     - 0.041621
    * - 29
-     - 53.484
+     - 80.664
      - 1
-     - 0.0044698
-     - 39.03
+     - 0.06353
+     - 50.923
      - 1
-     - 0.0085223
+     - 0.046376
    * - 30
-     - 53.649
+     - 78.545
      - 1
-     - 0.006157
-     - 38.872
+     - 0.027858
+     - 50.82
      - 1
-     - 0.0063898
+     - 0.035826
    * - 31
-     - 58.856
+     - 80.543
      - 1
-     - 0.0057048
-     - 38.916
+     - 0.036921
+     - 50.921
      - 1
-     - 0.0059202
+     - 0.042629
    * - 32
-     - 60.029
+     - 79.471
      - 1
-     - 0.0057799
-     - 39.052
+     - 0.060121
+     - 50.813
      - 1
-     - 0.0070343
+     - 0.047436
    * - 33
-     - none
-     - 0
-     - none
-     - 39.064
+     - 82.069
      - 1
-     - 0.0036885
+     - 0.094861
+     - 51.013
+     - 1
+     - 0.046422
    * - 34
-     - 59.175
+     - 80.177
      - 1
-     - 0.0058284
-     - 38.989
+     - 0.044772
+     - 50.916
      - 1
-     - 0.0056176
+     - 0.044415
    * - 35
-     - 58.549
+     - 80.024
      - 1
-     - 0.0055695
-     - 38.991
+     - 0.058013
+     - 50.821
      - 1
-     - 0.0022259
+     - 0.050206
    * - 36
-     - 59.752
+     - none
      - 1
-     - 0.0054938
-     - 39.045
+     - none
+     - 50.916
      - 1
-     - 0.0068447
+     - 0.046924
    * - 37
-     - none
+     - 80.764
      - 1
-     - none
-     - 38.983
+     - 0.052273
+     - 50.922
      - 1
-     - 0.005983
+     - 0.04395
    * - 38
-     - 60.347
+     - 80.155
      - 1
-     - 0.006234
-     - 39.073
+     - 0.054623
+     - 50.873
      - 1
-     - 0.0064688
+     - 0.046228
    * - 39
-     - 58.248
+     - 80.835
      - 1
-     - 0.0054325
-     - 38.987
+     - 0.045757
+     - 50.828
      - 1
-     - 0.0022661
+     - 0.036991
    * - 40
-     - none
+     - 79.969
      - 1
-     - none
-     - 38.977
+     - 0.04459
+     - 50.82
      - 1
-     - 0.0060548
+     - 0.044903
 
 Failures
 --------
@@ -364,48 +364,15 @@ Failures
    * - Sample
      - Temperature (C)
      - Message
-   * - 2
+   * - 8
      - -40
-     - ``startup: no released operating point to compare with``
-   * - 4
+     - ``error: slope 8 mag 13, no released operating point to compare with``
+   * - 27
      - -40
-     - ``startup: the operating point still injects``
-   * - 5
+     - ``startup: slope 8 mag 13, final vref is off the released operating point, no settling time``
+   * - 36
      - -40
-     - ``startup: the operating point still injects``
-   * - 6
-     - -40
-     - ``startup: the operating point still injects``
-   * - 7
-     - -40
-     - ``startup: the operating point still injects``
-   * - 12
-     - -40
-     - ``startup: no released operating point to compare with``
-   * - 16
-     - -40
-     - ``startup: the operating point still injects``
-   * - 20
-     - -40
-     - ``startup: the operating point still injects``
-   * - 23
-     - -40
-     - ``startup: the operating point still injects``
-   * - 26
-     - -40
-     - ``startup: the operating point still injects``
-   * - 28
-     - -40
-     - ``startup: no released operating point to compare with``
-   * - 33
-     - -40
-     - ``startup: the operating point still injects``
-   * - 37
-     - -40
-     - ``startup: no released operating point to compare with``
-   * - 40
-     - -40
-     - ``startup: no released operating point to compare with``
+     - ``error: slope 8 mag 13, no released operating point to compare with``
    * -  
      -  
-     - ``startup_nominal ss_cold temp=-40.0 vdd=1.0 mismatch: 14 of 40 runs failed: ngspice: exit code 1; see build/records/startup-samples/samples/spec/startup_nominal/ss_cold_temp_-40.0_vdd_1.0_sample_2/run.log``
+     - ``startup_nominal ss_cold temp=-40.0 vdd=1.0 mismatch: 2 of 40 runs failed: ngspice: error: slope 8 mag 13, no released operating point to compare with; see build/records/startup-samples/samples/spec/startup_nominal/ss_cold_temp_-40.0_vdd_1.0_sample_8/run.log``
