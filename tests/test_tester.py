@@ -156,8 +156,9 @@ class FakeTransient:
 
     made = []
 
-    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False, outcomes=(450.0,)):
+    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False, step_scale=1.0, outcomes=(450.0,)):
         self.spice, self.deck, self.temp_c, self.seeded = spice, deck, temp_c, seeded
+        self.step_scale = step_scale
         self.vdd, self.codes = vdd, (slope, mag)
         self.started_at = (vdd, (slope, mag))
         self.outcomes = list(outcomes)
@@ -246,7 +247,7 @@ def test_a_step_that_stalls_twice_fails(part, monkeypatch):
     room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13, outcomes=[stall])
     part.transients[27.0] = room
 
-    def stalled_start(spice, temp_c, vdd, slope, mag, other_codes=True):
+    def stalled_start(spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
         return FakeTransient(spice, part.deck, DESIGN, temp_c, vdd, slope, mag, outcomes=[stall])
 
     monkeypatch.setattr(part, "start", stalled_start)
@@ -274,3 +275,28 @@ def test_the_dc_seed_is_taken_at_the_trim_supply(part, monkeypatch):
     assert part.dc == "dc" and loaded == [part.deck.with_name("trim_dc.spice")]
     part.seed_dc(27.0, 9, 4)
     assert len(loaded) == 1
+
+
+def test_a_stalled_power_up_is_retried_with_a_shorter_step(part, monkeypatch):
+    stall = tester.SimulationError("timestep too small")
+    starts = []
+
+    def start(spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
+        starts.append(step_scale)
+        if len(starts) == 1:
+            raise stall
+        return FakeTransient(spice, part.deck, DESIGN, temp_c, vdd, slope, mag, step_scale=step_scale)
+
+    monkeypatch.setattr(part, "start", start)
+    assert part.read(27.0, 1.2, 8, 13) == 450.0
+    assert starts == [1.0, tester.RETRY_STEP_SCALE] and tester.RETRY_STEP_SCALE < 1.0
+    assert part.retries == ["the reading at 27 C, 1.2 V, SLOPE 8, MAG 13"]
+
+
+def test_a_power_up_that_stalls_twice_fails(part, monkeypatch):
+    def start(spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
+        raise tester.SimulationError("timestep too small")
+
+    monkeypatch.setattr(part, "start", start)
+    with pytest.raises(tester.SimulationError, match="two attempts"):
+        part.read(27.0, 1.2, 8, 13)

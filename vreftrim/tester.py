@@ -326,6 +326,10 @@ class Circuit:
         return changed
 
 
+# step of a transient started again after a stall, against the first one's
+RETRY_STEP_SCALE = 0.5
+
+
 class Transient(Circuit):
     """The part in a transient at one temperature, halted between windows of simulated time.
 
@@ -334,7 +338,7 @@ class Transient(Circuit):
     the part powers up from zero through its start-up cell.
     """
 
-    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False):
+    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False, step_scale=1.0):
         super().__init__(spice, deck, design)
         self.set_temperature(temp_c)
         self.set_supply(vdd)
@@ -344,7 +348,7 @@ class Transient(Circuit):
         # only the settled state is read, so the steps need not follow the trajectory as closely as the
         # options of the other runs ask
         self.spice.command(f"option trtol={design.transient_trtol:g}")
-        step = design.window_s / design.window_points
+        step = design.window_s / design.window_points * step_scale
         self.window_mv = self.advance(f"tran {step:.6g} {RUN_LIMIT_S:g} 0 {step:.6g}{'' if seeded else ' uic'}")
         self.settled = False
         # the point at which each supply and code pair last settled, whose state seeds other temperatures
@@ -446,7 +450,7 @@ class SpiceTester:
             self.transients[temp_c] = self.start(self.simulator(), temp_c, vdd, slope, mag)
         return self.transients[temp_c]
 
-    def start(self, spice, temp_c, vdd, slope, mag, other_codes=True):
+    def start(self, spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
         """A transient at temp_c, from a settled state of one at another temperature where there is one.
 
         Newton converges across the temperature step from that state at its own codes and supply, which
@@ -460,17 +464,17 @@ class SpiceTester:
             index = circuit.settled_points.get((vdd, (slope, mag)))
             if index is not None:
                 deck = self.seeded_deck(f"{temp_c:g}c", circuit.state(index=index))
-                return Transient(spice, deck, self.design, temp_c, vdd, slope, mag, seeded=True)
+                return Transient(spice, deck, self.design, temp_c, vdd, slope, mag, seeded=True, step_scale=step_scale)
         for circuit in others:
             if other_codes and circuit.settled:
                 deck = self.seeded_deck(f"{temp_c:g}c", circuit.state())
-                return Transient(spice, deck, self.design, temp_c, circuit.vdd, *circuit.codes, seeded=True)
-        return Transient(spice, self.deck, self.design, temp_c, vdd, slope, mag)
+                return Transient(spice, deck, self.design, temp_c, circuit.vdd, *circuit.codes, seeded=True, step_scale=step_scale)
+        return Transient(spice, self.deck, self.design, temp_c, vdd, slope, mag, step_scale=step_scale)
 
     def settle_at(self, temp_c, vdd, slope, mag, where):
         """The transient at temp_c settled at the supply and codes given, checked, and its mean VREF in mV."""
-        circuit = self.transient(temp_c, vdd, slope, mag)
         try:
+            circuit = self.transient(temp_c, vdd, slope, mag)
             circuit.set_supply(vdd)
             circuit.set_codes(slope, mag)
             value_mv = circuit.settle()
@@ -481,8 +485,11 @@ class SpiceTester:
             # else from power-up. A restart at the old codes stopped again at the same step, and an
             # operating point at the new codes from the last settled state often needed the 300 us
             # transient operating point at ss_cold, about 25 s against 8 s for the power-up.
+            # The power-up itself stopped the same way on one ss_cold sample, so the new transient takes
+            # a shorter step, which moves its time points.
+            spice = self.transients[temp_c].spice if temp_c in self.transients else self.simulator()
             try:
-                circuit = self.start(circuit.spice, temp_c, vdd, slope, mag, other_codes=False)
+                circuit = self.start(spice, temp_c, vdd, slope, mag, other_codes=False, step_scale=RETRY_STEP_SCALE)
                 self.transients[temp_c] = circuit
                 value_mv = circuit.settle()
             except SimulationError as second:
