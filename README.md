@@ -45,31 +45,62 @@ loop 2 holds E at F so that MP3 sees exactly the bias of MP1.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Verdict of the run |
 |---|---|---|---|---|---|---|
-| vref_typical | ≥ 441, ≤ 459 | mV | 449.1 | - | - | met on the schematic |
-| trim_reach | ≥ 4.5 | mV | 62.66 | 30.87 | 37.36 | met on the schematic |
-| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.5 to 452.2 | 447.6 to 453 | 447.7 to 452 | met on the schematic |
-| tc_trimmed | ≤ 150 | ppm/C | 26.84 to 73.17 | 15.52 to 38.38 | 98.51 to 156.1 | missed on the schematic |
-| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 26.84 to 73.17 | 15.52 to 38.38 | 98.51 to 156.1 | missed on the schematic (stretch) |
-| psrr_dc | ≥ 55 | dB | 67.92 to 108.9 | 57.8 to 81.93 | 56.28 to 86.31 | met on the schematic |
-| psrr_100k_stretch ¹ | ≥ 20 | dB | 15.6 to 16.38 | 17.37 to 24.35 | 13.29 to 14.27 | missed on the schematic (stretch) |
-| supply_current | ≤ 20 | uA | 13.13 | - | - | met on the schematic |
-| pm_core_loop | ≥ 50 | deg | 77.86 to 79.33 ² | 70.52 to 81.77 ² | 82.21 to 86.14 ² | not measured |
-| pm_cascode_loop | ≥ 50 | deg | 77.9 to 80.18 ² | 84.76 to 87.6 ² | 72.76 to 74.66 ² | not measured |
-| startup | ≤ 100 | us | 30.13 to 31.64 | 38.96 to 58.93 | 22.6 to 27.42 | met on the schematic |
-| model_agreement | ≤ 2 | mV | - | - | - | not measured |
-| start_released | ≥ 1 |  | 1 | 1 | 1 | met on the schematic |
-| start_op_error | ≤ 1 | % | 0.003072 to 0.006676 | 0.005946 to 0.006615 | 0.001713 to 0.006278 | met on the schematic |
-| core_conducts_whole | ≥ 0.535 | uA | 1.063 | 1.156 | 0.9629 to 0.9629 | met on the schematic |
-| core_conducts_psrr | ≥ 0.535 | uA | 1.024 to 1.099 | 1.129 to 1.182 | 0.9065 to 1.016 | met on the schematic |
-| core_conducts_loops | ≥ 0.535 | uA | 1.024 to 1.099 ² | 1.129 to 1.182 ² | 0.9065 to 1.016 ² | not measured |
-| core_conducts_trim | ≥ 0.535 | uA | 1.033 to 1.092 | 1.122 to 1.177 | 0.976 to 1.023 | met on the schematic |
+| vref_typical | ≥ 441, ≤ 459 | mV | 448.3 | - | - | met |
+| trim_reach | ≥ 4.5 | mV | 67.26 | 34.77 | 55.39 | met |
+| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.8 to 452.3 | 447.3 to 452.6 | 447.8 to 452.4 | met |
+| tc_trimmed | ≤ 150 | ppm/C | 36.38 to 72.36 | 39.69 to 61.17 | 24.63 to 51.4 | met |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 36.38 to 72.36 | 39.69 to 61.17 | 24.63 to 51.4 | met (stretch) |
+| psrr_dc | ≥ 55 | dB | 72.56 to 110.9 | 65.81 to 92.77 | 56.04 to 86.35 | met |
+| psrr_dc_mismatch | ≥ 55 | dB | 62.22 to 111.6 | - | - | met |
+| psrr_100k_stretch ¹ | ≥ 20 | dB | 12.7 to 14.25 | 14.9 to 21.95 | 10.72 to 12.41 | missed (stretch) |
+| supply_current | ≤ 20 | uA | 11.51 | - | - | met |
+| pm_core_loop | ≥ 50 | deg | 63.06 to 72.59 | 58.02 to 67.43 | 65.11 to 77.92 | met |
+| pm_cascode_loop | ≥ 50 | deg | 76.16 to 78.34 | 82.5 to 85.22 | 71.27 to 73.77 | met |
+| startup | ≤ 100 | us | 39.08 to 50.67 | 48.99 to 80.61 | 29.51 to 40.14 | met |
+| model_agreement | ≤ 2 | mV | - | - | - | not measured, open in `signoff/pending` |
+| start_released | ≥ 1 |  | 1 | 1 | 1 | met |
+| start_op_released | ≥ 1 |  | 1 | 1 | 1 | met |
+| start_op_error | ≤ 1 | % | 0.02331 to 0.05776 | 0.02616 to 0.06315 | 0.01915 to 0.05451 | met |
+| core_conducts_whole | ≥ 0.535 | uA | 0.9845 | 1.076 | 0.9159 | met |
+| core_conducts_psrr | ≥ 0.535 | uA | 0.9218 to 1.044 | 1.032 to 1.117 | 0.8284 to 0.9989 | met |
+| core_conducts_loops | ≥ 0.535 | uA | 0.9218 to 1.044 | 1.032 to 1.117 | 0.8284 to 0.9989 | met |
+| core_conducts_trim | ≥ 0.535 | uA | 0.9493 to 1.01 | 1.04 to 1.102 | 0.8711 to 0.9301 | met |
+| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 4.989 | 0 to 0.001 | met |
+| step_cascode_ring | ≤ 18 | % | 4.926 to 7.451 | 7.217 to 10.01 | 3.937 to 6.602 | met |
+| step_core_settle | ≤ 10 | us | 0.51 to 1.27 | 0.39 to 0.49 | 1.21 to 1.75 | met |
+| step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.33 | 0.13 to 0.15 | met |
+| core_conducts_steps | ≥ 0.535 | uA | 0.9218 to 1.044 | 1.032 to 1.117 | 0.8284 to 0.9989 | met |
+| core_dvgs | ≥ 89.6, ≤ 102.4 | mV | 95.83 | 94.34 | 97.51 | met |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
-samples of its corner. ¹ A stretch row, printed but gating nothing. ² The row has no value in the run
-because some of its runs were void (the loops runs at ss_cold; see `signoff/pending`); the figures
-shown are those that its runs printed. A dash is a corner the row does not name. Every figure comes
-from one `signoff run signoff/vref.toml` of the schematic netlists of this circuit (its
-spec/values.csv, spec/table.md and run logs), which `.ci/run` repeats on a clean clone.
+samples of each corner; psrr_dc_mismatch runs on 10 samples at tt. ¹ A stretch row, printed but
+gating nothing. A dash is a corner the row does not name. Every figure comes from the `.ci/run`
+of commit 7be7cd3 on a clean clone on 2026-12-25 (`signoff run signoff/vref.toml`, SIGNOFF OPEN
+with model_agreement the only open item, and `signoff run signoff/vref_core.toml`, SIGNOFF PASS):
+vref_core was simulated from its extraction in every run, and vref_ota_p, vref_ota_n, vref_start
+and vref_cap from their schematics, which is why the sign-off tool reports the whole circuit's
+rows as met on the schematic. core_dvgs is the row of the core's own configuration. The drawn core
+is 34,898 um2 with zero DRC errors and an LVS match, and both planted faults were caught.
+
+### CPU time of the benches
+
+| Bench | Runs | CPU minutes | Longest run (min) | Rows |
+|---|---|---|---|---|
+| trim | 120 | 84.7 | 1.4 | vref_trimmed, tc_trimmed, core_conducts_trim |
+| psrr | 39 | 78.0 | 3.6 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
+| loops | 9 | 72.5 | 16.8 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
+| steps | 9 | 38.6 | 6.3 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
+| startup | 6 | 23.9 | 6.0 | startup, start_released, start_op_released, start_op_error |
+| whole | 3 | 7.0 | 2.7 | vref_typical, trim_reach, core_conducts_whole |
+| supply | 1 | 0.9 | 0.9 | supply_current |
+
+The minutes are the wall time of each run of the same `.ci/run`, added up; the machine ran the
+crossings and shunt records beside it, so they are longer than on an idle machine. The whole
+`.ci/run` took 41.6 minutes on 8 cores and 237 CPU minutes, so about 30 minutes at full use of the
+8 cores; the run of the loops bench at ss_cold, 1.0 V (five code sets, each with five ac runs whose
+operating points need the transient operating point at -40 C) is the longest single run. The
+core's own configuration (DRC, LVS, extraction, core_dvgs and its fault) took under 2 minutes, and
+the fault of vref_top 1.7 minutes.
 
 ## Status
 
