@@ -128,7 +128,10 @@ converges at -40 C without them. doc/shunt.rst gives the shunt's effect at ss_co
 
 Records too long for CI are make targets whose results are written to doc/: `make crossings`
 (doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst) and `make shunt`
-(doc/shunt.rst).
+(doc/shunt.rst). The start-up record on the final netlists settles all 40 samples at 85 C and 37 at
+-40 C; the DC operating points of the other three lie in a zero-current or a high-current state,
+a fault of the circuit that is open in `signoff/pending` (doc/failures.rst, High-current state at
+ss_cold, -40 C on three samples).
 
 ## Sign-off
 
