@@ -40,6 +40,11 @@ so only the process and the passives of a crossing act on it.
 Every figure comes from ``make crossings``, run on 2026-12-25 on the schematic netlists. The runs
 took 27 minutes in all with ``-j 1``, and their folders are in ``build/records/crossings``.
 
+These runs were made on the circuit before the mirror was widened, the diodes were made denser,
+the filter went to 15 pF and the magnitude range was widened, with the core from its schematic. The
+record has not been made again on the final netlists with the extracted core; it is listed in
+signoff/pending.
+
 Figures
 -------
 
