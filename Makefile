@@ -32,9 +32,9 @@ plot: doc/vref_core_layout.png
 doc/vref_core_layout.png: build/gds/vref_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py
 
-# the typed-out schematics and symbols, after a change to a generator
+# the core's typed-out schematic and the symbols, after a change to their scripts
 schematics:
-	for generator in cells/*_gen.py; do $(PYTHON) $$generator; done
+	$(PYTHON) cells/vref_core_gen.py
 	$(PYTHON) cells/symbols.py
 
 whole: netlists layouts
