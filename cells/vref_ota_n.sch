@@ -7,7 +7,7 @@ S {}
 E {}
 T {vref_ota_n, two-stage n-input miller amplifier of the regulated cascode} -160 -460 0 0 0.5 0.5 {}
 T {input stage} 240 -380 0 0 0.35 0.35 {}
-T {miller compensation} 500 -380 0 0 0.35 0.35 {}
+T {miller compensation} 520 -420 0 0 0.35 0.35 {}
 T {second stage} 700 -380 0 0 0.35 0.35 {}
 T {wire loads, estimated} -100 290 0 0 0.35 0.35 {}
 C {iopin.sym} -160 -300 0 1 {name=p1 lab=VDD}
@@ -61,7 +61,7 @@ N 280 -150 350 -150 {lab=d1}
 N 280 -170 280 -70 {lab=d1}
 C {lab_wire.sym} 300 -150 0 0 {name=l3 lab=d1}
 N 420 -170 420 -70 {lab=o1}
-N 420 -120 560 -120 {lab=o1}
+N 420 -120 600 -120 {lab=o1}
 C {lab_wire.sym} 500 -120 0 0 {name=l4 lab=o1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 1 {name=MPD0 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -200 0 0 {name=MPD1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -87,7 +87,7 @@ N 700 -170 700 90 {lab=OUT}
 N 840 -170 840 90 {lab=OUT}
 N 1040 -170 1040 90 {lab=OUT}
 N 1180 -170 1180 90 {lab=OUT}
-N 640 -40 700 -40 {lab=OUT}
+N 680 -40 700 -40 {lab=OUT}
 N 700 -40 840 -40 {lab=OUT}
 N 840 -40 1040 -40 {lab=OUT}
 N 1040 -40 1180 -40 {lab=OUT}
@@ -108,17 +108,17 @@ N 1080 120 1110 120 {lab=NBIAS}
 N 1110 120 1140 120 {lab=NBIAS}
 N 1110 120 1110 180 {lab=NBIAS}
 C {lab_pin.sym} 1110 180 0 1 {name=l8 lab=NBIAS}
-C {sg13g2_pr/rppd.sym} 560 -90 0 0 {name=RZ w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 560 10 0 0 {name=CC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 -90 0 0 {name=RZ w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 10 0 0 {name=CC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 T {31 kOhm nulling, zero
 left of the output pole} 490 100 0 0 0.2 0.2 {}
 T {0.5 pF, mirror pole above
 twice the crossover} 490 150 0 0 0.2 0.2 {}
-N 560 -60 560 -20 {lab=cz}
-C {lab_wire.sym} 560 -40 0 0 {name=l9 lab=cz}
-N 560 40 560 60 {lab=OUT}
-N 560 60 640 60 {lab=OUT}
-N 640 60 640 -40 {lab=OUT}
+N 600 -60 600 -20 {lab=cz}
+C {lab_wire.sym} 600 -40 0 0 {name=l9 lab=cz}
+N 600 40 600 60 {lab=OUT}
+N 600 60 680 60 {lab=OUT}
+N 680 60 680 -40 {lab=OUT}
 C {sg13g2_pr/cap_cpara.sym} 0 380 0 0 {name=Cw_cs model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 100 380 0 0 {name=Cw_d1 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 200 380 0 0 {name=Cw_o1 model=cparasitic C=5f spiceprefix=X}
