@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vreftrim import measure
+from vreftrim.command import write_readings
 from vreftrim.design import DESIGN
 from vreftrim.procedure import TrimError, trim
 from vreftrim.tester import SimulationError, SpiceTester
@@ -95,8 +96,17 @@ def check(tester, result):
 def main():
     tester = None
     try:
-        tester = SpiceTester(write_deck(Path(environment("SIGNOFF_DIR"))))
-        result = trim(tester)
+        folder = Path(environment("SIGNOFF_DIR"))
+        tester = SpiceTester(write_deck(folder))
+
+        # the readings in the format of python3 -m vreftrim --replay, for a part refused as well
+        try:
+            result = trim(tester)
+        except TrimError as error:
+            write_readings(folder / "readings.csv", error.log)
+            raise
+        write_readings(folder / "readings.csv", result.log)
+
         figure("vref_untrimmed_mv", result.untrimmed_mv)
         figure("chord_per_code_mv", result.chord_per_code_mv)
         figure("room_per_code_mv", result.room_per_code_mv)
@@ -107,7 +117,7 @@ def main():
     except TrimError as error:
         print(f"trim bench: the procedure rejected the part: {error}", file=sys.stderr)
         return 1
-    except (SimulationError, BenchError, ValueError) as error:
+    except (SimulationError, BenchError, ValueError, OSError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
     finally:
