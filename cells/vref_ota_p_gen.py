@@ -17,6 +17,7 @@ PMOS_UNIT = ("4u", "8u")
 PAIR = ("16u", "4u")
 BOTTOM = ("2u", "8u")
 TOP = ("16u", "1u")
+STARVE = ("0.15u", "20u")
 RZ_LENGTH = "40u"
 RZ_SEGMENTS = 2
 CC_SIDE = "45u"
@@ -42,6 +43,10 @@ def build():
     nmos(sheet, "MNC1", "d1", "d1", "x1", *TOP, "self-cascode top, w/l 64 times the bottom")
     nmos(sheet, "MNL2", "x2", "d1", "VSS", *BOTTOM, "matches MNL1")
     nmos(sheet, "MNC2", "o1", "d1", "x2", *TOP, "matches MNC1")
+
+    # starve pull-downs, a matched pair so that they add no offset
+    nmos(sheet, "MNS1", "d1", "NBIAS", "VSS", *STARVE, "15 nA from the bias, lets pg rise when a high node a starves the pair")
+    nmos(sheet, "MNS2", "o1", "NBIAS", "VSS", *STARVE, "matches MNS1")
 
     # second stage driver
     for index in range(4):
