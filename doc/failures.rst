@@ -267,17 +267,27 @@ ss_cold (``signoff sim`` runs of the ``trim`` bench on the schematic).
 High-current state at ss_cold, -40 C on three samples
 -----------------------------------------------------
 
-``make startup-samples`` on the current circuit released and settled 37 of the 40 samples at
-ss_cold, -40 C within 88.8 us, and all 40 at 85 C, but the DC operating points that the runs of
-samples 8, 27 and 36 are compared with did not land on the reference's operating point. Those of
-samples 8 and 36 carry no core current, so the injector did not act in them. The one of sample 27
-(an ngspice operating point of its run, with the configuration's transient operating point) has PG
-at 48 mV and NG at 0 V, both amplifiers at a rail, node A at 683 mV against 594 mV at the slope tap,
-and 2.8 uA in the core. With A that high at 0.97 V on the pin, the p-input pair of vref_ota_p has no
-room for its VSG and tail, so the amplifier no longer senses the tap against A and its output stage
-holds PG low, which keeps A high. The power-up transients of all three samples went to the right
-operating point, but both states solve in DC and the high-current one is reachable from the slower
-ramp of the transient operating point, so this is a fault of the circuit, not of the bench. It is
-open: the first stage of vref_ota_p needs a defined output when its pair is starved (for example a
-weak pull-down of its output, so that the driver lets PG rise), and the zero-current solutions of
-samples 8 and 36 need the injector's keeper and comparator checked at -40 C on those samples.
+``make startup-samples`` released and settled 37 of the 40 samples at ss_cold, -40 C, and all 40 at
+85 C, but the DC operating points that the runs of samples 8, 27 and 36 are compared with did not
+land on the reference's operating point. That of sample 27 had PG at 48 mV, node A at 683 mV
+against 594 mV at the slope tap, 58.8 uA from the pin and VREF at 928 mV. Those of samples 8 and 36
+sat at a low current (A at 114 and 130 mV) with the injector still on.
+
+Cause. A DC sweep of PG on sample 27 (ota_p's output cut, PG forced) shows the tap above node A
+from PG = 0.445 V (the operating point, 1.09 uA) down to 0.205 V (A at 0.60 V, about 2.4 uA), and
+below it again at lower PG. Node B rises with the current through R1b and the R2 string while node
+A is held by M1, so MP2 and MPC2 run out of headroom first at 1.0 V, the B branch carries less than
+the A branch, and the sign of the error reverses: a third equilibrium. Its amplifier side is
+defined by leakage, because with A above about 0.55 V at 0.97 V the p-input pair of vref_ota_p has
+no room for its VSG and its tail. The starved pair still tips the first stage towards a high
+output, so the driver holds PG low. A transient started from that state stays there (PG 47.8 mV
+after 400 us).
+
+Fix. Two matched sg13_lv NMOS of 0.15 um by 20 um pull both first-stage outputs of vref_ota_p
+(d1 and o1) down with about 15 nA from NBIAS. Matched, they add no systematic offset (Vref at tt
+448.2 mV against 448.3 mV before). When the pair starves, the mirror carries nothing and the
+pull-down on o1 takes the driver's gate down, so PG rises and the current falls back below the
+crossing. The transient from the high state of sample 27 now leaves it within 100 us (one pull-down
+of 0.15 um by 40 um took 800 us), and the DC operating points of samples 8, 27 and 36 land on the
+reference's operating point (Vref 473.3, 496.2 and 478.0 mV, untrimmed, at the nominal codes). The new record is in
+Start-up on the mismatch samples.
