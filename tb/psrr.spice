@@ -15,6 +15,8 @@ xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_to
 .control
 set num_threads=1
 save vref pin core_ua
+set wr_singlescale
+set wr_vecnames
 compose slope_codes values 8 0 0 15 15
 compose mag_codes values 13 0 31 0 31
 let failures = 0
@@ -27,7 +29,7 @@ while index lt 5
   reset
   * reset drops keepopinfo; a failed operating point stops the ac run with an error, which voids the run
   set keepopinfo
-  ac dec 1 1m 100k
+  ac dec 5 1m 100k
   set ac_plot = $curplot
 
   * keepopinfo leaves the operating point of the ac run in the plot before it, one point long
@@ -43,6 +45,11 @@ while index lt 5
   end
   let core_dc_ua = $core_dc
   let rejection = -db(v(vref)/v(pin))
+
+  * curve of the nominal codes for the datasheet
+  if index eq 0
+    wrdata psrr_nominal.dat rejection
+  end
   let psrr_dc = -1000
   let psrr_100k = -1000
   meas ac psrr_dc find rejection at=1m

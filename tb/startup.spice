@@ -17,6 +17,8 @@ xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_to
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 compose slope_codes values 8 0 0 15 15
 compose mag_codes values 13 0 31 0 31
 let index = 0
@@ -45,7 +47,7 @@ while index lt 5
   * ramp from zero
   alterparam ramp_on = 1
   reset
-  save vref xdut.a xdut.xcore.d2 xdut.xstart.s
+  save vref pin xdut.a xdut.xcore.d2 xdut.xstart.s
   tran 50n 150u 0 100n
 
   * an aborted run still gives meas values, as zeros
@@ -105,6 +107,14 @@ while index lt 5
   end
   if settled = 1
     echo "settle_us = $&settle_us"
+  end
+
+  * waveform of the nominal codes for the datasheet, on the 50 ns grid of the run
+  if index eq 0
+    set tran_plot = $curplot
+    linearize vref pin
+    wrdata startup_nominal.dat vref pin
+    setplot $tran_plot
   end
   let index = index + 1
 end

@@ -55,9 +55,17 @@ def curves(tester, slope, mag):
     return readings
 
 
-def check(tester, result):
+def write_curve(path, readings):
+    lines = ["temp_c,vdd,vref_mv"]
+    for (temp_c, vdd), values in sorted(readings.items()):
+        lines.append(f"{temp_c:g},{vdd:g},{values[DESIGN.output_node] * 1e3:.4f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def check(tester, result, folder):
     design = DESIGN
     readings = curves(tester, result.slope, result.mag)
+    write_curve(folder / "curve.csv", readings)
     supplies = sorted({vdd for _, vdd in readings})
     temperatures = sorted({temp_c for temp_c, _ in readings})
 
@@ -113,7 +121,7 @@ def main():
         figure("slope_code", result.slope)
         figure("mag_code", result.mag)
         figure("chord_target_mv", result.chord_target_mv)
-        check(tester, result)
+        check(tester, result, folder)
     except TrimError as error:
         print(f"trim bench: the procedure rejected the part: {error}", file=sys.stderr)
         return 1
