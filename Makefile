@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RECORD_JOBS ?= 2
 
-.PHONY: all netlists layouts plot schematics whole check signoff rules test core-tc crossings startup-samples shunt clean
+.PHONY: all netlists layouts plot schematics whole check signoff rules test core-tc crossings startup-samples shunt datasheet-plots clean
 
 all: netlists layouts whole
 
@@ -55,6 +55,9 @@ startup-samples: netlists layouts
 shunt: netlists layouts
 	$(PYTHON) tb/records.py shunt -j $(RECORD_JOBS)
 
+# the datasheet's plots into doc/ and its table rows on standard output, from the last sign-off run
+datasheet-plots:
+	$(PYTHON) doc/plots.py build/signoff/vref --core build/signoff/vref_core --out doc
 
 signoff: netlists layouts
 	@for config in $(CONFIGS); do \

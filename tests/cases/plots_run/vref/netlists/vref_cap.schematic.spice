@@ -1,0 +1,1 @@
+* vref_cap.schematic.spice

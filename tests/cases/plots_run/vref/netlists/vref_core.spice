@@ -1,0 +1,1 @@
+* vref_core.spice

@@ -1,0 +1,1 @@
+* vref_ota_p.schematic.spice

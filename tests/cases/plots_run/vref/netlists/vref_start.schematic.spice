@@ -1,0 +1,1 @@
+* vref_start.schematic.spice
