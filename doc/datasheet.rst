@@ -1,0 +1,609 @@
+anodyne-vref datasheet
+======================
+
+anodyne-vref is a trimmed 450 mV voltage reference hard macro in IHP SG13G2 for RF energy-harvesting
+chips. It runs from a rectified supply of 1.0 to 1.3 V that carries ripple, and its output drives MOS
+gates, typically the input pair of an LDO. The core is a Banba current-summing reference in which
+diode-connected sg13_lv NMOS devices near weak inversion take the place of the bipolars, so it needs
+about 0.3 V of headroom. The headroom left over pays for a regulated-cascode output mirror, which
+gives the supply rejection. A 4-bit slope trim and a 5-bit magnitude trim are static pins, set once
+per part by the production tester.
+
+Block diagram
+-------------
+
+::
+
+    VDD ---+--------------+---------------+------------------+-------------+
+           |              |               |                  |             |
+          MP1            MP2             MP3           vref_start     MP4 -> NBIAS
+           | F            | F2            | E           (injects into     (amplifier
+          MPC1 <- vcp    MPC2 <- vcp     MPC3 <- NG      PG until A        bias)
+           | A            | B             | X            conducts)
+           +-- M1 (x1)    +-- R2 string   +-- force tree [MAG]
+           +-- R1a        |   +-- M2 (x8) |
+           |              +-- R1b         R3 string ---- sense tree [MAG] ---- VREF
+           |              |               |                                    |
+          VSS      slope tap [SLOPE]     VSS                           vref_cap 15 pF
+                          |
+      vref_ota_p:  TAP vs A  -> PG   (loop 1, core)
+      vref_ota_n:  F   vs E  -> NG   (loop 2, regulated cascode)
+
+The output is
+
+.. math::
+
+   V_{REF} = R_3(\mathrm{MAG}) \left( \frac{V_{GS1}}{R_1} + \frac{\Delta V_{GS}}{R_2(\mathrm{SLOPE})} \right)
+
+where VGS1 is the gate-source voltage of M1 and dVGS the difference of the gate-source voltages of
+the 1:8 pair. Loop 1 holds the selected tap of the R2 string at node A. Loop 2 holds E at F, so that
+MP3 sees the bias of MP1 and the output resistance of the mirror is multiplied by the gain of
+vref_ota_n. The amplifiers take their bias from the core mirror (NBIAS), so the macro has a single
+zero-current state, which the start-up injector leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Netlist in the figures below
+   * - vref_core
+     - M1 and M2 (1:8), the mirror MP1 to MP4, the cascodes MPC1 to MPC3 and their bias, R1a, R1b,
+       the R2 and R3 strings, both switch trees and the nine bit inverters
+     - extracted layout, devices and wiring capacitance
+   * - vref_ota_p
+     - two-stage p-input Miller amplifier of loop 1, input pair in weak inversion
+     - schematic
+   * - vref_ota_n
+     - two-stage n-input Miller amplifier of loop 2
+     - schematic
+   * - vref_start
+     - start-up injector with hysteresis
+     - schematic
+   * - vref_cap
+     - output filter, two 7.6 pF cap_cmim
+     - schematic
+   * - vref_top
+     - hand-written SPICE that joins the cells
+     -
+
+Every device is a kit device. Schematics are simulated with junction areas and estimated wire loads.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.0 to 1.3 V from the rectifier, with ripple
+   * - VSS
+     - ground
+     -
+   * - VREF
+     - output
+     - 450 mV after trim, drives MOS gates only
+   * - SLOPE[3:0]
+     - input
+     - slope trim, static CMOS level on VDD, code 8 nominal
+   * - MAG[4:0]
+     - input
+     - magnitude trim, static CMOS level on VDD, code 13 nominal
+
+The trim pins draw no static current and must be held at VDD or VSS.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - As simulated
+   * - Supply at the VDD pin
+     - 1.0 to 1.3 V
+     - a source behind 500 Ohm with 1 nF at the pin, carrying 20 mV peak to peak of ripple at
+       100 kHz
+   * - Temperature
+     - -40 to 85 C
+     - -40, 27 and 85 C, and sweeps over the range in the trim bench
+   * - Load on VREF
+     - MOS gates, DC load below 1 nA
+     - an sg13_lv PMOS pair, 4 um by 1 um, with a 1 uA tail, its other gate at 450 mV through
+       100 kOhm
+   * - Trim pins
+     - static, VDD or VSS
+     - driven from the VDD pin or from ground through 1 kOhm
+
+The figures are taken at three corners, each of which pairs a process with the supply and the
+temperature that are hardest for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors
+     - Supply (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 1.2
+     - 27
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.0
+     - -40
+   * - ff_hot
+     - ff
+     - bcs
+     - 1.3
+     - 85
+
+Benches that sweep the supply (psrr, loops) run at 1.0, 1.2 and 1.3 V at each corner's
+temperature, and the startup bench at 1.0 V and at both temperature ends. The trim bench trims each
+part at 27 C and 1.2 V whatever the corner, and then sweeps it over temperature and supply itself.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum run over the three corners, the supplies and temperatures of each bench, the
+code sets that the bench applies (the nominal codes and the four pairs of end codes, SLOPE 0 or 15
+with MAG 0 or 31) and the mismatch samples. The trim bench runs on 40 mismatch samples at each
+corner, and the psrr bench on 10 samples at tt beside its nominal runs. The typical value is the tt
+run at the nominal codes and 1.2 V, or the tt run named in the conditions, and for the trim bench,
+which runs on mismatch samples only, the median of the 40 tt samples.
+
+Every figure comes from one ``signoff run signoff/vref.toml``, named under the table by the digest
+of its inputs. In that run vref_core is simulated from its extraction and the other cells from
+their schematics (extracted core in the Netlist column). The Bench column names the bench and the
+number of its runs, each of which keeps its deck and log in
+``build/signoff/vref/spec/BENCH/RUN``. The limits are those of the specification.
+
+Cells marked pending are filled from the output of ``make datasheet-plots`` on the sign-off run
+of the released macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench
+     - Netlist
+   * - VREF untrimmed
+     - SLOPE 8, MAG 13
+     - pending
+     - pending
+     - pending
+     - mV
+     - at least 441, at most 459 at tt
+     - whole
+     - pending
+   * - VREF untrimmed, mismatch samples
+     - 27 C, 1.2 V, SLOPE 8, MAG 13
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - trim
+     - pending
+   * - VREF trimmed
+     - 27 C, 1.0 to 1.3 V
+     - pending
+     - pending
+     - pending
+     - mV
+     - at least 445.5, at most 454.5
+     - trim
+     - pending
+   * - Temperature coefficient, trimmed
+     - box, -40 to 85 C, 1.0, 1.2 and 1.3 V
+     - pending
+     - pending
+     - pending
+     - ppm/C
+     - at most 150
+     - trim
+     - pending
+   * - PSRR at DC
+     - 1.0, 1.2 and 1.3 V, every code set
+     - pending
+     - pending
+     - pending
+     - dB
+     - at least 55
+     - psrr
+     - pending
+   * - PSRR at 100 kHz
+     - 1.0, 1.2 and 1.3 V, every code set
+     - pending
+     - pending
+     - pending
+     - dB
+     - at least 20 (stretch)
+     - psrr
+     - pending
+   * - Ripple on VREF, peak to peak
+     - 20 mV peak to peak at 100 kHz behind 500 Ohm, MAG 13, 0 and 31
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - whole
+     - pending
+   * - Supply current
+     - 27 C, 1.2 V, settled
+     - pending
+     - pending
+     - pending
+     - uA
+     - at most 20 at tt
+     - supply
+     - pending
+   * - Phase margin, core loop
+     - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
+     - pending
+     - pending
+     - pending
+     - deg
+     - at least 50
+     - loops
+     - pending
+   * - Phase margin, regulated-cascode loop
+     - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
+     - pending
+     - pending
+     - pending
+     - deg
+     - at least 50
+     - loops
+     - pending
+   * - Start-up time to 1% of final
+     - 10 us ramp to 1.0 V, -40 and 85 C, every code set
+     - pending
+     - pending
+     - pending
+     - us
+     - at most 100
+     - startup
+     - pending
+
+Sign-off run: pending.
+
+The untrimmed output at tt is centred by the nominal codes. At the other corners it is held only
+by the trim range. The supply current is specified at tt alone. A stretch limit is printed by the
+sign-off run and gates nothing.
+
+Untrimmed spread
+----------------
+
+The untrimmed output is read by the trim procedure at 27 C and 1.2 V with SLOPE 8 and MAG 13,
+before any code is fitted. The spread across corners comes mostly from the threshold of the diode
+M1, and the spread within a corner from mismatch of the 1:8 pair, the input pair of vref_ota_p and
+the mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Sigma / mean (%)
+     - Min (mV)
+     - Max (mV)
+   * - tt
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - ss_cold
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - ff_hot
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+
+.. figure:: datasheet_untrimmed.png
+
+   Untrimmed VREF at 27 C and 1.2 V at the nominal codes on every mismatch sample (trim bench,
+   sign-off run pending).
+
+Trimmed results
+---------------
+
+Each sample is trimmed by the production procedure against the simulated circuit, then swept from
+-40 to 85 C in steps of about 13 C at 1.0, 1.1, 1.2 and 1.3 V. VREF after trim is read at 27 C at
+each supply, and the temperature coefficient is the box coefficient of each sweep at 1.0, 1.2 and
+1.3 V. The curvature left by the two-point slope fit stays in the trimmed curve, which is why the
+slope is fitted to a chord target rather than to a flat 27 to 85 C chord.
+
+.. figure:: datasheet_temperature.png
+
+   Trimmed VREF against temperature at 1.2 V on every mismatch sample of tt, ss_cold and ff_hot
+   (trim bench, sign-off run pending).
+
+Supply rejection
+----------------
+
+The supply rejection is VREF against the VDD pin, not against the source behind the rectifier
+model, from an AC run at the operating point of each code set. At DC it is set by the gain of loop 1
+and by the output resistance of the regulated-cascode mirror. Above the output pole of R3 and the
+filter (near 40 kHz) it falls to the figure at 100 kHz, which the stretch limit of 20 dB does not
+reach at every corner.
+
+.. figure:: datasheet_psrr.png
+
+   Supply rejection at the nominal codes, runs ``tt_vdd_1.2``, ``ss_cold_vdd_1.0`` and
+   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run pending).
+
+Supply current
+--------------
+
+The supply current is the settled current into the VDD pin of the macro alone, without the LDO
+pair, from a transient at tt, 27 C and 1.2 V at the nominal codes, with the start-up injector
+released.
+
+Stability
+---------
+
+Each loop is broken at its amplifier output with the supply held stiff for small signals, because
+the 500 Ohm of the rectifier model closes a second loop from the output stage of vref_ota_p through
+VDD into the mirror sources, which a break at the amplifier output does not cut. The closed loops on
+the real supply impedance are shown by small current steps into PG and into the gate of MPC3, whose
+ring and settling are held by rows of the sign-off run.
+
+Start-up
+--------
+
+The start-up injector senses node A against a replica diode and injects into PG until the core
+conducts, then releases with hysteresis. The startup bench ramps the supply from zero to 1.0 V in
+10 us with the ripple on and measures the time from the start of the ramp until VREF stays within
+1% of its final value. The final value must agree within 1% with a released DC operating point at
+the same corner, temperature and codes, so that a part held in a wrong state is not counted as
+started.
+
+.. figure:: datasheet_startup.png
+
+   Start-up from a 10 us supply ramp at SLOPE 8, MAG 13, run ``ss_cold_temp_-40_vdd_1.0`` (startup
+   bench, sign-off run pending).
+
+Trim
+----
+
+Codes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Codes
+     - Nominal
+     - Action
+   * - SLOPE[3:0]
+     - 0 to 15
+     - 8
+     - selects the tap of the R2 string that vref_ota_p senses, which sets the share of R2 in the
+       PTAT loop, 0.95% of R2 a code
+   * - MAG[4:0]
+     - 0 to 31
+     - 13
+     - selects a Kelvin tap of the R3 string, forced through one switch tree and sensed through
+       another, 1.13% of R3 a code, so codes 0 and 31 give -14.6% and +20.3% against code 13
+
+Both trims select taps through which no DC current flows to the output, so the resistance of the
+switches and its change with supply and temperature do not enter VREF. Each level of a switch tree
+is driven by one bit and its inverse, so no decoder is needed.
+
+Procedure
+~~~~~~~~~
+
+The procedure is vreftrim/procedure.py. Every reading is VREF at 1.2 V, taken twice, and the two
+readings of a point must agree within 0.3 mV.
+
+1. VREF is read at 27 and 85 C at SLOPE 4 and SLOPE 12 with MAG 13.
+2. The untrimmed part is read at 27 C at SLOPE 8 and MAG 13, and the chord target is interpolated
+   from it between three characterization points.
+3. The changes per slope code of the 27 to 85 C chord and of the 27 C reading, scaled to 450 mV,
+   must have the sign of the design values (1.728 and 5.921 mV) and lie within 30% of them.
+4. SLOPE is fitted so that the 27 to 85 C chord meets the target.
+5. MAG is fitted from the 27 C reading predicted at that SLOPE, read, fitted again if the reading
+   asks for another code, and the neighbour toward 450 mV is read. The code nearest 450 mV is kept.
+6. VREF is read at 85 C with both codes set and SLOPE is fitted once more. If it changes, MAG is
+   predicted again and the part is read at 27 C.
+7. The final 27 C reading must lie within 445.5 to 454.5 mV.
+
+A missing, non-numeric, unrepeatable or implausible reading (outside 300 to 600 mV), a code out of
+range or a fit that leaves the range ends the procedure with an error that names the point, and no
+code is returned. Codes are never clamped.
+
+Tester command
+~~~~~~~~~~~~~~
+
+``python3 -m vreftrim --serve`` runs the procedure over a line protocol. It writes
+``measure TEMP_C VDD SLOPE MAG`` for each reading and reads one number in mV a line in return. A
+trimmed part ends with its figures (``figure NAME VALUE``) and ``program SLOPE MAG``.
+``python3 -m vreftrim --replay FILE`` runs it from a CSV file of readings with the columns
+``temp_c,vdd,slope,mag,vref_mv``, the format that the trim bench writes for each sample
+(``readings.csv`` in its run folder). ``python3 -m vreftrim --help`` describes both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - trimmed, the program line was written
+   * - 1
+     - the procedure cannot trim the part
+   * - 2
+     - wrong input: usage, file, columns or a reading
+   * - 3
+     - with ``--replay``, the file lacks the reading named on the measure line
+
+Trim results
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench
+     - Netlist
+   * - VREF at MAG 0
+     - SLOPE 8
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - whole
+     - pending
+   * - VREF at MAG 31
+     - SLOPE 8
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - whole
+     - pending
+   * - Margin of the MAG range around 450 mV
+     - SLOPE 8
+     - pending
+     - pending
+     - pending
+     - mV
+     - at least 4.5
+     - whole
+     - pending
+   * - 27 C VREF change per SLOPE code
+     - 1.2 V, at 450 mV
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - trim
+     - pending
+   * - 27 to 85 C chord change per SLOPE code
+     - 1.2 V, at 450 mV
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - trim
+     - pending
+   * - Chord target
+     - 27 to 85 C, 1.2 V
+     - pending
+     - pending
+     - pending
+     - mV
+     -
+     - trim
+     - pending
+   * - SLOPE code after trim
+     -
+     - pending
+     - pending
+     - pending
+     -
+     -
+     - trim
+     - pending
+   * - MAG code after trim
+     -
+     - pending
+     - pending
+     - pending
+     -
+     -
+     - trim
+     - pending
+
+Verilog-A model
+---------------
+
+vref_model is a Verilog-A model with the ports of vref_top, compiled with OpenVAF. It computes
+VREF from the equation above, with the supply gain and the output resistance and capacitance, and
+takes its parameters from block simulations at each corner. Its agreement with the transistors is
+the largest difference of VREF against temperature at mid codes, over -40 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Max
+     - Unit
+     - Limit
+     - Bench
+     - Netlist
+   * - Model against transistors
+     - -40 to 85 C, mid codes
+     - pending
+     - mV
+     - at most 2
+     - model
+     - model against extracted core
+
+The model and its bench are not built yet, and the row is open in the sign-off run.
+
+Area
+----
+
+vref_core is drawn by layout/vref_core.py from the kit's PCells, with the 1:8 pair as a 3 by 3
+common centroid ringed by dummies, the mirror and the cascodes in interdigitated rows, and the
+resistor strips interleaved beside their switch trees. The amplifiers, the start-up injector and the
+filter are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+     - Run
+   * - vref_core
+     - 34,898
+     - 0 errors
+     - match
+     - ``signoff run signoff/vref_core.toml``
+
+.. figure:: vref_core_layout.png
+
+   vref_core as drawn by layout/vref_core.py, plotted by ``make plot``.
