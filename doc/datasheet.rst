@@ -157,9 +157,10 @@ Electrical characteristics
 Minimum and maximum run over the three corners, the supplies and temperatures of each bench, the
 code sets that the bench applies (the nominal codes and the four pairs of end codes, SLOPE 0 or 15
 with MAG 0 or 31) and the mismatch samples. The trim bench runs on 40 mismatch samples at each
-corner, and the psrr bench on 10 samples at tt beside its nominal runs. The typical value is the tt
-run at the nominal codes and 1.2 V, or the tt run named in the conditions, and for the trim bench,
-which runs on mismatch samples only, the median of the 40 tt samples.
+corner, and the psrr bench on 10 samples at tt beside its nominal runs. The typical value is that
+of the tt run at the nominal codes, at 1.2 V where the bench sweeps the supply and at -40 C for the
+start-up. The trim bench runs on mismatch samples only, so its typical value is the median of the
+40 tt samples at 1.2 V.
 
 Every figure comes from one ``signoff run signoff/vref.toml``, named under the table by the digest
 of its inputs. In that run vref_core is simulated from its extraction and the other cells from
@@ -339,8 +340,10 @@ Trimmed results
 Each sample is trimmed by the production procedure against the simulated circuit, then swept from
 -40 to 85 C in steps of about 13 C at 1.0, 1.1, 1.2 and 1.3 V. VREF after trim is read at 27 C at
 each supply, and the temperature coefficient is the box coefficient of each sweep at 1.0, 1.2 and
-1.3 V. The curvature left by the two-point slope fit stays in the trimmed curve, which is why the
-slope is fitted to a chord target rather than to a flat 27 to 85 C chord.
+1.3 V. The trim reads the part at 27 and 85 C only, so the curvature of VREF over temperature
+remains after trim. The slope is fitted to a chord target from characterization rather than to a
+flat 27 to 85 C chord, because a flat chord puts the vertex of the curve near 56 C, far from the
+middle of the range, and widens the box.
 
 .. figure:: datasheet_temperature.png
 
@@ -352,9 +355,8 @@ Supply rejection
 
 The supply rejection is VREF against the VDD pin, not against the source behind the rectifier
 model, from an AC run at the operating point of each code set. At DC it is set by the gain of loop 1
-and by the output resistance of the regulated-cascode mirror. Above the output pole of R3 and the
-filter (near 40 kHz) it falls to the figure at 100 kHz, which the stretch limit of 20 dB does not
-reach at every corner.
+and by the output resistance of the regulated-cascode mirror. It falls as the gain of loop 1 rolls
+off, and near 100 kHz the output filter sets it.
 
 .. figure:: datasheet_psrr.png
 
