@@ -286,3 +286,14 @@ A later reading of the work orders that follow added cases 19 to 22.
      - Cases just inside and just outside each spacing, width and run condition, and a long N+
        strip, built from coordinates at test time.
      - tests/test_rules.py
+   * - 23
+     - At ss_cold, -40 C, 1.0 V a third equilibrium holds at about 2.4 uA and above: node B rises
+       with the current while M1 holds node A, so MP2 and MPC2 lose their headroom first, the tap
+       falls below A and the starved p-input pair of vref_ota_p keeps PG low (sample 27, 58.8 uA
+       from the pin).
+     - serious
+     - Matched 15 nA pull-downs from NBIAS on both first-stage outputs of vref_ota_p, so that the
+       driver lets PG rise once the pair starves (Design failures, High-current state at ss_cold,
+       -40 C on three samples).
+     - ``make startup-samples``, recorded in doc/startup_samples.rst; ``start_op_released`` and
+       ``start_op_error`` at five code sets
