@@ -9,7 +9,7 @@ until VREF stays within 1% of its final value, start_released is 1 once the inje
 start_op_error_pct compares the final VREF with the released DC operating point.
 
 Every figure comes from ``make startup-samples``, run on 2026-12-25 on the extracted netlists of
-vref_core and the schematic netlists of the other cells. The runs took 33 minutes in all with ``-j
+vref_core and the schematic netlists of the other cells. The runs took 24 minutes in all with ``-j
 3``, and their folders are in ``build/records/startup-samples``.
 
 Worst samples
@@ -26,12 +26,12 @@ Worst samples
    * - settle_us
      - -40
      - ≤ 100
-     - 88.759 (sample 1)
-     - 8, 27, 36
+     - 88.78 (sample 1)
+     - none
    * - settle_us
      - 85
      - ≤ 100
-     - 51.013 (sample 33)
+     - 51.011 (sample 6)
      - none
    * - start_released
      - -40
@@ -46,12 +46,12 @@ Worst samples
    * - start_op_error_pct
      - -40
      - ≤ 1
-     - 46.427 (sample 27)
-     - 8, 36
+     - 0.093672 (sample 23)
+     - none
    * - start_op_error_pct
      - 85
      - ≤ 1
-     - 0.053877 (sample 21)
+     - 0.053746 (sample 21)
      - none
 
 Every sample
@@ -68,311 +68,294 @@ Every sample
      - start_released at 85 C
      - start_op_error_pct at 85 C
    * - 0
-     - 80.61
+     - 80.619
      - 1
-     - 0.049249
-     - 50.819
-     - 1
-     - 0.03985
-   * - 1
-     - 88.759
-     - 1
-     - 0.069146
-     - 50.913
-     - 1
-     - 0.049893
-   * - 2
-     - 79.679
-     - 1
-     - 0.072981
-     - 50.913
-     - 1
-     - 0.045307
-   * - 3
-     - 80.783
-     - 1
-     - 0.047293
-     - 50.92
-     - 1
-     - 0.039022
-   * - 4
-     - 79.513
-     - 1
-     - 0.037074
-     - 50.818
-     - 1
-     - 0.036223
-   * - 5
-     - 80.1
-     - 1
-     - 0.071774
-     - 50.83
-     - 1
-     - 0.048401
-   * - 6
-     - 81.908
-     - 1
-     - 0.049337
-     - 51.013
-     - 1
-     - 0.047132
-   * - 7
-     - 81.757
-     - 1
-     - 0.081408
+     - 0.049316
      - 50.911
      - 1
-     - 0.047723
-   * - 8
-     - none
+     - 0.043525
+   * - 1
+     - 88.78
      - 1
-     - none
+     - 0.071136
+     - 51.007
+     - 1
+     - 0.050293
+   * - 2
+     - 79.671
+     - 1
+     - 0.072567
+     - 50.907
+     - 1
+     - 0.049677
+   * - 3
+     - 80.797
+     - 1
+     - 0.046616
+     - 50.91
+     - 1
+     - 0.038942
+   * - 4
+     - 79.559
+     - 1
+     - 0.037968
+     - 50.907
+     - 1
+     - 0.036484
+   * - 5
+     - 80.042
+     - 1
+     - 0.072448
      - 50.906
      - 1
-     - 0.051342
+     - 0.049128
+   * - 6
+     - 81.946
+     - 1
+     - 0.049107
+     - 51.011
+     - 1
+     - 0.04705
+   * - 7
+     - 81.756
+     - 1
+     - 0.079249
+     - 51.008
+     - 1
+     - 0.046987
+   * - 8
+     - 81.124
+     - 1
+     - 0.08917
+     - 50.902
+     - 1
+     - 0.050713
    * - 9
-     - 80.812
+     - 80.8
      - 1
-     - 0.04994
-     - 50.923
-     - 1
-     - 0.041323
-   * - 10
-     - 80.876
-     - 1
-     - 0.039181
-     - 50.917
-     - 1
-     - 0.039337
-   * - 11
-     - 80.182
-     - 1
-     - 0.066402
-     - 50.815
-     - 1
-     - 0.046968
-   * - 12
-     - 81.457
-     - 1
-     - 0.057597
+     - 0.050925
      - 50.915
      - 1
-     - 0.039076
+     - 0.041566
+   * - 10
+     - 80.914
+     - 1
+     - 0.039966
+     - 50.909
+     - 1
+     - 0.03952
+   * - 11
+     - 80.135
+     - 1
+     - 0.066576
+     - 50.909
+     - 1
+     - 0.047119
+   * - 12
+     - 81.445
+     - 1
+     - 0.057967
+     - 50.909
+     - 1
+     - 0.039179
    * - 13
+     - 78.403
+     - 1
+     - 0.04766
+     - 50.809
+     - 1
+     - 0.039023
+   * - 14
+     - 80.034
+     - 1
+     - 0.0393
+     - 50.813
+     - 1
+     - 0.043798
+   * - 15
+     - 80.295
+     - 1
+     - 0.059429
+     - 50.912
+     - 1
+     - 0.041348
+   * - 16
      - 78.525
      - 1
-     - 0.046841
-     - 50.817
+     - 0.054219
+     - 50.81
      - 1
-     - 0.038721
-   * - 14
-     - 80.007
-     - 1
-     - 0.03868
-     - 50.818
-     - 1
-     - 0.043771
-   * - 15
-     - 80.309
-     - 1
-     - 0.059177
-     - 50.816
-     - 1
-     - 0.045061
-   * - 16
-     - 78.566
-     - 1
-     - 0.053389
-     - 50.813
-     - 1
-     - 0.046321
+     - 0.046429
    * - 17
-     - 80.039
+     - 79.965
      - 1
-     - 0.070579
-     - 50.814
+     - 0.071123
+     - 50.907
      - 1
-     - 0.046241
+     - 0.046616
    * - 18
-     - 80.005
+     - 80.047
      - 1
-     - 0.029087
-     - 50.825
-     - 1
-     - 0.034397
-   * - 19
-     - 78.963
-     - 1
-     - 0.02139
-     - 50.823
-     - 1
-     - 0.033181
-   * - 20
-     - 80.415
-     - 1
-     - 0.03232
-     - 50.831
-     - 1
-     - 0.034385
-   * - 21
-     - 79.224
-     - 1
-     - 0.07536
-     - 50.814
-     - 1
-     - 0.053877
-   * - 22
-     - 80.055
-     - 1
-     - 0.027419
-     - 50.831
-     - 1
-     - 0.0347
-   * - 23
-     - 80.12
-     - 1
-     - 0.093546
-     - 50.818
-     - 1
-     - 0.051084
-   * - 24
-     - 80.627
-     - 1
-     - 0.049125
+     - 0.02985
      - 50.914
      - 1
-     - 0.038988
+     - 0.037998
+   * - 19
+     - 78.824
+     - 1
+     - 0.021168
+     - 50.812
+     - 1
+     - 0.03304
+   * - 20
+     - 80.463
+     - 1
+     - 0.032158
+     - 50.916
+     - 1
+     - 0.034404
+   * - 21
+     - 79.28
+     - 1
+     - 0.074967
+     - 50.811
+     - 1
+     - 0.053746
+   * - 22
+     - 80.127
+     - 1
+     - 0.028789
+     - 50.92
+     - 1
+     - 0.035263
+   * - 23
+     - 80.07
+     - 1
+     - 0.093672
+     - 50.903
+     - 1
+     - 0.051617
+   * - 24
+     - 80.645
+     - 1
+     - 0.047877
+     - 50.908
+     - 1
+     - 0.038606
    * - 25
-     - 80.133
+     - 80.175
      - 1
-     - 0.040441
-     - 50.822
+     - 0.039295
+     - 50.811
      - 1
-     - 0.041479
+     - 0.041335
    * - 26
-     - 80.506
+     - 80.578
      - 1
-     - 0.04269
-     - 50.82
+     - 0.043301
+     - 50.896
      - 1
-     - 0.041212
+     - 0.040828
    * - 27
-     - none
+     - 80.416
      - 1
-     - 46.427
-     - 50.929
-     - 1
-     - 0.035484
-   * - 28
-     - 81.587
-     - 1
-     - 0.061991
-     - 50.919
-     - 1
-     - 0.041621
-   * - 29
-     - 80.664
-     - 1
-     - 0.06353
-     - 50.923
-     - 1
-     - 0.046376
-   * - 30
-     - 78.545
-     - 1
-     - 0.027858
-     - 50.82
-     - 1
-     - 0.035826
-   * - 31
-     - 80.543
-     - 1
-     - 0.036921
+     - 0.033916
      - 50.921
      - 1
-     - 0.042629
+     - 0.036071
+   * - 28
+     - 81.589
+     - 1
+     - 0.063629
+     - 50.91
+     - 1
+     - 0.045971
+   * - 29
+     - 80.685
+     - 1
+     - 0.061686
+     - 50.912
+     - 1
+     - 0.045756
+   * - 30
+     - 78.647
+     - 1
+     - 0.028005
+     - 50.809
+     - 1
+     - 0.036193
+   * - 31
+     - 80.56
+     - 1
+     - 0.037387
+     - 50.914
+     - 1
+     - 0.042701
    * - 32
-     - 79.471
+     - 79.55
      - 1
-     - 0.060121
-     - 50.813
+     - 0.058586
+     - 50.808
      - 1
-     - 0.047436
+     - 0.046594
    * - 33
-     - 82.069
+     - 82.199
      - 1
-     - 0.094861
-     - 51.013
+     - 0.093124
+     - 51.006
      - 1
-     - 0.046422
+     - 0.045679
    * - 34
-     - 80.177
+     - 80.252
      - 1
-     - 0.044772
-     - 50.916
+     - 0.046118
+     - 50.907
      - 1
-     - 0.044415
+     - 0.045085
    * - 35
-     - 80.024
+     - 80.064
      - 1
-     - 0.058013
-     - 50.821
+     - 0.058292
+     - 50.816
      - 1
-     - 0.050206
+     - 0.050413
    * - 36
-     - none
+     - 82.006
      - 1
-     - none
+     - 0.086892
+     - 50.91
+     - 1
+     - 0.046977
+   * - 37
+     - 80.766
+     - 1
+     - 0.050821
+     - 50.909
+     - 1
+     - 0.043576
+   * - 38
+     - 80.147
+     - 1
+     - 0.053839
+     - 50.91
+     - 1
+     - 0.042857
+   * - 39
+     - 80.867
+     - 1
+     - 0.045428
      - 50.916
      - 1
-     - 0.046924
-   * - 37
-     - 80.764
-     - 1
-     - 0.052273
-     - 50.922
-     - 1
-     - 0.04395
-   * - 38
-     - 80.155
-     - 1
-     - 0.054623
-     - 50.873
-     - 1
-     - 0.046228
-   * - 39
-     - 80.835
-     - 1
-     - 0.045757
-     - 50.828
-     - 1
-     - 0.036991
+     - 0.040624
    * - 40
-     - 79.969
+     - 79.904
      - 1
-     - 0.04459
-     - 50.82
+     - 0.044933
+     - 50.912
      - 1
-     - 0.044903
+     - 0.044767
 
 Failures
 --------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Temperature (C)
-     - Message
-   * - 8
-     - -40
-     - ``error: slope 8 mag 13, no released operating point to compare with``
-   * - 27
-     - -40
-     - ``startup: slope 8 mag 13, final vref is off the released operating point, no settling time``
-   * - 36
-     - -40
-     - ``error: slope 8 mag 13, no released operating point to compare with``
-   * -  
-     -  
-     - ``startup_nominal ss_cold temp=-40.0 vdd=1.0 mismatch: 2 of 40 runs failed: ngspice: error: slope 8 mag 13, no released operating point to compare with; see build/records/startup-samples/samples/spec/startup_nominal/ss_cold_temp_-40.0_vdd_1.0_sample_8/run.log``
+Every sample released and settled with all three figures.
