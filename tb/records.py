@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import datetime
 import json
 import math
@@ -120,6 +121,18 @@ def simulate(config, bench, corner, out, target, at=(), samples=0, jobs=2, prefi
               "config": str(config), "exit": completed.returncode, "started": started, "finished": now()}
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
     print((completed.stdout + completed.stderr).rstrip(), flush=True)
+
+
+# the longest benches start first, so that the short ones fill in around them
+FIRST = ("loops", "steps", "startup", "psrr", "trim")
+
+
+def simulate_all(runs, jobs):
+    """Runs (config, bench, corner, out, target, at) side by side, one core each."""
+    ordered = sorted(runs, key=lambda run: FIRST.index(run[1]) if run[1] in FIRST else len(FIRST))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(simulate, *run, 0, 1) for run in ordered]:
+            future.result()
 
 
 def now():
@@ -368,8 +381,7 @@ def crossings(simulating, jobs):
     config = configuration(CONFIG)
     plan = list(crossing_runs(config))
     if simulating:
-        for bench, corner, at, out in plan:
-            simulate(CROSSINGS, bench, corner, out, "crossings", at, 0, jobs)
+        simulate_all([(CROSSINGS, bench, corner, out, "crossings", at) for bench, corner, at, out in plan], jobs)
     runs = [read_run(out, config) for *_, out in plan]
     corners = crossing_corners()
     write("doc/crossings.rst", crossings_document(config, corners, runs))
@@ -593,8 +605,8 @@ def shunt(simulating, jobs):
     if simulating:
         (ROOT / copy).parent.mkdir(parents=True, exist_ok=True)
         (ROOT / copy).write_text(without_shunt((ROOT / CONFIG).read_text()))
-        for bench, corner, at, shunted, out in shunt_runs():
-            simulate(CONFIG if shunted else copy, bench, corner, out, "shunt", at, 0, jobs)
+        simulate_all([(CONFIG if shunted else copy, bench, corner, out, "shunt", at)
+                      for bench, corner, at, shunted, out in shunt_runs()], jobs)
     runs = {(bench, corner, shunted): read_run(out, config) for bench, corner, _, shunted, out in shunt_runs()}
     write("doc/shunt.rst", shunt_document(config, runs))
     return list(runs.values())
