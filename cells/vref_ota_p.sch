@@ -9,6 +9,7 @@ T {vref_ota_p, two-stage p-input miller amplifier of loop 1} -160 -560 0 0 0.5 0
 T {bias} -20 -480 0 0 0.35 0.35 {}
 T {input stage} 240 -480 0 0 0.35 0.35 {}
 T {miller compensation} 600 -120 0 0 0.35 0.35 {}
+T {starve pull-downs} 860 -110 0 0 0.35 0.35 {}
 T {second stage} 1140 -480 0 0 0.35 0.35 {}
 T {wire loads, estimated} -100 290 0 0 0.35 0.35 {}
 C {iopin.sym} -160 -400 0 1 {name=p1 lab=VDD}
@@ -60,6 +61,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 1 {name=MNL1 l=8u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 1 {name=MNC1 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=MNL2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 0 {name=MNC2 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 20 0 0 {name=MNS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 20 0 0 {name=MNS2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {self-cascode top,
 w/l 64 times the bottom} 110 0 0 0 0.2 0.2 {}
 T {self-cascode bottom,
@@ -194,3 +197,12 @@ C {lab_pin.sym} 500 350 0 0 {name=l20 lab=o1}
 C {lab_pin.sym} 600 350 0 0 {name=l21 lab=y}
 C {lab_pin.sym} 700 350 0 0 {name=l22 lab=cz}
 C {lab_pin.sym} 800 350 0 0 {name=l23 lab=OUT}
+T {matched, 15 nA from the bias,
+let pg rise when a high
+node a starves the pair} 860 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 20 0 0 {name=l24 lab=NBIAS}
+C {lab_pin.sym} 980 20 0 0 {name=l25 lab=NBIAS}
+C {lab_pin.sym} 920 -10 0 1 {name=l26 lab=d1}
+C {lab_pin.sym} 1020 -10 0 1 {name=l27 lab=o1}
+N 920 20 920 240 {lab=VSS}
+N 1020 20 1020 240 {lab=VSS}
