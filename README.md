@@ -142,6 +142,31 @@ the list in `signoff/pending`, which the run prints, and that the reference is n
 signoff/vref.toml holds the locked rows of the whole reference and the project's own rows;
 signoff/vref_core.toml, of kind analog, holds the drawn core.
 
+## Trimming on the tester
+
+The trim procedure (vreftrim/procedure.py) reads VREF at 27 C and 1.2 V, fits SLOPE from a reading at
+85 C, then fits MAG, and reads every point twice. `python3 -m vreftrim --replay FILE` trims a part from
+a CSV of its readings (columns temp_c, vdd, slope, mag, vref_mv) and prints the codes to program, or
+the next measurement the procedure needs. `python3 -m vreftrim --serve` asks for one measurement a
+line on standard output and reads one value in mV a line on standard input. A missing, garbled,
+repeated-but-different or out-of-range reading, a wrong set of columns and an empty file end the
+run with an error that names the reading, and no codes are written for a part that cannot be
+trimmed (`python3 -m vreftrim --help` gives the protocol and the exit statuses). The trim bench
+writes the readings of each sample in the same format (readings.csv in its run folder), and
+tests/test_command.py replays one of them.
+
+## Schematics and logic
+
+vref_ota_p, vref_ota_n and vref_start are irregular cells whose xschem sheets are drawn by hand.
+They replaced sheets typed out by scripts, and their netlists are equal to those line for line;
+every bench at tt (core_tc, ota_p, ota_n, whole, supply, psrr, startup, steps, loops and trim on the
+nominal sample) printed the same figures on both. The resistor strings and switch trees of
+vref_core are regular, so cells/vref_core_gen.py types out its sheet, which says so.
+
+The macro has no logic: the trim pins are static levels that drive switch trees directly, and
+nothing is clocked. It therefore has no logic bench, no reset test and no OpenROAD flow, and its
+configurations judge transistor netlists, the drawn core and the Verilog-A model only.
+
 ## Building and testing
 
 | Command | What it does |
@@ -152,14 +177,16 @@ signoff/vref_core.toml, of kind analog, holds the drawn core.
 | `make check` | `signoff run` on each configuration in signoff/, then `make rules` and the unit tests |
 | `make rules` | LU.b and the wide-metal spacing measured by layout/rules.py on the drawn core (build/gds/vref_core.gds), one line a rule with its count of violations, failing on any violation |
 | `make core-tc` | temperature sweep of the core at each corner, printing the diode slopes and R1/R2 |
-| `make schematics` | types out the regular schematics again from their generators |
+| `make schematics` | types out vref_core's schematic again from cells/vref_core_gen.py, and the symbols |
+| `make datasheet-plots` | the datasheet's plots in doc/ and its table rows, from the sign-off run in build/signoff |
 | `make crossings` | every bench once at the crossings of process, supply, temperature and passives in tb/crossings.toml, outside CI, written to doc/crossings.rst |
 | `make startup-samples` | the startup bench at ss_cold, 1.0 V, -40 and 85 C on the 40 mismatch samples, written to doc/startup_samples.rst |
 | `make shunt` | the whole, psrr and trim benches at ss_cold and ff_hot with and without the 100 GOhm node shunt, written to doc/shunt.rst |
 | `bash .ci/run` | installs what the checks use, then `make check` |
 
 The three records run outside CI. `python3 tb/records.py NAME --from-runs` writes a record's document
-again from the runs left in build/records, and `RECORD_JOBS=1` halves the cores that each run takes.
+again from the runs left in build/records. `RECORD_JOBS` (default 2) is the number of runs side by side, one
+core each, the longest benches first.
 
 The tools are those of the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk): ngspice with the
 kit's OSDI models, xschem, KLayout with its Python module, Magic and Netgen (which `signoff` runs
@@ -169,10 +196,10 @@ for LVS and extraction), and Python 3 with pytest.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf schematics with their generators, and vref_top.spice, the hand-written top level |
+| cells/ | leaf schematics and symbols, the generator of vref_core's regular schematic, and vref_top.spice, the hand-written top level |
 | layout/ | the layout script of vref_core, its plot and the project's own rule measurements |
 | tb/ | benches and fixtures |
-| vreftrim/ | the production trim procedure |
+| vreftrim/ | the production trim procedure and the tester's command (`python3 -m vreftrim`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, the records made outside CI and the layout plot |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
