@@ -3,13 +3,14 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vref_core vref_ota_p vref_ota_n vref_start vref_cap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := build/gds/vref_core.gds
+MODELS := build/osdi/vref_model.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RECORD_JOBS ?= 2
 
-.PHONY: all netlists layouts plot schematics whole check signoff rules test core-tc crossings startup-samples shunt clean
+.PHONY: all netlists layouts models plot schematics whole check signoff rules test core-tc crossings startup-samples shunt clean
 
-all: netlists layouts whole
+all: netlists layouts models whole
 
 netlists: $(NETLISTS)
 
@@ -20,6 +21,13 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 layouts: $(LAYOUTS)
+
+models: $(MODELS)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+	@test -s $@
 
 # the core is drawn from the device sizes and string makeups of its schematic generator
 build/gds/vref_core.gds: layout/vref_core.py cells/vref_core_gen.py cells/schematic.py
@@ -43,7 +51,7 @@ whole: netlists layouts
 core-tc: netlists layouts
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vref.toml core_tc --corner $$corner; done
 
-check: netlists layouts signoff rules test
+check: netlists layouts models signoff rules test
 
 # records too long for CI, each written to doc/ from its own runs in build/records
 crossings: netlists layouts
@@ -56,7 +64,7 @@ shunt: netlists layouts
 	$(PYTHON) tb/records.py shunt -j $(RECORD_JOBS)
 
 
-signoff: netlists layouts
+signoff: netlists layouts models
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
