@@ -5,15 +5,17 @@ vsource supply 0 dc {vdd}
 
 * loop 1 as vref_ota_p, pg rises with tap against a
 * Each loop rests near its operating level, which the bench sets, so that the residual error of the
-* finite gain stays in the microvolts. A tanh-limited output of higher gain left the operating point unsolved.
+* finite gain stays in the microvolts. The bench closes both loops by sweeping their gain up from
+* zero, because Newton from nodesets near a closed-loop solution failed at ss_cold and at other codes.
+vloop loop 0 dc 1e4
 vcore_offset a_offset a dc 0
 vpg_rest pg_rest supply dc -0.5
-epg pg pg_rest tap a_offset 1e4
+bpg pg 0 v = v(pg_rest) + v(loop)*(v(tap) - v(a_offset))
 
 * loop 2 as vref_ota_n, ng falls as e rises above f
 vcascode_offset f_offset f dc 0
 vng_rest ng_rest supply dc -0.7
-eng ng ng_rest f_offset e 1e4
+bng ng 0 v = v(ng_rest) + v(loop)*(v(f_offset) - v(e))
 
 * trim pins at the supply or at ground, slope 8 and mag 16
 e_slope0 slope0 0 supply 0 0
