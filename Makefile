@@ -54,7 +54,7 @@ core-tc: netlists layouts
 check: netlists layouts models signoff rules test
 
 # records too long for CI, each written to doc/ from its own runs in build/records
-crossings: netlists layouts
+crossings: netlists layouts models
 	$(PYTHON) tb/records.py crossings -j $(RECORD_JOBS)
 
 startup-samples: netlists layouts

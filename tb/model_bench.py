@@ -30,7 +30,7 @@ BLOCK_SWEEPS = ((ROOM_C, -40.0, -16.75), (ROOM_C, 85.0, 14.5))
 # a quadratic left 0.3 mV of residual in dVGS at ff_hot, where M2 nears weak inversion's end
 FIT_ORDER = 3
 
-# supply step for the supply gains and the slope codes for the diodes' log slopes
+# steps for the supply gains, the diodes' log slopes, the cascode and the output resistance
 SUPPLY_STEP = 0.05
 OFFSET_STEP = 0.005
 CASCODE_STEP = 0.01
@@ -285,7 +285,7 @@ def string_function(fit):
 def main_flow(folder):
     header, netlist = parts()
     vdd = measure.number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    params = {"vdd_fit": vdd, "slope_fit": SLOPE, "tnom": TNOM_K}
+    params = {}
     figures = {}
     # the blocks run in a library copy of their own, apart from the halted transients of the whole circuit
     spice = Ngspice.another(BLOCK_LIBRARY)
@@ -376,7 +376,7 @@ def main_flow(folder):
     params["r_sense"] = max(r_out - r3_below, 0.0)
     figures["r_out_kohm"] = r_out / 1e3
 
-    # lowest supply of the core, its diode voltage under the source-gate voltage of the mirror
+    # lowest supply of the core, the diode voltage plus the source-gate voltage of the mirror
     params["vdd_min"] = room["a"] + vdd - room["pg"]
 
     # amplifiers at the core's levels over temperature
@@ -422,10 +422,12 @@ def main_flow(folder):
 
     for name, value in params.items():
         measure.number(value, name)
-    (folder / "model_params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+    # the fit conditions go to the model beside the measured parameters, and are no figures
+    conditions = {"vdd_fit": vdd, "slope_fit": SLOPE, "tnom": TNOM_K}
+    (folder / "model_params.json").write_text(json.dumps({**params, **conditions}, indent=1, sort_keys=True) + "\n")
 
     # model on the same fixture
-    model = simulate_model(spice, folder, header, params, vdd, design, sorted(transistors))
+    model = simulate_model(spice, folder, header, {**params, **conditions}, vdd, design, sorted(transistors))
     error, worst_temp = worst_error(model, transistors)
     figures["worst_temp_c"] = worst_temp
     return error, params, figures, model, transistors, retries, summary
