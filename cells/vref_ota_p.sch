@@ -162,14 +162,14 @@ N 1140 120 1140 240 {lab=VSS}
 N 1280 120 1280 240 {lab=VSS}
 N 1460 120 1460 240 {lab=VSS}
 N 1600 120 1600 240 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 640 -30 0 0 {name=RZ0 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 640 60 0 0 {name=RZ1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 800 60 2 1 {name=CC model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -30 0 0 {name=RZ0 w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 60 0 0 {name=RZ1 w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 800 60 2 1 {name=CC model=cap_cmim w=49u l=49u m=1 spiceprefix=X}
 T {nulling in two segments,
-42 kOhm puts the zero
-near the output pole} 580 140 0 0 0.2 0.2 {}
-T {3 pF, follows the gate load
-of the widened mirror} 780 140 0 0 0.2 0.2 {}
+63 kOhm puts the zero
+below the crossover} 580 140 0 0 0.2 0.2 {}
+T {3.6 pF, keeps 57 deg at ss,
+-40 C with bcs passives} 780 140 0 0 0.2 0.2 {}
 N 640 0 640 30 {lab=rz1}
 C {lab_wire.sym} 640 15 0 0 {name=l13 lab=rz1}
 N 640 90 640 120 {lab=cz}

@@ -37,13 +37,9 @@ so only the process and the passives of a crossing act on it.
      - 1.0
      - 85
 
-Every figure comes from ``make crossings``, run on 2026-12-25 on the schematic netlists. The runs
-took 27 minutes in all with ``-j 1``, and their folders are in ``build/records/crossings``.
-
-These runs were made on the circuit before the mirror was widened, the diodes were made denser,
-the filter went to 15 pF and the magnitude range was widened, with the core from its schematic. The
-record has not been made again on the final netlists with the extracted core; it is listed in
-signoff/pending.
+Every figure comes from ``make crossings``, run on 2026-12-25 on the extracted netlists of vref_core
+and the schematic netlists of the other cells. The runs took 88 minutes in all with ``-j 1``, and
+their folders are in ``build/records/crossings``.
 
 Figures
 -------
@@ -64,124 +60,138 @@ that holds at those corners only, and gets no verdict here.
      - ss_cold_bcs
      - ff_hot_wcs
    * - core_tc
+     - idd_ua
+     -  
+     - 3.9461
+     - 4.2453
+     - 5.0468
+     - 3.2574
+   * - core_tc
+     - vgs2_hot_mv
+     -  
+     - 151.99
+     - 99.99
+     - 163.54
+     - 89.15
+   * - core_tc
      - vgs1_mv
      -  
-     - 253.21
-     - 197.15
-     - 264.21
-     - 186.53
+     - 288.13
+     - 236.47
+     - 303.04
+     - 222.3
    * - core_tc
      - dvgs_mv
      -  
-     - 79.81
-     - 81.727
-     - 82.986
-     - 78.765
+     - 94.359
+     - 97.522
+     - 100.09
+     - 92.293
    * - core_tc
      - vgs1_slope_mv_per_k
      -  
-     - -0.487
-     - -0.46682
-     - -0.43809
-     - -0.51901
+     - -0.32234
+     - -0.27734
+     - -0.25214
+     - -0.34734
    * - core_tc
      - dvgs_slope_mv_per_k
      -  
-     - 0.29672
-     - 0.27204
-     - 0.31591
-     - 0.24343
+     - 0.37471
+     - 0.37914
+     - 0.40752
+     - 0.34227
    * - core_tc
      - r1_over_r2_best
      -  
-     - 1.6413
-     - 1.716
-     - 1.3867
-     - 2.1321
+     - 0.86026
+     - 0.7315
+     - 0.61871
+     - 1.0148
    * - core_tc
      - vref_cold_mv
      -  
-     - 491.71
-     - 422.9
-     - 492.61
-     - 413.37
+     - 488.12
+     - 418.83
+     - 505.38
+     - 402.48
    * - core_tc
      - vref_room_mv
      -  
-     - 485.55
-     - 424.31
-     - 488.92
-     - 408.53
+     - 483.09
+     - 419.2
+     - 507.69
+     - 395.57
    * - core_tc
      - vref_hot_mv
      -  
-     - 484.75
-     - 416.26
-     - 494.05
-     - 389.68
+     - 483.5
+     - 422.14
+     - 516.63
+     - 388.77
    * - core_tc
      - box_ppm
      -  
-     - 114.58
-     - 151.86
-     - 83.857
-     - 463.96
+     - 83.322
+     - 63.318
+     - 177.17
+     - 277.41
    * - ota_p
      - inp_v
      -  
      - 0.21999
      - 0.23233
-     - 0.29865
+     - 0.29864
      - 0.1539
    * - ota_p
      - out_v
      -  
-     - 0.5
-     - 0.8
-     - 0.5
-     - 0.5
+     - 0.50002
+     - 0.80002
+     - 0.50001
+     - 0.50006
    * - ota_p
      - out_drop_v
      -  
-     - 0.5
-     - 0.5
-     - 0.5
-     - 0.5
+     - 0.49998
+     - 0.49998
+     - 0.49999
+     - 0.49994
    * - ota_p
      - offset_mv
      -  
-     - -0.0027735
-     - -0.00032274
-     - -0.0043004
-     - 0.0026154
+     - -0.019634
+     - -0.017302
+     - -0.012287
+     - -0.064148
    * - ota_p
      - idd_ua
      -  
-     - 3.6708
+     - 3.6707
      - 4.1646
-     - 3.5753
-     - 3.8814
+     - 3.5752
+     - 3.8811
    * - ota_p
      - dc_gain_db
      -  
-     - 95.802
-     - 99.774
-     - 100.78
-     - 88.221
+     - 95.523
+     - 99.319
+     - 100.42
+     - 88.158
    * - ota_p
      - ugf_hz
      -  
-     - 9.8028e+05
-     - 2.2189e+06
-     - 1.7298e+06
-     - 1.0625e+06
+     - 4.5544e+05
+     - 8.8398e+05
+     - 7.6911e+05
+     - 4.7978e+05
    * - ota_p
      - pm_deg
      -  
-     - 77.587
-     - 70.578
-     - 71.937
-     - 78.204
+     - 75.888
+     - 78.473
+     - 75.834
+     - 76.955
    * - ota_n
      - inp_v
      -  
@@ -234,206 +244,255 @@ that holds at those corners only, and gets no verdict here.
    * - trim
      - vref_untrimmed_mv
      -  
-     - 483.88
-     - 416.89
-     - 504.55
-     - none
+     - 481.92
+     - 417.14
+     - 508
+     - 392.47
    * - trim
      - chord_per_code_mv
      -  
-     - 1.0722
-     - 1.3986
-     - 1.1363
-     - none
+     - 1.5269
+     - 1.9933
+     - 1.6467
+     - 1.8854
    * - trim
      - room_per_code_mv
      -  
-     - 4.1513
-     - 5.0658
-     - 4.3023
-     - none
+     - 5.3689
+     - 6.5557
+     - 5.6139
+     - 6.3448
    * - trim
      - slope_code
      -  
      - 9
-     - 10
-     - 3
-     - none
+     - 7
+     - 4
+     - 12
    * - trim
      - mag_code
      -  
      - 6
-     - 18
+     - 21
      - 7
-     - none
+     - 20
    * - trim
      - chord_target_mv
      -  
-     - 1.059
-     - -4.776
-     - 1.059
-     - none
+     - 2.393
+     - 0.636
+     - 2.393
+     - 0.636
    * - trim
      - vref_mv
      - ≥ 445.5, ≤ 454.5 (at tt, ss_cold, ff_hot)
-     - 452.2 to 452.24
-     - 448.98 to 449.09
-     - 450.89 to 450.96
-     - none
+     - 449.34 to 449.37
+     - 448.1 to 448.12
+     - 450.99 to 451.02
+     - 448.18 to 448.21
    * - trim
      - core_ua
      - ≥ 0.535 (at tt, ss_cold, ff_hot)
-     - 1.1518
-     - 0.995
-     - 1.1689
-     - none
+     - 1.0685
+     - 0.9056
+     - 1.0828
+     - 0.8906
    * - trim
      - tc_ppm
      - ≤ 150 (at tt, ss_cold, ff_hot); ≤ 80 (stretch) (at tt, ss_cold, ff_hot)
-     - 17.907 to 18.015
-     - 107.85 to 108.11
-     - 36.381 to 36.508
-     - none
+     - 48.422 to 48.608
+     - 40.419 to 41.164
+     - 58.561 to 58.763
+     - 38.308 to 39.01
    * - trim
      - chord_best_mv
      -  
-     - 0.9744
-     - -4.9931
-     - 1.2692
-     - none
+     - 2.3874
+     - 0.8157
+     - 2.5681
+     - -0.4117
    * - whole
      - vref_mv
      - ≥ 441, ≤ 459 (at tt)
-     - 483.69
-     - 414.67
-     - 500.91
-     - 379.52
+     - 482.27
+     - 416.04
+     - 505.04
+     - 385.62
    * - whole
      - vref_low_mv
      -  
-     - 417.25
-     - 357.52
-     - 431.71
-     - 327.5
+     - 411.88
+     - 355.17
+     - 430.91
+     - 329.43
    * - whole
      - vref_high_mv
      -  
-     - 575.71
-     - 493.86
-     - 596.68
-     - 451.59
+     - 579.73
+     - 500.4
+     - 607.47
+     - 463.44
    * - whole
      - reach_mv
      - ≥ 4.5
-     - 32.751 (met)
-     - 43.862 (met)
-     - 18.291 (met)
-     - 1.5897 (missed)
+     - 38.12 (met)
+     - 50.398 (met)
+     - 19.088 (met)
+     - 13.445 (met)
    * - whole
      - ripple_mv
      -  
-     - 3.0182 to 3.265
-     - 2.7579 to 2.7875
-     - 1.3528 to 2.4953
-     - 3.7257 to 3.7743
+     - 3.9271 to 4.3236
+     - 3.5407 to 3.7074
+     - 1.7906 to 3.4341
+     - 4.5834 to 4.7227
    * - whole
      - e_minus_f_mv
      -  
-     - 0.19732 to 0.20012
-     - 0.07975 to 0.079969
-     - 0.12358 to 0.12433
-     - 0.15015 to 0.15069
+     - 0.1976 to 0.19964
+     - 0.073653 to 0.073864
+     - 0.1193 to 0.12003
+     - 0.14607 to 0.14661
    * - whole
      - core_ua
      - ≥ 0.535
-     - 1.1426 (met)
-     - 0.98308 (met)
-     - 1.1908 (met)
-     - 0.89325 (met)
+     - 1.0564 (met)
+     - 0.91679 (met)
+     - 1.1162 to 1.1162 (met)
+     - 0.84088 to 0.84088 (met)
    * - psrr
      - psrr_dc_db
      - ≥ 55
-     - 64.083 to 82.275 (met)
-     - 58.848 to 79.906 (met)
-     - 63.014 to 81.375 (met)
-     - 53.18 to 74.442 (missed)
+     - 74.119 to 99.135 (met)
+     - 64.218 to 89.289 (met)
+     - 63.021 to 87.313 (met)
+     - 55.066 to 76.114 (met)
    * - psrr
      - psrr_100k_db
      - ≥ 20 (stretch)
-     - 14.989 to 16.311
-     - 16.61 to 17.02
-     - 17.076 to 25.983
-     - 13.706 to 14.382
+     - 12.379 to 14.345
+     - 13.645 to 14.911
+     - 14.333 to 24.465
+     - 11.63 to 12.83
    * - psrr
      - core_ua
      - ≥ 0.535
-     - 1.0938 to 1.1883 (met)
-     - 0.9537 to 1.0107 (met)
-     - 1.1604 to 1.2193 (met)
-     - 0.84046 to 0.94134 (met)
+     - 0.97736 to 1.1313 (met)
+     - 0.86975 to 0.96101 (met)
+     - 1.0672 to 1.1624 (met)
+     - 0.76125 to 0.91451 (met)
    * - supply
      - idd_ua
      - ≤ 20 (at tt)
-     - 12.03
-     - 14.265
-     - 15.201
-     - 10.124
+     - 10.567
+     - 12.463
+     - 13.398
+     - 8.9546
    * - supply
      - core_ua
      -  
-     - 1.1426
-     - 0.98308
-     - 1.1908
-     - 0.89325
+     - 1.0564
+     - 0.91679
+     - 1.1162
+     - 0.84088
    * - loops
      - core_ua
      - ≥ 0.535
-     - 1.0938 to 1.1883 (met)
-     - 0.9537 to 1.0105 (not measured)
-     - 1.1604 to 1.1908 (not measured)
-     - 0.84146 to 0.94134 (met)
+     - 0.97738 to 1.1313 (met)
+     - 0.86981 to 0.96081 (met)
+     - 1.0672 to 1.1623 (met)
+     - 0.76245 to 0.91451 (met)
    * - loops
      - gain_core_db
      -  
-     - 83.086 to 88.654
-     - 57.568
-     - 112.08 to 112.68
-     - 78.748 to 81.317
+     - 93.306 to 94.341
+     - 96.438 to 97.717
+     - 98.697 to 99.125
+     - 81.154 to 85.089
    * - loops
      - f_core_hz
      -  
-     - 5.3151e+05 to 6.1658e+05
-     - 1.109e+06
-     - 1.1962e+06 to 1.244e+06
-     - 3.9298e+05 to 4.9394e+05
+     - 4.6537e+05 to 5.7206e+05
+     - 8.9944e+05 to 9.993e+05
+     - 9.4805e+05 to 1.0478e+06
+     - 3.8201e+05 to 5.0009e+05
    * - loops
      - pm_core_deg
      - ≥ 50
-     - 85.015 to 86.884 (met)
-     - 72.584 to 72.585 (not measured)
-     - 64.037 to 64.756 (not measured)
-     - 90.536 to 93.984 (met)
+     - 70.24 to 80.036 (met)
+     - 52.656 to 61.375 (met)
+     - 48.396 to 58.046 (missed)
+     - 74.773 to 86.685 (met)
    * - loops
      - gain_cascode_db
      -  
-     - 51.281 to 57.045
-     - 61.3 to 61.757
-     - 57.757 to 58.012
-     - 58.526 to 58.962
+     - 55.851 to 59.856
+     - 66.749 to 66.925
+     - 62.983 to 63.403
+     - 61.303 to 61.549
    * - loops
      - f_cascode_hz
      -  
-     - 1.9432e+06 to 2.8531e+06
-     - 5.9874e+06 to 6.6314e+06
-     - 5.8238e+06 to 6.0807e+06
-     - 2.2399e+06 to 2.6402e+06
+     - 1.8045e+06 to 2.7638e+06
+     - 5.361e+06 to 6.0634e+06
+     - 5.3799e+06 to 6.0116e+06
+     - 2.0236e+06 to 2.5129e+06
    * - loops
      - pm_cascode_deg
      - ≥ 50
-     - 78.405 to 82.433 (met)
-     - 76.877 to 77.819 (not measured)
-     - 78.486 to 78.956 (not measured)
-     - 76.657 to 78.427 (met)
+     - 77.431 to 83.333 (met)
+     - 74.458 to 75.67 (met)
+     - 75.794 to 77.476 (met)
+     - 75.874 to 77.898 (met)
+   * - steps
+     - core_ua
+     - ≥ 0.535
+     - 0.97738 to 1.1313 (met)
+     - 0.86981 to 0.96081 (met)
+     - 1.0672 to 1.1623 (met)
+     - 0.76251 to 0.91457 (met)
+   * - steps
+     - core_ring_pct
+     - ≤ 18
+     - 0 to 0.001 (met)
+     - 0.645 to 11.328 (met)
+     - 4.244 to 16.173 (met)
+     - 0 to 0.006 (met)
+   * - steps
+     - core_peak_mv
+     -  
+     - 1.789 to 2.0213
+     - 1.118 to 1.1976
+     - 1.1331 to 1.1982
+     - 1.8904 to 2.196
+   * - steps
+     - core_settle_us
+     - ≤ 10
+     - 1.39 to 1.85 (met)
+     - 0.41 to 0.57 (met)
+     - 0.41 to 0.61 (met)
+     - 1.65 to 2.53 (met)
+   * - steps
+     - cascode_ring_pct
+     - ≤ 18
+     - 0.412 to 4.194 (met)
+     - 10.951 to 13.614 (met)
+     - 10.996 to 13.232 (met)
+     - 2.565 to 3.573 (met)
+   * - steps
+     - cascode_peak_mv
+     -  
+     - 0.6742 to 0.9204
+     - 0.2133 to 0.2726
+     - 0.2126 to 0.2639
+     - 0.8068 to 1.1683
+   * - steps
+     - cascode_settle_us
+     - ≤ 10
+     - 0.17 to 0.27 (met)
+     - 0.43 to 0.49 (met)
+     - 0.41 to 0.47 (met)
+     - 0.19 to 0.21 (met)
    * - startup
      - start_released
      - ≥ 1
@@ -444,24 +503,31 @@ that holds at those corners only, and gets no verdict here.
    * - startup
      - core_ua
      -  
-     - 1.1426
-     - 0.98307
-     - 1.1908
-     - 0.89324
+     - 0.9767 to 1.1309
+     - 0.8695 to 0.96062
+     - 1.0669 to 1.1622
+     - 0.76171 to 0.91412
+   * - startup
+     - op_released
+     - ≥ 1
+     - 1 (met)
+     - 1 (met)
+     - 1 (met)
+     - 1 (met)
    * - startup
      - start_op_error_pct
      - ≤ 1
-     - 0.0066153 (met)
-     - 0.0025562 (met)
-     - 0.0039131 (met)
-     - 0.014437 (met)
+     - 0.029385 to 0.067111 (met)
+     - 0.012664 to 0.030687 (met)
+     - 0.0033264 to 0.032149 (met)
+     - 0.045548 to 0.11236 (met)
    * - startup
      - settle_us
      - ≤ 100
-     - 38.957 (met)
-     - 21.496 (met)
-     - 45.767 (met)
-     - 30.84 (met)
+     - 48.984 to 60.286 (met)
+     - 28.596 to 38.62 (met)
+     - 39.017 to 60.795 (met)
+     - 40.082 to 59.227 (met)
 
 Failures
 --------
@@ -475,17 +541,5 @@ These runs failed or were void. Their figures above are those that they printed 
      - Crossing
      - Message
    * - loops
-     - ff_cold
-     - ``error: slope 8 mag 13, core loop has no gain or the wrong sign``, ``error: slope 8 mag 13, no core phase at the crossover``, ``error: slope 15 mag 0, core loop has no gain or the wrong sign``, ``error: slope 15 mag 0, no core phase at the crossover``, ``error: slope 15 mag 31, core loop has no gain or the wrong sign``, ``error: slope 15 mag 31, no core phase at the crossover``
-   * - loops
      - ss_cold_bcs
-     - ``error: slope 0 mag 31, no operating point``
-   * - trim
-     - ff_hot_wcs
-     - ``trim bench: the procedure rejected the part: slope fit from readings at 27 and 85 C, 1.2 V, SLOPE 4 and 12, MAG 13: fitted slope code 18.64 is outside 0 to 15``
-   * - whole
-     - ff_hot_wcs
-     - ``row trim_reach, missed on the schematic: 1.5897 mV (at least 4.5) at ff_hot_wcs temp=85.0 vdd=1.0``
-   * - psrr
-     - ff_hot_wcs
-     - ``row psrr_dc, missed on the schematic: 53.18 dB (at least 55) at ff_hot_wcs temp=85.0 vdd=1.3; 15 values from 53.18 to 74.442, 1 outside``
+     - ``row pm_core_loop, missed on the schematic: 48.3963 deg (at least 50) at ss_cold_bcs temp=-40.0 vdd=1.0; 5 values from 48.396 to 58.046, 2 outside``

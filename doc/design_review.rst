@@ -297,3 +297,10 @@ A later reading of the work orders that follow added cases 19 to 22.
        -40 C on three samples).
      - ``make startup-samples``, recorded in doc/startup_samples.rst; ``start_op_released`` and
        ``start_op_error`` at five code sets
+   * - 24
+     - At ss, -40 C, 1.0 V with bcs passives the core loop kept 48.4 degrees at SLOPE 15: the bcs
+       corner shrinks the Miller capacitor and the nulling resistor of vref_ota_p together.
+     - serious
+     - Nulling resistor 63 kOhm and Miller capacitor 3.6 pF (Design failures, Core loop margin at
+       the slow, cold crossing with bcs passives).
+     - ``make crossings``, recorded in doc/crossings.rst; ``pm_core_loop`` at every corner

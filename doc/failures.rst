@@ -77,11 +77,15 @@ reading at the break was the product of both loops and could turn over on small 
 operating point. The turn-over seen at tt when the mirror was 3 um or wider (Force tree drop and
 cascode headroom at ss_cold) is the same path, since a wider mirror has more gm from its sources.
 
-The ``loops`` bench now finds each operating point on the rectifier, then holds the pin at its
-operating value through 1 Ohm for the ac runs alone. A hold of 1 mOhm stalled the transient
-operating point of the ac runs with "timestep too small", because with the 1 nF at the pin it
-leaves a time constant of 1 ps. The closed loops on the rectifier are shown by the ``steps`` bench,
-which steps a small current into each amplifier output.
+The ``loops`` bench now finds each operating point on the rectifier and holds the pin for small
+signals alone. Holding it in the circuit (1 mOhm to a source) stalled the transient operating point
+with "timestep too small", since with the 1 nF at the pin it leaves a time constant of 1 ps. The
+bench therefore takes the port matrix of one S-parameter analysis a code set, with ports at both
+loop breaks and at the pin, and solves Tian's two injections of each loop with the pin port shorted.
+The same matrix from one operating point replaced five ac runs, each of which had solved its own
+transient operating point at -40 C, and gives the same margins within 0.001 degrees. The closed
+loops on the rectifier are shown by the ``steps`` bench, which steps a small current into each
+amplifier output.
 
 A low core-loop reading at 1.3 V (45 dB, with 97 dB by voltage injection at the same point) came
 from operating points in which the start-up injector had not released (see Injector held on at the
@@ -291,3 +295,16 @@ crossing. The transient from the high state of sample 27 now leaves it within 10
 of 0.15 um by 40 um took 800 us), and the DC operating points of samples 8, 27 and 36 land on the
 reference's operating point (Vref 473.3, 496.2 and 478.0 mV, untrimmed, at the nominal codes). The new record is in
 Start-up on the mismatch samples.
+
+Core loop margin at the slow, cold crossing with bcs passives
+-------------------------------------------------------------
+
+``make crossings`` read 48.4 degrees of core-loop margin at ss, -40 C, 1.0 V with the bcs resistor
+and capacitor corners, at SLOPE 15 (52.4 at the nominal codes), against 58.0 at ss_cold with the
+wcs passives. The bcs corner shrinks the ota_p Miller capacitor and its rppd nulling resistor
+together, so the crossover rose to 1.05 MHz while the nulling zero moved up, and at SLOPE 15 the
+lowest tap gives the loop its highest gain. A nulling resistor of 63 kOhm (two strips of 60 um)
+alone, which brings the zero below the crossover, gave 50.2 degrees there and raised the ff_hot
+margins from 65.1 to 66.6 degrees at worst. With the Miller capacitor at 3.6 pF (49 um by 49 um) as
+well, the crossing reads 57.6 degrees at worst, and the start-up at ss_cold settles in 80.7 us
+against 80.6 us before (``loops`` at the crossing and ``startup`` at ss_cold, 2026-12-25).
