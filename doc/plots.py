@@ -179,6 +179,8 @@ CHARACTERISTICS = (
         "pm_cascode_deg", "deg", "tt_vdd_1.2", report=("spec.pm_cascode_loop",)),
     Row("Start-up time to 1% of final", "10 us ramp to 1.0 V, -40 and 85 C, every code set", "startup", "settle_us",
         "us", "tt_temp_-40_vdd_1.0", report=("spec.startup",)),
+    Row("Model against transistors, largest VREF difference", "-40 to 85 C, 1.2 V, SLOPE 8, MAG 16", "model",
+        "error_mv", "mV", "tt", report=("spec.model_agreement",)),
 )
 
 TRIM = (
