@@ -559,10 +559,19 @@ Trim results
 Verilog-A model
 ---------------
 
-vref_model is a Verilog-A model with the ports of vref_top, compiled with OpenVAF. It computes
-VREF from the equation above, with the supply gain and the output resistance and capacitance, and
-takes its parameters from block simulations at each corner. Its agreement with the transistors is
-the largest difference of VREF against temperature at mid codes, over -40 to 85 C.
+vref_model (model/vref_model.va) is a Verilog-A model with the ports of vref_top, compiled with
+OpenVAF by ``make``. It computes the CTAT current from VGS of M1 across R1, the PTAT current from the
+dVGS of the 1:8 pair across R2 below the selected slope tap, and their sum mirrored into R3 below the
+selected magnitude tap, each with cubic temperature fits, together with the input offsets of both
+amplifiers, the supply gain, the supply current against VDD, the output resistance with the filter
+capacitance and the release of the start-up injector. The trim pins are read against VDD/2 through a
+steep tanh, since ngspice runs OpenVAF models in continuous time only.
+
+The ``model`` bench fits every parameter at the corner of its run from block runs: the rppd units
+of the strings, vref_core with both loops closed by ideal controlled sources, the two amplifiers at
+the core's levels, the start-up cell and vref_cap. It then compares the model with the whole circuit
+(vref_core extracted) from -40 to 85 C at SLOPE 8, MAG 16, on the trim bench's fixture. No parameter
+comes from the whole circuit's VREF.
 
 .. list-table::
    :header-rows: 1
@@ -582,7 +591,8 @@ the largest difference of VREF against temperature at mid codes, over -40 to 85 
      - model
      - model against extracted core
 
-The model and its bench are not built yet, and the row is open in the sign-off run.
+The MAG bus wired in reverse bit order in vref_top, a planted fault, moves the whole circuit by about
+70 mV at MAG 16 while the block runs see nothing, and the agreement row catches it.
 
 Area
 ----
