@@ -600,7 +600,7 @@ Area
 vref_core is drawn by layout/vref_core.py from the kit's PCells, with the 1:8 pair as a 3 by 3
 common centroid ringed by dummies, the mirror and the cascodes in interdigitated rows, and the
 resistor strips interleaved beside their switch trees. The amplifiers, the start-up injector and the
-filter are not drawn yet.
+filter stay schematic.
 
 .. list-table::
    :header-rows: 1
