@@ -9,8 +9,8 @@ until VREF stays within 1% of its final value, start_released is 1 once the inje
 start_op_error_pct compares the final VREF with the released DC operating point.
 
 Every figure comes from ``make startup-samples``, run on 2026-12-25 on the extracted netlists of
-vref_core and the schematic netlists of the other cells. The runs took 24 minutes in all with ``-j
-3``, and their folders are in ``build/records/startup-samples``.
+vref_core and the schematic netlists of the other cells. The runs took 15 minutes in all with ``-j
+4``, and their folders are in ``build/records/startup-samples``.
 
 Worst samples
 -------------
@@ -26,12 +26,12 @@ Worst samples
    * - settle_us
      - -40
      - ≤ 100
-     - 88.78 (sample 1)
+     - 89.021 (sample 1)
      - none
    * - settle_us
      - 85
      - ≤ 100
-     - 51.011 (sample 6)
+     - 51.062 (sample 28)
      - none
    * - start_released
      - -40
@@ -46,12 +46,12 @@ Worst samples
    * - start_op_error_pct
      - -40
      - ≤ 1
-     - 0.093672 (sample 23)
+     - 0.092966 (sample 23)
      - none
    * - start_op_error_pct
      - 85
      - ≤ 1
-     - 0.053746 (sample 21)
+     - 0.062565 (sample 21)
      - none
 
 Every sample
@@ -68,292 +68,292 @@ Every sample
      - start_released at 85 C
      - start_op_error_pct at 85 C
    * - 0
-     - 80.619
+     - 80.714
      - 1
-     - 0.049316
-     - 50.911
+     - 0.046006
+     - 50.963
      - 1
-     - 0.043525
+     - 0.051422
    * - 1
-     - 88.78
+     - 89.021
      - 1
-     - 0.071136
-     - 51.007
+     - 0.06751
+     - 51.062
      - 1
-     - 0.050293
+     - 0.058962
    * - 2
-     - 79.671
+     - 79.917
      - 1
-     - 0.072567
-     - 50.907
+     - 0.070956
+     - 50.961
      - 1
-     - 0.049677
+     - 0.057999
    * - 3
-     - 80.797
+     - 80.841
      - 1
-     - 0.046616
-     - 50.91
+     - 0.044138
+     - 50.962
      - 1
-     - 0.038942
+     - 0.046714
    * - 4
-     - 79.559
+     - 79.689
      - 1
-     - 0.037968
-     - 50.907
+     - 0.035352
+     - 50.922
      - 1
-     - 0.036484
+     - 0.044391
    * - 5
-     - 80.042
+     - 80.164
      - 1
-     - 0.072448
-     - 50.906
+     - 0.06867
+     - 50.961
      - 1
-     - 0.049128
+     - 0.057383
    * - 6
-     - 81.946
+     - 81.897
      - 1
-     - 0.049107
-     - 51.011
+     - 0.044992
+     - 51.058
      - 1
-     - 0.04705
+     - 0.055562
    * - 7
-     - 81.756
+     - 81.835
      - 1
-     - 0.079249
-     - 51.008
+     - 0.074826
+     - 51.062
      - 1
-     - 0.046987
+     - 0.055157
    * - 8
-     - 81.124
+     - 81.209
      - 1
-     - 0.08917
-     - 50.902
+     - 0.085536
+     - 50.958
      - 1
-     - 0.050713
+     - 0.059172
    * - 9
-     - 80.8
+     - 80.852
      - 1
-     - 0.050925
-     - 50.915
+     - 0.047343
+     - 50.941
      - 1
-     - 0.041566
+     - 0.049475
    * - 10
-     - 80.914
+     - 80.937
      - 1
-     - 0.039966
-     - 50.909
+     - 0.038305
+     - 50.963
      - 1
-     - 0.03952
+     - 0.047466
    * - 11
-     - 80.135
+     - 80.348
      - 1
-     - 0.066576
-     - 50.909
+     - 0.063105
+     - 50.962
      - 1
-     - 0.047119
+     - 0.055184
    * - 12
-     - 81.445
+     - 81.471
      - 1
-     - 0.057967
-     - 50.909
+     - 0.053484
+     - 51.062
      - 1
-     - 0.039179
+     - 0.046924
    * - 13
-     - 78.403
+     - 78.813
      - 1
-     - 0.04766
-     - 50.809
+     - 0.045227
+     - 50.925
      - 1
-     - 0.039023
+     - 0.047143
    * - 14
-     - 80.034
+     - 80.171
      - 1
-     - 0.0393
-     - 50.813
+     - 0.036631
+     - 50.952
      - 1
-     - 0.043798
+     - 0.052438
    * - 15
-     - 80.295
+     - 80.424
      - 1
-     - 0.059429
-     - 50.912
+     - 0.055377
+     - 50.947
      - 1
-     - 0.041348
+     - 0.049461
    * - 16
-     - 78.525
+     - 78.9
      - 1
-     - 0.054219
-     - 50.81
+     - 0.051421
+     - 50.862
      - 1
-     - 0.046429
+     - 0.055005
    * - 17
-     - 79.965
+     - 80.144
      - 1
-     - 0.071123
-     - 50.907
+     - 0.068629
+     - 50.965
      - 1
-     - 0.046616
+     - 0.054989
    * - 18
-     - 80.047
+     - 80.172
      - 1
-     - 0.02985
-     - 50.914
+     - 0.028281
+     - 50.942
      - 1
-     - 0.037998
+     - 0.042359
    * - 19
-     - 78.824
+     - 79.08
      - 1
-     - 0.021168
-     - 50.812
+     - 0.020246
+     - 50.939
      - 1
-     - 0.03304
+     - 0.040439
    * - 20
-     - 80.463
+     - 80.542
      - 1
-     - 0.032158
-     - 50.916
+     - 0.030735
+     - 50.964
      - 1
-     - 0.034404
+     - 0.041724
    * - 21
-     - 79.28
+     - 79.543
      - 1
-     - 0.074967
-     - 50.811
+     - 0.074205
+     - 50.961
      - 1
-     - 0.053746
+     - 0.062565
    * - 22
-     - 80.127
+     - 80.243
      - 1
-     - 0.028789
-     - 50.92
+     - 0.027236
+     - 50.944
      - 1
-     - 0.035263
+     - 0.043023
    * - 23
-     - 80.07
+     - 80.178
      - 1
-     - 0.093672
-     - 50.903
+     - 0.092966
+     - 50.959
      - 1
-     - 0.051617
+     - 0.060045
    * - 24
-     - 80.645
+     - 80.68
      - 1
-     - 0.047877
-     - 50.908
+     - 0.045284
+     - 50.963
      - 1
-     - 0.038606
+     - 0.046348
    * - 25
-     - 80.175
+     - 80.3
      - 1
-     - 0.039295
-     - 50.811
+     - 0.03702
+     - 50.963
      - 1
-     - 0.041335
+     - 0.048957
    * - 26
-     - 80.578
+     - 80.651
      - 1
-     - 0.043301
-     - 50.896
+     - 0.040056
+     - 50.963
      - 1
-     - 0.040828
+     - 0.049898
    * - 27
-     - 80.416
+     - 80.525
      - 1
-     - 0.033916
-     - 50.921
+     - 0.031538
+     - 50.966
      - 1
-     - 0.036071
+     - 0.043587
    * - 28
-     - 81.589
+     - 81.569
      - 1
-     - 0.063629
-     - 50.91
+     - 0.059986
+     - 51.062
      - 1
-     - 0.045971
+     - 0.05041
    * - 29
-     - 80.685
+     - 80.81
      - 1
-     - 0.061686
-     - 50.912
+     - 0.058854
+     - 50.963
      - 1
-     - 0.045756
+     - 0.053856
    * - 30
-     - 78.647
+     - 78.874
      - 1
-     - 0.028005
-     - 50.809
+     - 0.026422
+     - 50.862
      - 1
-     - 0.036193
+     - 0.043672
    * - 31
-     - 80.56
+     - 80.659
      - 1
-     - 0.037387
-     - 50.914
+     - 0.034975
+     - 50.965
      - 1
-     - 0.042701
+     - 0.050644
    * - 32
-     - 79.55
+     - 79.77
      - 1
-     - 0.058586
-     - 50.808
+     - 0.056037
+     - 50.962
      - 1
-     - 0.046594
+     - 0.054685
    * - 33
-     - 82.199
+     - 82.123
      - 1
-     - 0.093124
-     - 51.006
+     - 0.089527
+     - 51.061
      - 1
-     - 0.045679
+     - 0.053635
    * - 34
-     - 80.252
+     - 80.386
      - 1
-     - 0.046118
-     - 50.907
+     - 0.042747
+     - 50.961
      - 1
-     - 0.045085
+     - 0.053095
    * - 35
-     - 80.064
+     - 80.187
      - 1
-     - 0.058292
-     - 50.816
+     - 0.055219
+     - 50.966
      - 1
-     - 0.050413
+     - 0.059042
    * - 36
-     - 82.006
+     - 82.012
      - 1
-     - 0.086892
-     - 50.91
+     - 0.0821
+     - 51.027
      - 1
-     - 0.046977
+     - 0.055632
    * - 37
-     - 80.766
+     - 80.825
      - 1
-     - 0.050821
-     - 50.909
+     - 0.047368
+     - 50.961
      - 1
-     - 0.043576
+     - 0.051427
    * - 38
-     - 80.147
+     - 80.292
      - 1
-     - 0.053839
-     - 50.91
+     - 0.050593
+     - 50.963
      - 1
-     - 0.042857
+     - 0.051025
    * - 39
-     - 80.867
+     - 80.911
      - 1
-     - 0.045428
-     - 50.916
+     - 0.042056
+     - 50.942
      - 1
-     - 0.040624
+     - 0.044713
    * - 40
-     - 79.904
+     - 80.044
      - 1
-     - 0.044933
-     - 50.912
+     - 0.041482
+     - 50.964
      - 1
-     - 0.044767
+     - 0.052802
 
 Failures
 --------
