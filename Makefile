@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RECORD_JOBS ?= 2
 
-.PHONY: all netlists layouts models plot schematics whole check signoff rules test core-tc crossings startup-samples shunt datasheet-plots clean
+.PHONY: all netlists layouts models plot schematics whole check signoff rules test core-tc crossings startup-samples shunt code-map trim-population datasheet-plots clean
 
 all: netlists layouts models whole
 
@@ -62,6 +62,13 @@ startup-samples: netlists layouts
 
 shunt: netlists layouts
 	$(PYTHON) tb/records.py shunt -j $(RECORD_JOBS)
+
+# records made with the Verilog-A model
+code-map: netlists layouts models
+	$(PYTHON) tb/model_records.py code-map -j $(RECORD_JOBS)
+
+trim-population: netlists layouts models
+	$(PYTHON) tb/model_records.py trim-population -j $(RECORD_JOBS)
 
 # the datasheet's plots into doc/ and its table rows on standard output, from the last sign-off run
 datasheet-plots:

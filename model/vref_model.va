@@ -1,6 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// passes of the diode fixed point, each of which shrinks its error about fivefold at the code corners
+`define PASSES 12
+
 // temperature polynomial about tnom, c0 + c1 dT + c2 dT^2 + c3 dT^3
 `define poly(c0, c1, c2, c3) ((c0) + dt * ((c1) + dt * ((c2) + dt * (c3))))
 
@@ -22,9 +25,21 @@ module vref_model(VDD, VSS, VREF, SLOPE0, SLOPE1, SLOPE2, SLOPE3, MAG0, MAG1, MA
     parameter real dvgs_1 = 0.38e-3;
     parameter real dvgs_2 = 0;
     parameter real dvgs_3 = 0;
-    // log slopes dVGS/d(ln I) of M1 and of the eight M2 over VT, about the fitted currents
-    parameter real n_m1 = 1.3 from (0:inf);
-    parameter real n_m2 = 1.3 from (0:inf);
+    // diode laws of M1 and of the eight M2 about the fitted currents, VGS - VGS0 = VT (n x + k x^2) with
+    // x = ln(I/I0), n and k each quadratic in dT. M1 sits in moderate inversion, where the slope codes
+    // move n by 0.17 across their range, so a log slope alone missed the code corners at tt by up to 5.7 mV.
+    parameter real n_m1_0 = 1.3 from (0:inf);
+    parameter real n_m1_1 = 0;
+    parameter real n_m1_2 = 0;
+    parameter real k_m1_0 = 0;
+    parameter real k_m1_1 = 0;
+    parameter real k_m1_2 = 0;
+    parameter real n_m2_0 = 1.3 from (0:inf);
+    parameter real n_m2_1 = 0;
+    parameter real n_m2_2 = 0;
+    parameter real k_m2_0 = 0;
+    parameter real k_m2_1 = 0;
+    parameter real k_m2_2 = 0;
 
     // strings: R1a and R1b, R2 below tap 0 and one slope step, R3 below tap 0 and one magnitude step
     parameter real r1_0 = 336e3 from (0:inf);
@@ -87,6 +102,7 @@ module vref_model(VDD, VSS, VREF, SLOPE0, SLOPE1, SLOPE2, SLOPE3, MAG0, MAG1, MA
     real r1, r2_step, r2_below, r_above, r2_below_fit, r3_below;
     real offset_p, offset_n, gain, gain_fit;
     real dvgs_fit, vgs1_fit, dvgs, vgs1, vgs2, i2, i1, i1_fit, i2_fit, i_branch, ratio_out, v_core;
+    real n1, k1, n2, k2, x1, x2;
     integer pass;
 
     analog function real bit;
@@ -128,13 +144,19 @@ module vref_model(VDD, VSS, VREF, SLOPE0, SLOPE1, SLOPE2, SLOPE3, MAG0, MAG1, MA
         i1_fit = gain_fit * i2_fit;
 
         // the offset and the slope code move both diodes from their fitted currents, solved by fixed point
+        n1 = `poly(n_m1_0, n_m1_1, n_m1_2, 0);
+        k1 = `poly(k_m1_0, k_m1_1, k_m1_2, 0);
+        n2 = `poly(n_m2_0, n_m2_1, n_m2_2, 0);
+        k2 = `poly(k_m2_0, k_m2_1, k_m2_2, 0);
         dvgs = dvgs_fit;
         vgs1 = vgs1_fit;
-        for (pass = 0; pass < 5; pass = pass + 1) begin
+        for (pass = 0; pass < `PASSES; pass = pass + 1) begin
             i2 = (dvgs + offset_p) / r2_below;
             i1 = offset_p / r1 + gain * i2;
-            vgs1 = vgs1_fit + n_m1 * $vt * ln(i1 / i1_fit);
-            vgs2 = vgs1_fit - dvgs_fit + n_m2 * $vt * ln(i2 / i2_fit);
+            x1 = ln(i1 / i1_fit);
+            x2 = ln(i2 / i2_fit);
+            vgs1 = vgs1_fit + $vt * x1 * (n1 + k1 * x1);
+            vgs2 = vgs1_fit - dvgs_fit + $vt * x2 * (n2 + k2 * x2);
             dvgs = vgs1 - vgs2;
         end
 

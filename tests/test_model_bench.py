@@ -113,7 +113,7 @@ def test_worst_error_other_temperatures():
         model_bench.worst_error({}, {})
 
 
-# diode log slopes from two core points
+# diode laws from core points
 
 def strings():
     return {
@@ -136,30 +136,32 @@ def diode_current(point, r):
     return branch - point["a"] / r["r1"](27)
 
 
-def test_log_slopes_recovered():
+def test_diode_law_recovered():
     r = strings()
     vt = model_bench.BOLTZMANN_EV * 300.15
-    n_m1, n_m2 = 2.2, 1.4
+    (n_m1, k_m1), (n_m2, k_m2) = (2.2, 0.33), (1.4, 0.08)
     room = core_point(0.2615, 0.1657, 0.2e-6, r)
     i1_room = diode_current(room, r)
 
-    # the second point carries 5% more in R2, M1 follows its own law, found by fixed point
-    i2 = 0.21e-6
-    d2 = room["xcore.d2"] + n_m2 * vt * math.log(i2 / 0.2e-6)
-    a = room["a"]
-    for _ in range(50):
-        shifted = core_point(a, d2, i2, r)
-        a = room["a"] + n_m1 * vt * math.log(diode_current(shifted, r) / i1_room)
-    shifted = core_point(a, d2, i2, r)
-    found = model_bench.log_slopes({**room, "xcore.tm16": 0.0}, {**shifted, "xcore.tm16": 0.0}, r)
-    assert found == (pytest.approx(n_m1, rel=1e-6), pytest.approx(n_m2, rel=1e-6))
+    # the other points carry 10% less to 10% more in R2, M1 follows its own law, found by fixed point
+    points = [room]
+    for i2 in (0.18e-6, 0.19e-6, 0.21e-6, 0.22e-6):
+        x2 = math.log(i2 / 0.2e-6)
+        d2 = room["xcore.d2"] + vt * x2 * (n_m2 + k_m2 * x2)
+        a = room["a"]
+        for _ in range(400):
+            x1 = math.log(diode_current(core_point(a, d2, i2, r), r) / i1_room)
+            a = room["a"] + vt * x1 * (n_m1 + k_m1 * x1)
+        points.append(core_point(a, d2, i2, r))
+    found = model_bench.diode_law([{**point, "xcore.tm16": 0.0} for point in points], r, 27.0)
+    assert found == [pytest.approx(value, rel=1e-6) for value in (n_m1, k_m1, n_m2, k_m2)]
 
 
-def test_log_slopes_unchanged_point():
+def test_diode_law_unchanged_points():
     r = strings()
     room = {**core_point(0.2615, 0.1657, 0.2e-6, r), "xcore.tm16": 0.0}
-    with pytest.raises(ValueError, match="unchanged"):
-        model_bench.log_slopes(room, dict(room), r)
+    with pytest.raises(ValueError, match="singular"):
+        model_bench.diode_law([room, dict(room), dict(room)], r, 27.0)
 
 
 # loops and seeds
