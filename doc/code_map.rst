@@ -42,36 +42,36 @@ Errors are the model less the transistors. The worst error runs over the eleven 
      - 0.09 at 73.4 C
    * - tt
      - 0, 0
-     - 345.46
+     - 345.62
      - 345.54
-     - -0.08
+     - +0.08
      - 456.0
      - 458.5
-     - 0.23 at -26.6 C
+     - 0.12 at 85 C
    * - tt
      - 0, 31
-     - 486.61
+     - 486.83
      - 486.65
-     - -0.04
+     - +0.19
      - 460.1
      - 464.8
-     - 0.28 at -26.6 C
+     - 0.34 at 85 C
    * - tt
      - 15, 0
-     - 420.90
+     - 420.93
      - 420.91
-     - -0.01
-     - 422.7
+     - +0.02
+     - 422.6
      - 422.8
-     - 0.14 at 73.4 C
+     - 0.11 at 73.4 C
    * - tt
      - 15, 31
-     - 592.87
+     - 592.91
      - 592.79
-     - +0.08
-     - 418.6
+     - +0.12
+     - 418.4
      - 416.7
-     - 0.16 at 85 C
+     - 0.21 at 85 C
    * - ss_cold
      - 8, 13
      - 481.92
@@ -82,36 +82,36 @@ Errors are the model less the transistors. The worst error runs over the eleven 
      - 0.02 at 73.4 C
    * - ss_cold
      - 0, 0
-     - 375.13
+     - 375.28
      - 375.22
-     - -0.09
-     - 489.1
+     - +0.07
+     - 489.2
      - 490.5
-     - 0.17 at -26.6 C
+     - 0.09 at 50.2 C
    * - ss_cold
      - 0, 31
-     - 528.22
+     - 528.44
      - 528.32
-     - -0.10
-     - 492.9
+     - +0.12
+     - 493.0
      - 495.6
-     - 0.23 at -26.6 C
+     - 0.22 at 85 C
    * - ss_cold
      - 15, 0
-     - 448.59
+     - 448.62
      - 448.65
-     - -0.06
-     - 308.2
+     - -0.03
+     - 308.0
      - 308.1
-     - 0.10 at 61.8 C
+     - 0.07 at 61.8 C
    * - ss_cold
      - 15, 31
-     - 631.67
+     - 631.70
      - 631.72
-     - -0.05
-     - 304.4
+     - -0.02
+     - 304.2
      - 303.1
-     - 0.09 at 61.8 C
+     - 0.07 at 85 C
    * - ff_hot
      - 8, 13
      - 417.36
@@ -122,36 +122,36 @@ Errors are the model less the transistors. The worst error runs over the eleven 
      - 0.22 at 27 C
    * - ff_hot
      - 0, 0
-     - 317.71
      - 317.88
-     - -0.17
-     - 456.2
+     - 317.88
+     - -0.00
+     - 455.7
      - 452.4
-     - 0.51 at 61.8 C
+     - 0.34 at 61.8 C
    * - ff_hot
      - 0, 31
-     - 447.69
+     - 447.93
      - 447.68
-     - +0.02
-     - 460.8
+     - +0.26
+     - 460.3
      - 462.3
-     - 0.39 at 61.8 C
+     - 0.26 at 85 C
    * - ff_hot
      - 15, 0
-     - 395.67
+     - 395.69
      - 395.51
-     - +0.16
-     - 534.9
+     - +0.19
+     - 535.0
      - 534.4
-     - 0.16 at 27 C
+     - 0.19 at 27 C
    * - ff_hot
      - 15, 31
-     - 557.55
+     - 557.58
      - 557.03
-     - +0.51
-     - 530.3
+     - +0.55
+     - 530.4
      - 525.7
-     - 0.65 at 85 C
+     - 0.71 at 85 C
 
 The first comparison, at tt, found the model's slope dependence wrong. Each diode then had one log
 slope, n in VGS = VGS0 + n VT ln(I/I0), measured with a single 5 mV offset on loop 1 at 27 C. M1
@@ -161,10 +161,11 @@ SLOPE 8). With the single slope the model missed the transistors at tt by up to 
 MAG 31, 85 C) and gave a coefficient up to 103 ppm/C too low at the code corners. The R2 string
 makeup and the share of the R2 current that reaches M1 (1 + R2 above the tap over R1) were right.
 The model now adds a curvature k, VGS = VGS0 + VT (n x + k x^2) with x = ln(I/I0), and takes n and k
-of each diode as quadratics in temperature. The model bench measures them with loop-1 offsets from
--10 to +10 mV in 2.5 mV steps at every block temperature, which move the M1 current about as far as
-the slope codes do, and solves the diode currents with 12 passes of its fixed point in place of 5.
-The table above is the model after this change.
+of each diode as quadratics in temperature. The model bench measures them with loop-1 offsets of -5,
++5 and +10 mV, each swept over the block temperatures, which move the M1 current by about -19% to
++35% at 27 C against -24% to +26% for the slope codes. The model solves the diode currents with 12
+passes of its fixed point in place of 5. The table above is the model after this change, and a law
+fitted at 27 C alone, with n and k scaled by VT only, still missed by up to 5 mV at 85 C.
 
 Map
 ---
@@ -189,48 +190,48 @@ VREF without moving that code.
      - TC, MAG 31 (ppm/C)
    * - tt
      - 0
-     - 345.5
-     - 404.7
-     - 486.6
+     - 345.6
+     - 404.8
+     - 486.8
      - 456.0
      - 458.1
      - 460.1
    * - tt
      - 1
-     - 349.8
-     - 409.7
-     - 492.7
+     - 349.9
+     - 409.9
+     - 492.9
      - 396.5
      - 398.6
      - 400.7
    * - tt
      - 2
-     - 354.2
-     - 414.9
-     - 499.0
+     - 354.3
+     - 415.1
+     - 499.1
      - 337.1
      - 339.2
      - 341.3
    * - tt
      - 3
      - 358.8
-     - 420.2
-     - 505.3
+     - 420.3
+     - 505.5
      - 277.8
      - 279.9
      - 282.0
    * - tt
      - 4
      - 363.4
-     - 425.6
-     - 511.8
-     - 218.6
-     - 220.7
+     - 425.7
+     - 511.9
+     - 218.7
+     - 220.8
      - 222.8
    * - tt
      - 5
      - 368.1
-     - 431.1
+     - 431.2
      - 518.5
      - 159.6
      - 161.7
@@ -239,9 +240,9 @@ VREF without moving that code.
      - 6
      - 372.9
      - 436.8
-     - 525.2
-     - 101.8
-     - 103.7
+     - 525.3
+     - 101.9
+     - 103.8
      - 105.6
    * - tt
      - 7
@@ -282,11 +283,11 @@ VREF without moving that code.
      - 561.2
      - 192.2
      - 190.3
-     - 188.4
+     - 188.5
    * - tt
      - 12
      - 403.9
-     - 473.1
+     - 473.0
      - 568.9
      - 249.7
      - 247.6
@@ -296,62 +297,62 @@ VREF without moving that code.
      - 409.4
      - 479.6
      - 576.7
-     - 307.6
-     - 305.5
-     - 303.4
+     - 307.5
+     - 305.4
+     - 303.3
    * - tt
      - 14
      - 415.1
      - 486.2
      - 584.7
-     - 365.2
-     - 363.1
-     - 361.1
+     - 365.1
+     - 363.0
+     - 361.0
    * - tt
      - 15
      - 420.9
-     - 493.0
+     - 493.1
      - 592.9
-     - 422.7
-     - 420.6
-     - 418.6
+     - 422.6
+     - 420.5
+     - 418.4
    * - ss_cold
      - 0
-     - 375.1
-     - 439.3
-     - 528.2
-     - 489.1
-     - 491.0
-     - 492.9
+     - 375.3
+     - 439.5
+     - 528.4
+     - 489.2
+     - 491.1
+     - 493.0
    * - ss_cold
      - 1
-     - 379.4
-     - 444.3
-     - 534.2
-     - 436.0
-     - 437.9
-     - 439.8
+     - 379.5
+     - 444.4
+     - 534.4
+     - 436.2
+     - 438.1
+     - 440.0
    * - ss_cold
      - 2
-     - 383.7
-     - 449.4
-     - 540.3
-     - 382.9
-     - 384.8
-     - 386.7
+     - 383.8
+     - 449.5
+     - 540.4
+     - 383.0
+     - 385.0
+     - 386.8
    * - ss_cold
      - 3
-     - 388.1
-     - 454.5
-     - 546.5
-     - 329.8
-     - 331.7
-     - 333.6
+     - 388.2
+     - 454.6
+     - 546.6
+     - 329.9
+     - 331.8
+     - 333.7
    * - ss_cold
      - 4
      - 392.6
      - 459.8
-     - 552.8
+     - 552.9
      - 276.7
      - 278.6
      - 280.5
@@ -366,7 +367,7 @@ VREF without moving that code.
    * - ss_cold
      - 6
      - 401.9
-     - 470.6
+     - 470.7
      - 565.9
      - 170.3
      - 172.2
@@ -406,7 +407,7 @@ VREF without moving that code.
    * - ss_cold
      - 11
      - 426.7
-     - 499.8
+     - 499.7
      - 600.9
      - 106.0
      - 104.5
@@ -414,9 +415,9 @@ VREF without moving that code.
    * - ss_cold
      - 12
      - 432.0
-     - 506.0
+     - 505.9
      - 608.3
-     - 151.1
+     - 151.0
      - 149.3
      - 147.6
    * - ss_cold
@@ -424,64 +425,64 @@ VREF without moving that code.
      - 437.4
      - 512.3
      - 615.9
-     - 202.0
-     - 200.1
-     - 198.2
+     - 201.9
+     - 200.0
+     - 198.1
    * - ss_cold
      - 14
-     - 442.9
+     - 443.0
      - 518.8
      - 623.7
-     - 255.1
-     - 253.2
-     - 251.3
+     - 255.0
+     - 253.0
+     - 251.2
    * - ss_cold
      - 15
      - 448.6
      - 525.4
      - 631.7
-     - 308.2
-     - 306.3
-     - 304.4
+     - 308.0
+     - 306.1
+     - 304.2
    * - ff_hot
      - 0
-     - 317.7
-     - 372.2
-     - 447.7
-     - 456.2
-     - 458.5
-     - 460.8
+     - 317.9
+     - 372.4
+     - 447.9
+     - 455.7
+     - 458.0
+     - 460.3
    * - ff_hot
      - 1
-     - 322.2
-     - 377.5
-     - 454.0
-     - 387.6
-     - 389.9
-     - 392.2
+     - 322.3
+     - 377.6
+     - 454.2
+     - 387.2
+     - 389.5
+     - 391.8
    * - ff_hot
      - 2
-     - 326.8
-     - 382.8
-     - 460.5
-     - 319.3
-     - 321.6
-     - 323.9
+     - 326.9
+     - 383.0
+     - 460.6
+     - 319.0
+     - 321.4
+     - 323.6
    * - ff_hot
      - 3
-     - 331.4
-     - 388.3
-     - 467.0
-     - 251.3
-     - 253.7
-     - 255.9
+     - 331.5
+     - 388.4
+     - 467.1
+     - 251.2
+     - 253.5
+     - 255.8
    * - ff_hot
      - 4
-     - 336.2
+     - 336.3
      - 393.9
-     - 473.7
-     - 183.7
-     - 186.1
+     - 473.8
+     - 183.6
+     - 186.0
      - 188.3
    * - ff_hot
      - 5
@@ -497,7 +498,7 @@ VREF without moving that code.
      - 405.4
      - 487.6
      - 49.6
-     - 52.0
+     - 51.9
      - 54.2
    * - ff_hot
      - 7
@@ -526,7 +527,7 @@ VREF without moving that code.
    * - ff_hot
      - 10
      - 366.9
-     - 429.9
+     - 429.8
      - 517.0
      - 214.1
      - 211.8
@@ -536,9 +537,9 @@ VREF without moving that code.
      - 372.4
      - 436.3
      - 524.8
-     - 279.0
+     - 279.1
      - 276.7
-     - 274.4
+     - 274.5
    * - ff_hot
      - 12
      - 378.0
@@ -553,24 +554,24 @@ VREF without moving that code.
      - 449.6
      - 540.8
      - 407.8
-     - 405.4
+     - 405.5
      - 403.2
    * - ff_hot
      - 14
      - 389.7
      - 456.5
      - 549.1
-     - 471.5
-     - 469.2
-     - 466.9
+     - 471.6
+     - 469.3
+     - 467.0
    * - ff_hot
      - 15
      - 395.7
      - 463.6
-     - 557.5
-     - 534.9
+     - 557.6
+     - 535.0
      - 532.6
-     - 530.3
+     - 530.4
 
 error_mv is the model bench's own comparison at SLOPE 8, MAG 16, the worst over temperature, and the
 last column compares the model's equations in Python (tb/model_records.py) with the compiled model
@@ -585,19 +586,19 @@ over the whole map.
      - error_mv (mV)
      - Equations against the compiled model (uV)
    * - tt
-     - 345.5 to 592.9
+     - 345.6 to 592.9
      - 49.8 at 8, 31
-     - 0.094773
+     - 0.094595
      - 0.007
    * - ss_cold
-     - 375.1 to 631.7
+     - 375.3 to 631.7
      - 48.0 at 9, 0
-     - 0.028507
+     - 0.028349
      - 0.006
    * - ff_hot
-     - 317.7 to 557.5
+     - 317.9 to 557.6
      - 38.2 at 7, 31
-     - 0.22248
+     - 0.2227
      - 0.007
 
 Failures

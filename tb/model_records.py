@@ -6,6 +6,7 @@ import hashlib
 import json
 import math
 import random
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -372,9 +373,11 @@ def code_map_document(config, runs, maps, comparisons, problems):
         "string makeup and the share of the R2 current that reaches M1 (1 + R2 above the tap over R1) were",
         "right. The model now adds a curvature k, VGS = VGS0 + VT (n x + k x^2) with x = ln(I/I0), and",
         "takes n and k of each diode as quadratics in temperature. The model bench measures them with",
-        "loop-1 offsets from -10 to +10 mV in 2.5 mV steps at every block temperature, which move the M1",
-        "current about as far as the slope codes do, and solves the diode currents with 12 passes of its",
-        "fixed point in place of 5. The table above is the model after this change.")
+        "loop-1 offsets of -5, +5 and +10 mV, each swept over the block temperatures, which move the M1",
+        "current by about -19% to +35% at 27 C against -24% to +26% for the slope codes. The model solves the diode",
+        "currents with 12 passes of its fixed point in place of 5. The table above is the model after",
+        "this change, and a law fitted at 27 C alone, with n and k scaled by VT only, still missed by up",
+        "to 5 mV at 85 C.")
 
     lines += section("Map")
     lines += [".. image:: code_map.png", "   :alt: Vref at 27 C and box TC against SLOPE and MAG at each corner", ""]
@@ -529,8 +532,12 @@ def check_part(params, limits, temps):
         result = trim(tester)
     except TrimError as error:
         return {"trimmed": False, "error": str(error), "passed": False, "stretch": False}
-    room = [tester.read(DESIGN.room_c, vdd, result.slope, result.mag) for vdd in DESIGN.check_supplies]
-    tcs = [box_tc({temp: model_vref(params, temp, vdd, result.slope, result.mag) for temp in temps}) for vdd in DESIGN.tc_supplies]
+    try:
+        room = [tester.read(DESIGN.room_c, vdd, result.slope, result.mag) for vdd in DESIGN.check_supplies]
+        tcs = [box_tc({temp: model_vref(params, temp, vdd, result.slope, result.mag) for temp in temps}) for vdd in DESIGN.tc_supplies]
+    except ValueError as error:
+        return {"trimmed": True, "slope": result.slope, "mag": result.mag, "vref_low": None, "vref_high": None, "tc": None,
+                "passed": False, "stretch": False, "error": f"the check after trim failed ({error})"}
     low, high = limits["vref"]
     misses = [f"{value:.3f} mV at {vdd:g} V" for value, vdd in zip(room, DESIGN.check_supplies) if not low <= value <= high]
     misses += [f"{value:.1f} ppm/C at {vdd:g} V" for value, vdd in zip(tcs, DESIGN.tc_supplies) if value > limits["tc"]]
@@ -624,7 +631,7 @@ def plot_population(results, limits, path):
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3))
     for corner, result in results.items():
-        trimmed = [part for part in result["parts"] if part["trimmed"]]
+        trimmed = [part for part in result["parts"] if part["trimmed"] and part["tc"] is not None]
         axes[0].hist([part[key] for part in trimmed for key in ("vref_low", "vref_high")], bins=60, histtype="step", label=corner)
         axes[1].hist([part["tc"] for part in trimmed], bins=60, histtype="step", label=corner)
     for limit in limits["vref"]:
@@ -666,7 +673,12 @@ def population_document(config, runs, results, problems, limits):
         "The other parameters of every part are their means over the samples. The draws use Python's",
         f"random generator with seed {SEED} at tt, one more at ss_cold and two more at ff_hot. The model bench",
         "also compares each sample's model with its transistors at SLOPE 8, MAG 16 from -40 to 85 C",
-        "(error_mv, the worst difference over temperature).")
+        "(error_mv, the worst difference over temperature). Its block decks draw their own mismatch, apart",
+        "from the draw of the whole circuit, because the instances sit at other places in the hierarchy. A",
+        "sample's model therefore describes other draws than its transistor run, and error_mv reaches tens",
+        "of millivolts, mostly from the two amplifier offsets (at tt, sample 3 with equal loop-1 offsets in",
+        "both runs gave 0.36 mV, sample 2 with 0.13 and -1.99 mV gave 14.9 mV). Every draw comes from the",
+        "same distributions, which is all that the spread needs.")
     lines += table(["Corner", "Samples fitted", "error_mv over the samples (mV)"],
                    [[corner, f"{result['samples']} of {SAMPLES}",
                      f"{min(result['errors']):.3f} to {max(result['errors']):.3f}" if result["errors"] else "none"]
@@ -698,7 +710,7 @@ def population_document(config, runs, results, problems, limits):
     lines += [".. image:: trim_population.png", "   :alt: histograms of trimmed Vref and box TC", ""]
     rows = []
     for corner, result in results.items():
-        trimmed = [part for part in result["parts"] if part["trimmed"]]
+        trimmed = [part for part in result["parts"] if part["trimmed"] and part["tc"] is not None]
         for label, key, largest in (("Vref, lowest over the supplies (mV)", "vref_low", False),
                                     ("Vref, highest over the supplies (mV)", "vref_high", True),
                                     ("box TC, worst of the supplies (ppm/C)", "tc", True)):
@@ -740,10 +752,18 @@ def population_document(config, runs, results, problems, limits):
                          ", ".join(f"{name} {value:.6g}" for name, value in part["draws"].items()), part["error"]]
                         for corner, part in failed])
     if void or problems:
-        rows = [[run.record["corner"], records.failure_text(run)] for run in void]
-        rows += [[corner, f"``{text}``"] for corner, text in problems]
-        lines += table(["Corner", "Message"], rows)
+        lines += paragraph("These samples left no fitted parameters, and the spread is taken over the others.")
+        rows = [[run.record["corner"], str(point.sample), " ".join(f"``{text}``" for text in unfitted_messages(point))]
+                for run in void for point in run.points if not (point.folder / "model_params.json").is_file()]
+        rows += [[corner, "", f"``{text}``"] for corner, text in problems]
+        lines += table(["Corner", "Sample", "Message"], rows)
     return lines
+
+
+def unfitted_messages(point):
+    """The model bench's words on a failed fit, without its comparison and time lines."""
+    said = [text for text in point.messages if not re.search(r" C model .* mV, transistors |s of CPU$|transients, ", text)]
+    return said or point.simulator[:3] or ["no fitted parameters"]
 
 
 # command line
