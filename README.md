@@ -182,9 +182,12 @@ configurations judge transistor netlists, the drawn core and the Verilog-A model
 | `make crossings` | every bench once at the crossings of process, supply, temperature and passives in tb/crossings.toml, outside CI, written to doc/crossings.rst |
 | `make startup-samples` | the startup bench at ss_cold, 1.0 V, -40 and 85 C on the 40 mismatch samples, written to doc/startup_samples.rst |
 | `make shunt` | the whole, psrr and trim benches at ss_cold and ff_hot with and without the 100 GOhm node shunt, written to doc/shunt.rst |
+| `make code-map` | Vref at 27 C and its temperature coefficient for all 16 by 32 codes at each corner from the model, with the model's error against the transistors at the nominal and corner codes, written to doc/code_map.rst |
+| `make trim-population` | the trim procedure on 10,000 model parts a corner, drawn from the spreads of the model's parameters fitted on the 40 mismatch samples, written to doc/trim_population.rst |
+| `make models` | build/osdi/vref_model.osdi from model/vref_model.va with OpenVAF |
 | `bash .ci/run` | installs what the checks use, then `make check` |
 
-The three records run outside CI. `python3 tb/records.py NAME --from-runs` writes a record's document
+The five records run outside CI. `python3 tb/records.py NAME --from-runs` writes a record's document
 again from the runs left in build/records. `RECORD_JOBS` (default 2) is the number of runs side by side, one
 core each, the longest benches first.
 
