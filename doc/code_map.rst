@@ -588,17 +588,17 @@ over the whole map.
    * - tt
      - 345.6 to 592.9
      - 49.8 at 8, 31
-     - 0.094595
+     - 0.094602
      - 0.007
    * - ss_cold
      - 375.3 to 631.7
      - 48.0 at 9, 0
-     - 0.028349
+     - 0.028352
      - 0.006
    * - ff_hot
      - 317.9 to 557.6
      - 38.2 at 7, 31
-     - 0.2227
+     - 0.22269
      - 0.007
 
 Failures
