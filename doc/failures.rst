@@ -308,3 +308,14 @@ alone, which brings the zero below the crossover, gave 50.2 degrees there and ra
 margins from 65.1 to 66.6 degrees at worst. With the Miller capacitor at 3.6 pF (49 um by 49 um) as
 well, the crossing reads 57.6 degrees at worst, and the start-up at ss_cold settles in 80.7 us
 against 80.6 us before (``loops`` at the crossing and ``startup`` at ss_cold, 2026-12-25).
+
+Model bench stopped under its planted fault
+-------------------------------------------
+
+With the MAG bus reversed in vref_top, the planted fault of the model, the model bench stopped at tt
+instead of printing error_mv ("e is +136.946 mV from f, the ideal loop has let go"), so the fault
+check counted the fault as not caught. The core block's ideal loops are closed at the offsets of the
+settled whole circuit, which keeps them closed on mismatch samples, but the faulted whole circuit
+sits at MAG 1 while the block runs at MAG 16, and its offsets cannot be held there. The bench now
+closes the loops again from zero offsets when the first closing fails. Under the fault it then
+reads 76.1, 82.1 and 70.9 mV at tt, ss_cold and ff_hot, and 0.095 mV at tt without it.
