@@ -168,8 +168,7 @@ their schematics (extracted core in the Netlist column). The Bench column names 
 number of its runs, each of which keeps its deck and log in
 ``build/signoff/vref/spec/BENCH/RUN``. The limits are those of the specification.
 
-Cells marked pending are filled from the output of ``make datasheet-plots`` on the sign-off run
-of the released macro.
+The rows are printed by ``make datasheet-plots`` from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -185,105 +184,115 @@ of the released macro.
      - Netlist
    * - VREF untrimmed
      - SLOPE 8, MAG 13
-     - pending
-     - pending
-     - pending
+     - 420.1
+     - 448.1
+     - 486.5
      - mV
      - at least 441, at most 459 at tt
-     - whole
-     - pending
+     - whole, 3 runs
+     - extracted core
    * - VREF untrimmed, mismatch samples
      - 27 C, 1.2 V, SLOPE 8, MAG 13
-     - pending
-     - pending
-     - pending
+     - 401.2
+     - 446.2
+     - 497.2
      - mV
      -
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - VREF trimmed
      - 27 C, 1.0 to 1.3 V
-     - pending
-     - pending
-     - pending
+     - 447.3
+     - 450
+     - 452.7
      - mV
      - at least 445.5, at most 454.5
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - Temperature coefficient, trimmed
      - box, -40 to 85 C, 1.0, 1.2 and 1.3 V
-     - pending
-     - pending
-     - pending
+     - 23.97
+     - 47.84
+     - 72.85
      - ppm/C
      - at most 150
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - PSRR at DC
      - 1.0, 1.2 and 1.3 V, every code set
-     - pending
-     - pending
-     - pending
+     - 56.39
+     - 82.77
+     - 110
      - dB
      - at least 55
-     - psrr
-     - pending
+     - psrr, 39 runs
+     - extracted core
    * - PSRR at 100 kHz
      - 1.0, 1.2 and 1.3 V, every code set
-     - pending
-     - pending
-     - pending
+     - 9.866
+     - 12.31
+     - 20.81
      - dB
      - at least 20 (stretch)
-     - psrr
-     - pending
+     - psrr, 39 runs
+     - extracted core
    * - Ripple on VREF, peak to peak
      - 20 mV peak to peak at 100 kHz behind 500 Ohm, MAG 13, 0 and 31
-     - pending
-     - pending
-     - pending
+     - 1.753
+     - 4.585
+     - 5.65
      - mV
      -
-     - whole
-     - pending
+     - whole, 3 runs
+     - extracted core
    * - Supply current
      - 27 C, 1.2 V, settled
-     - pending
-     - pending
-     - pending
+     - 11.51
+     - 11.51
+     - 11.51
      - uA
      - at most 20 at tt
-     - supply
-     - pending
+     - supply, 1 run
+     - extracted core
    * - Phase margin, core loop
      - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
-     - pending
-     - pending
-     - pending
+     - 63.46
+     - 75.99
+     - 85.95
      - deg
      - at least 50
-     - loops
-     - pending
+     - loops, 9 runs
+     - extracted core
    * - Phase margin, regulated-cascode loop
      - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
-     - pending
-     - pending
-     - pending
+     - 71.25
+     - 77.36
+     - 85.37
      - deg
      - at least 50
-     - loops
-     - pending
+     - loops, 9 runs
+     - extracted core
    * - Start-up time to 1% of final
      - 10 us ramp to 1.0 V, -40 and 85 C, every code set
-     - pending
-     - pending
-     - pending
+     - 29.68
+     - 48.41
+     - 80.71
      - us
      - at most 100
-     - startup
-     - pending
+     - startup, 6 runs
+     - extracted core
+   * - Model against transistors, largest VREF difference
+     - -40 to 85 C, 1.2 V, SLOPE 8, MAG 16
+     - 0.02835
+     - 0.0946
+     - 0.2227
+     - mV
+     - at most 2
+     - model, 3 runs
+     - extracted core
 
-Sign-off run: pending.
+Sign-off run: the ``.ci/run`` of commit f4f4f53 on a clean clone on 2026-12-25, SIGNOFF PASS (input
+digest 344e2d13).
 
 The untrimmed output at tt is centred by the nominal codes. At the other corners it is held only
 by the trim range. The supply current is specified at tt alone. A stretch limit is printed by the
@@ -308,31 +317,31 @@ the mirror.
      - Min (mV)
      - Max (mV)
    * - tt
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
+     - 40
+     - 446.7
+     - 7.689
+     - 1.721
+     - 432.9
+     - 462.9
    * - ss_cold
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
+     - 40
+     - 480.3
+     - 7.921
+     - 1.649
+     - 467.1
+     - 497.2
    * - ff_hot
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
+     - 40
+     - 415.5
+     - 7.48
+     - 1.8
+     - 401.2
+     - 431.2
 
 .. figure:: datasheet_untrimmed.png
 
    Untrimmed VREF at 27 C and 1.2 V at the nominal codes on every mismatch sample (trim bench,
-   sign-off run pending).
+   sign-off run 344e2d13).
 
 Trimmed results
 ---------------
@@ -348,7 +357,7 @@ middle of the range, and widens the box.
 .. figure:: datasheet_temperature.png
 
    Trimmed VREF against temperature at 1.2 V on every mismatch sample of tt, ss_cold and ff_hot
-   (trim bench, sign-off run pending).
+   (trim bench, sign-off run 344e2d13).
 
 Supply rejection
 ----------------
@@ -361,7 +370,7 @@ off, and near 100 kHz the output filter sets it.
 .. figure:: datasheet_psrr.png
 
    Supply rejection at the nominal codes, runs ``tt_vdd_1.2``, ``ss_cold_vdd_1.0`` and
-   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run pending).
+   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run 344e2d13).
 
 Supply current
 --------------
@@ -392,7 +401,7 @@ started.
 .. figure:: datasheet_startup.png
 
    Start-up from a 10 us supply ramp at SLOPE 8, MAG 13, run ``ss_cold_temp_-40_vdd_1.0`` (startup
-   bench, sign-off run pending).
+   bench, sign-off run 344e2d13).
 
 Trim
 ----
@@ -485,76 +494,76 @@ Trim results
      - Netlist
    * - VREF at MAG 0
      - SLOPE 8
-     - pending
-     - pending
-     - pending
+     - 358.9
+     - 382.6
+     - 415.2
      - mV
      -
-     - whole
-     - pending
+     - whole, 3 runs
+     - extracted core
    * - VREF at MAG 31
      - SLOPE 8
-     - pending
-     - pending
-     - pending
+     - 505
+     - 538.9
+     - 584.8
      - mV
      -
-     - whole
-     - pending
+     - whole, 3 runs
+     - extracted core
    * - Margin of the MAG range around 450 mV
      - SLOPE 8
-     - pending
-     - pending
-     - pending
+     - 34.82
+     - 67.37
+     - 67.37
      - mV
      - at least 4.5
-     - whole
-     - pending
+     - whole, 3 runs
+     - extracted core
    * - 27 C VREF change per SLOPE code
      - 1.2 V, at 450 mV
-     - pending
-     - pending
-     - pending
+     - 5.226
+     - 5.972
+     - 6.88
      - mV
      -
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - 27 to 85 C chord change per SLOPE code
      - 1.2 V, at 450 mV
-     - pending
-     - pending
-     - pending
+     - 1.491
+     - 1.74
+     - 2.134
      - mV
      -
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - Chord target
      - 27 to 85 C, 1.2 V
-     - pending
-     - pending
-     - pending
+     - 0.636
+     - 2.277
+     - 2.399
      - mV
      -
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - SLOPE code after trim
      -
-     - pending
-     - pending
-     - pending
+     - 6
+     - 8
+     - 10
      -
      -
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
    * - MAG code after trim
      -
-     - pending
-     - pending
-     - pending
+     - 3
+     - 14
+     - 26
      -
      -
-     - trim
-     - pending
+     - trim, 120 runs
+     - extracted core
 
 Verilog-A model
 ---------------
@@ -585,10 +594,10 @@ comes from the whole circuit's VREF.
      - Netlist
    * - Model against transistors
      - -40 to 85 C, mid codes
-     - pending
+     - 0.2227
      - mV
      - at most 2
-     - model
+     - model, 3 runs
      - model against extracted core
 
 The MAG bus wired in reverse bit order in vref_top, a planted fault, moves the whole circuit by about
@@ -613,8 +622,9 @@ filter stay schematic.
    * - vref_core
      - 34,898
      - 0 errors
-     - match
-     - ``signoff run signoff/vref_core.toml``
+     - match, 525 devices and 19 ports
+     - ``signoff run signoff/vref_core.toml`` in the ``.ci/run`` of commit f4f4f53, SIGNOFF PASS (input
+       digest 645a0a7c)
 
 .. figure:: vref_core_layout.png
 

@@ -9,13 +9,9 @@ copy whose options leave rshunt out, made from it at the time of the run
 (``build/records/shunt/vref_noshunt.toml``). The psrr bench prints the nominal codes first, and the
 trim bench trims the nominal sample.
 
-Every figure comes from ``make shunt``, run on 2026-12-25 on the schematic netlists. The runs took
-21 minutes in all with ``-j 1``, and their folders are in ``build/records/shunt``.
-
-These runs were made on the circuit before the mirror was widened, the diodes were made denser,
-the filter went to 15 pF and the magnitude range was widened, with the core from its schematic. The
-record has not been made again on the final netlists with the extracted core; it is listed in
-signoff/pending.
+Every figure comes from ``make shunt``, run on 2026-12-25 on the extracted netlists of vref_core and
+the schematic netlists of the other cells. The runs took 147 minutes in all with ``-j 1``, and their
+folders are in ``build/records/shunt``.
 
 Figures
 -------
@@ -32,99 +28,99 @@ Figures
    * - ss_cold
      - whole
      - vref_mv
-     - 486.08
-     - 486.17
-     - -0.093
+     - 486.48
+     - 486.23
+     - 0.243
    * - ss_cold
      - psrr
      - psrr_dc_db at 1.0 V, nominal codes
-     - 67.883
-     - none
-     - none
+     - 71.228
+     - 74.214
+     - -2.986
    * - ss_cold
      - psrr
      - psrr_dc_db at 1.0 V, worst code set
-     - 57.798
-     - none
-     - none
+     - 65.627
+     - 73.129
+     - -7.5013
    * - ss_cold
      - psrr
      - psrr_dc_db at 1.2 V, nominal codes
-     - 77.251
-     - 77.348
-     - -0.0965
+     - 82.427
+     - 82.057
+     - 0.3708
    * - ss_cold
      - psrr
      - psrr_dc_db at 1.2 V, worst code set
-     - 73.469
-     - 73.597
-     - -0.1281
+     - 81.258
+     - 80.87
+     - 0.388
    * - ss_cold
      - psrr
      - psrr_dc_db at 1.3 V, nominal codes
-     - 77.656
-     - 77.3
-     - 0.3556
+     - 85.759
+     - 84.487
+     - 1.2715
    * - ss_cold
      - psrr
      - psrr_dc_db at 1.3 V, worst code set
-     - 60.315
-     - 60.124
-     - 0.1911
+     - 82.237
+     - 81.285
+     - 0.9524
    * - ss_cold
      - trim
      - tc_ppm, worst of the supplies
-     - 18.015
-     - 18.802
-     - -0.7866
+     - 48.608
+     - 47.778
+     - 0.8299
    * - ff_hot
      - whole
      - vref_mv
-     - 409.51
-     - 409.64
-     - -0.131
+     - 420.1
+     - 420.01
+     - 0.097
    * - ff_hot
      - psrr
      - psrr_dc_db at 1.0 V, nominal codes
-     - 63.201
-     - 63.126
-     - 0.0751
+     - 66.877
+     - 66.679
+     - 0.1976
    * - ff_hot
      - psrr
      - psrr_dc_db at 1.0 V, worst code set
-     - 60.471
-     - 60.419
-     - 0.0519
+     - 62.962
+     - 62.843
+     - 0.1186
    * - ff_hot
      - psrr
      - psrr_dc_db at 1.2 V, nominal codes
-     - 66.611
-     - 66.505
-     - 0.1059
+     - 74.607
+     - 92.212
+     - -17.604
    * - ff_hot
      - psrr
      - psrr_dc_db at 1.2 V, worst code set
-     - 58.166
-     - 58.127
-     - 0.0388
+     - 61.822
+     - 61.728
+     - 0.0937
    * - ff_hot
      - psrr
      - psrr_dc_db at 1.3 V, nominal codes
-     - 71.552
-     - 71.397
-     - 0.1557
+     - 67.331
+     - 67.479
+     - -0.1479
    * - ff_hot
      - psrr
      - psrr_dc_db at 1.3 V, worst code set
-     - 56.275
-     - 56.247
-     - 0.028
+     - 56.391
+     - 56.435
+     - -0.0442
    * - ff_hot
      - trim
      - tc_ppm, worst of the supplies
-     - 108.11
-     - 107.85
-     - 0.2595
+     - 41.164
+     - 42.074
+     - -0.9098
 
 Failures
 --------
@@ -141,4 +137,4 @@ A run without an operating point prints no figures, and its values above read no
    * - ss_cold
      - psrr
      - without
-     - 1.0 V, -40 C: ``error: slope 8 mag 13, no operating point``
+     - ``psrr ss_cold vdd=1.0: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/records/shunt/without/ss_cold/psrr/spec/psrr/ss_cold_vdd_1.0/run.log``, ``psrr ss_cold vdd=1.2: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/records/shunt/without/ss_cold/psrr/spec/psrr/ss_cold_vdd_1.2/run.log``, ``psrr ss_cold vdd=1.3: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/records/shunt/without/ss_cold/psrr/spec/psrr/ss_cold_vdd_1.3/run.log``

@@ -45,72 +45,73 @@ loop 2 holds E at F so that MP3 sees exactly the bias of MP1.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Verdict of the run |
 |---|---|---|---|---|---|---|
-| vref_typical | ≥ 441, ≤ 459 | mV | 448.3 | - | - | met |
-| trim_reach | ≥ 4.5 | mV | 67.26 | 34.77 | 55.39 | met |
-| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.8 to 452.3 | 447.3 to 452.6 | 447.8 to 452.4 | met |
-| tc_trimmed | ≤ 150 | ppm/C | 36.38 to 72.36 | 39.69 to 61.17 | 24.63 to 51.4 | met |
-| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 36.38 to 72.36 | 39.69 to 61.17 | 24.63 to 51.4 | met (stretch) |
-| psrr_dc | ≥ 55 | dB | 72.56 to 110.9 | 65.81 to 92.77 | 56.04 to 86.35 | met |
-| psrr_dc_mismatch | ≥ 55 | dB | 62.22 to 111.6 | - | - | met |
-| psrr_100k_stretch ¹ | ≥ 20 | dB | 12.7 to 14.25 | 14.9 to 21.95 | 10.72 to 12.41 | missed (stretch) |
+| vref_typical | ≥ 441, ≤ 459 | mV | 448.1 | - | - | met |
+| trim_reach | ≥ 4.5 | mV | 67.37 | 34.82 | 54.97 | met |
+| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.5 to 452.4 | 447.3 to 452.7 | 447.8 to 452.3 | met |
+| tc_trimmed | ≤ 150 | ppm/C | 35.79 to 72.85 | 39.5 to 60.44 | 23.97 to 53.06 | met |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 35.79 to 72.85 | 39.5 to 60.44 | 23.97 to 53.06 | met (stretch) |
+| psrr_dc | ≥ 55 | dB | 72.29 to 98.35 | 65.63 to 90.28 | 56.39 to 80.61 | met |
+| psrr_dc_mismatch | ≥ 55 | dB | 63.07 to 110 | - | - | met |
+| psrr_100k_stretch ¹ | ≥ 20 | dB | 11.72 to 13.16 | 13.86 to 20.81 | 9.866 to 11.35 | missed (stretch) |
 | supply_current | ≤ 20 | uA | 11.51 | - | - | met |
-| pm_core_loop | ≥ 50 | deg | 63.06 to 72.59 | 58.02 to 67.43 | 65.11 to 77.92 | met |
-| pm_cascode_loop | ≥ 50 | deg | 76.16 to 78.34 | 82.5 to 85.22 | 71.27 to 73.77 | met |
-| startup | ≤ 100 | us | 39.08 to 50.67 | 48.99 to 80.61 | 29.51 to 40.14 | met |
-| model_agreement | ≤ 2 | mV | - | - | - | not measured, open in `signoff/pending` |
+| pm_core_loop | ≥ 50 | deg | 71.62 to 81.58 | 63.46 to 74.93 | 73.85 to 85.95 | met |
+| pm_cascode_loop | ≥ 50 | deg | 76.21 to 78.4 | 82.68 to 85.37 | 71.25 to 73.74 | met |
+| startup | ≤ 100 | us | 39.26 to 50.73 | 49.23 to 80.71 | 29.68 to 40.21 | met |
+| model_agreement | ≤ 2 | mV | 0.0946 | 0.02835 | 0.2227 | met |
 | start_released | ≥ 1 |  | 1 | 1 | 1 | met |
 | start_op_released | ≥ 1 |  | 1 | 1 | 1 | met |
-| start_op_error | ≤ 1 | % | 0.02331 to 0.05776 | 0.02616 to 0.06315 | 0.01915 to 0.05451 | met |
-| core_conducts_whole | ≥ 0.535 | uA | 0.9845 | 1.076 | 0.9159 | met |
-| core_conducts_psrr | ≥ 0.535 | uA | 0.9218 to 1.044 | 1.032 to 1.117 | 0.8284 to 0.9989 | met |
-| core_conducts_loops | ≥ 0.535 | uA | 0.9218 to 1.044 | 1.032 to 1.117 | 0.8284 to 0.9989 | met |
-| core_conducts_trim | ≥ 0.535 | uA | 0.9493 to 1.01 | 1.04 to 1.102 | 0.8711 to 0.9301 | met |
-| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 4.989 | 0 to 0.001 | met |
-| step_cascode_ring | ≤ 18 | % | 4.926 to 7.451 | 7.217 to 10.01 | 3.937 to 6.602 | met |
-| step_core_settle | ≤ 10 | us | 0.51 to 1.27 | 0.39 to 0.49 | 1.21 to 1.75 | met |
-| step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.33 | 0.13 to 0.15 | met |
-| core_conducts_steps | ≥ 0.535 | uA | 0.9218 to 1.044 | 1.032 to 1.117 | 0.8284 to 0.9989 | met |
+| start_op_error | ≤ 1 | % | 0.02923 to 0.07259 | 0.03549 to 0.08039 | 0.02433 to 0.06653 | met |
+| core_conducts_whole | ≥ 0.535 | uA | 0.9843 | 1.076 | 0.9154 | met |
+| core_conducts_psrr | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8278 to 0.9985 | met |
+| core_conducts_loops | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8278 to 0.9985 | met |
+| core_conducts_trim | ≥ 0.535 | uA | 0.9499 to 1.011 | 1.041 to 1.103 | 0.875 to 0.9308 | met |
+| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 4.312 | 0 to 0.003 | met |
+| step_cascode_ring | ≤ 18 | % | 4.701 to 7.236 | 7.174 to 10.04 | 3.807 to 6.287 | met |
+| step_core_settle | ≤ 10 | us | 1.07 to 1.53 | 0.81 to 0.99 | 1.31 to 2.13 | met |
+| step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.31 | 0.13 to 0.15 | met |
+| core_conducts_steps | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8279 to 0.9985 | met |
 | core_dvgs | ≥ 89.6, ≤ 102.4 | mV | 95.83 | 94.34 | 97.51 | met |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
 samples of each corner; psrr_dc_mismatch runs on 10 samples at tt. ¹ A stretch row, printed but
-gating nothing. A dash is a corner the row does not name. Every figure comes from the `.ci/run`
-of commit 7be7cd3 on a clean clone on 2026-12-25 (`signoff run signoff/vref.toml`, SIGNOFF OPEN
-with model_agreement the only open item, and `signoff run signoff/vref_core.toml`, SIGNOFF PASS):
-vref_core was simulated from its extraction in every run, and vref_ota_p, vref_ota_n, vref_start
-and vref_cap from their schematics, which is why the sign-off tool reports the whole circuit's
-rows as met on the schematic. core_dvgs is the row of the core's own configuration. The drawn core
-is 34,898 um2 with zero DRC errors and an LVS match, and both planted faults were caught.
+gating nothing. A dash is a corner the row does not name. Every figure comes from the `.ci/run` of
+commit f4f4f53 on a clean clone on 2026-12-25 (`signoff run signoff/vref.toml`, SIGNOFF PASS, and
+`signoff run signoff/vref_core.toml`, SIGNOFF PASS). model_agreement compares the Verilog-A model
+with the transistors; every other row comes from transistor netlists.
 
 ### CPU time of the benches
 
 | Bench | Runs | CPU minutes | Longest run (min) | Rows |
 |---|---|---|---|---|
-| trim | 120 | 84.7 | 1.4 | vref_trimmed, tc_trimmed, core_conducts_trim |
-| psrr | 39 | 78.0 | 3.6 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
-| loops | 9 | 72.5 | 16.8 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
-| steps | 9 | 38.6 | 6.3 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
-| startup | 6 | 23.9 | 6.0 | startup, start_released, start_op_released, start_op_error |
-| whole | 3 | 7.0 | 2.7 | vref_typical, trim_reach, core_conducts_whole |
-| supply | 1 | 0.9 | 0.9 | supply_current |
+| psrr | 39 | 66.7 | 2.5 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
+| trim | 120 | 65.3 | 1.1 | vref_trimmed, tc_trimmed, core_conducts_trim |
+| steps | 9 | 28.9 | 4.1 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
+| startup | 6 | 19.5 | 4.3 | startup, start_released, start_op_released, start_op_error |
+| loops | 9 | 13.7 | 2.6 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
+| whole | 3 | 5.9 | 2.4 | vref_typical, trim_reach, core_conducts_whole |
+| model | 3 | 1.5 | 0.5 | model_agreement |
+| supply | 1 | 0.6 | 0.6 | supply_current |
 
-The minutes are the wall time of each run of the same `.ci/run`, added up; the machine ran the
-crossings and shunt records beside it, so they are longer than on an idle machine. The whole
-`.ci/run` took 41.6 minutes on 8 cores and 237 CPU minutes, so about 30 minutes at full use of the
-8 cores; the run of the loops bench at ss_cold, 1.0 V (five code sets, each with five ac runs whose
-operating points need the transient operating point at -40 C) is the longest single run. The
-core's own configuration (DRC, LVS, extraction, core_dvgs and its fault) took under 2 minutes, and
-the fault of vref_top 1.7 minutes.
+The minutes are the wall time of each run of the same `.ci/run`, added up, 202 CPU minutes in all.
+The whole `.ci/run` took 28.2 minutes on 8 cores, of which the runs of signoff/vref.toml spanned
+26.1 minutes and its two planted faults 1.4 minutes; the core's own configuration (DRC, LVS,
+extraction, core_dvgs and its fault) took under a minute. One run of the shunt record (the psrr
+bench without the node shunt at ss_cold, 1.3 V) ran beside it on one core. The loops bench takes one
+S-parameter analysis a code set, so each code set solves a single transient operating point at
+-40 C, where it took five before.
 
 ## Status
 
-Every row of the specification but the model's is built and run at tt, ss_cold and ff_hot, the
-trim rows on 40 mismatch samples a corner and the DC rejection on 10 samples at tt, with vref_core
-simulated from its extraction. The Verilog-A model with its bench, its planted fault and
-model_agreement, the datasheet, and hand-drawn sheets for vref_ota_p, vref_ota_n and vref_start are
-not built yet and stand in `signoff/pending`. doc/failures.rst keeps the design failures met so far
-with their causes and fixes, and doc/design_review.rst the review cases with the runs that cover
-them.
+Every row of the specification is built and run at tt, ss_cold and ff_hot, the trim rows on 40
+mismatch samples a corner and the DC rejection on 10 samples at tt, with vref_core simulated from
+its extraction. Every binding row is met, and both configurations end SIGNOFF PASS in the run named
+above. The stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the
+rejection at 100 kHz (20 dB) is not, at 9.9 to 20.8 dB: the output pole of R3 with the 15 pF filter
+and the loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3, and more would take a
+larger filter or more loop-1 bandwidth, against a start-up at ss_cold, -40 C that already takes
+89.0 us of the 100 us on the worst mismatch sample. doc/failures.rst keeps the design failures met
+so far with their causes and fixes, and doc/design_review.rst the review cases with the runs that
+cover them. doc/datasheet.rst is the reference manual of the macro.
 
 The core is drawn by layout/vref_core.py from the sizes and string makeups in
 cells/vref_core_gen.py, so a resize redraws it. Its configuration, signoff/vref_core.toml, holds the
@@ -118,20 +119,22 @@ kit's DRC and LVS, the extraction and one row of its own on the core alone (core
 the 1:8 pair from the core temperature sweep). layout/rules.py measures two kit rules on the same
 layout (LU.b and the wide-metal spacing), and `make plot` draws doc/vref_core_layout.png.
 
-Two planted faults are `[[fault]]` entries whose patches sign-off applies to a copy: the inputs of
-vref_ota_n exchanged in vref_top (caught by vref_typical) and two magnitude tap leaves crossed in
-the core layout (caught by LVS).
+The Verilog-A model (model/vref_model.va) takes every parameter from block runs at the corner of
+its bench (tb/model_bench.py) and agrees with the whole circuit within 0.23 mV from -40 to 85 C at
+SLOPE 8, MAG 16. Three planted faults are `[[fault]]` entries whose patches sign-off applies to a
+copy: the inputs of vref_ota_n exchanged in vref_top (caught by vref_typical), the MAG bus wired
+into vref_core in reverse bit order (caught by model_agreement, 71 to 82 mV), and two magnitude tap
+leaves crossed in the core layout (caught by LVS).
 
 Every bench runs with `rshunt=1e11` (a 100 GOhm shunt on each node) and a 300 us transient
 operating point that ramps the supplies over its first 20 us, because no DC operating point
 converges at -40 C without them. doc/shunt.rst gives the shunt's effect at ss_cold and ff_hot.
 
-Records too long for CI are make targets whose results are written to doc/: `make crossings`
-(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst) and `make shunt`
-(doc/shunt.rst). The start-up record on the final netlists settles all 40 samples at 85 C and 37 at
--40 C; the DC operating points of the other three lie in a zero-current or a high-current state,
-a fault of the circuit that is open in `signoff/pending` (doc/failures.rst, High-current state at
-ss_cold, -40 C on three samples).
+Records too long for CI are make targets whose results are written to doc/, each from the final
+netlists with the extracted core: `make crossings` (doc/crossings.rst, every row met at the four
+crossings), `make startup-samples` (doc/startup_samples.rst, 40 of 40 samples settle at both
+temperature ends, within 89.0 us at -40 C), `make shunt` (doc/shunt.rst), `make code-map`
+(doc/code_map.rst) and `make trim-population` (doc/trim_population.rst).
 
 ## Sign-off
 
