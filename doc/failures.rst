@@ -126,7 +126,7 @@ both temperatures and settle in 38 to 60 us.
 
 
 Gate leakage of the force switches set the supply rejection
-----------------------------------------------------------
+-----------------------------------------------------------
 
 With 4 um NMOS halves in the force switches, the ``psrr`` bench at tt gave 52.6 dB at 1.3 V with
 both codes at 0, against 55 dB, and the rejection fell from 65 dB to 56 dB as the supply rose from
