@@ -161,9 +161,11 @@ tests/test_command.py replays one of them.
 ## Schematics and logic
 
 vref_ota_p, vref_ota_n and vref_start are irregular cells whose xschem sheets are drawn by hand.
-They replaced sheets typed out by scripts, and their netlists are equal to those line for line;
+They replaced sheets typed out by scripts, and their netlists were equal to those line for line;
 every bench at tt (core_tc, ota_p, ota_n, whole, supply, psrr, startup, steps, loops and trim on the
-nominal sample) printed the same figures on both. The resistor strings and switch trees of
+nominal sample, `signoff sim signoff/vref.toml BENCH --corner tt --samples 0`, run on 2026-12-25 on
+both sets of netlists) printed the same figures on both. The starve pull-downs and the later
+compensation of vref_ota_p were drawn on its sheet by hand. The resistor strings and switch trees of
 vref_core are regular, so cells/vref_core_gen.py types out its sheet, which says so.
 
 The macro has no logic: the trim pins are static levels that drive switch trees directly, and
