@@ -232,12 +232,14 @@ A later reading of the work orders that follow added cases 19 to 22.
    * - 14
      - The irregular cells vref_ota_p, vref_ota_n and vref_start are typed out by generators.
      - moderate
-     - Their sheets are to be drawn by hand with equal netlists.
-     - listed in signoff/pending as ``hand_drawn_sheets``
+     - Their sheets are drawn by hand, with netlists equal to the typed ones.
+     - every bench at tt on both sets of netlists (the README, Schematics and logic)
    * - 15
-     - The rejection at 100 kHz is 13 to 24 dB, under the stretch row.
+     - The rejection at 100 kHz is 9.9 to 20.8 dB (the ``.ci/run`` of f4f4f53), under the stretch
+       row.
      - minor (stretch)
-     - Left for after the specification is met.
+     - Not raised: a larger filter or more loop-1 bandwidth would take the start-up margin at
+       ss_cold, -40 C, where the worst mismatch sample settles in 89.0 us of the 100 us.
      - ``psrr_100k_stretch``, printed
    * - 16
      - The trim bench took 18 to 70 s a sample, because every code pair needed an operating point
@@ -277,8 +279,9 @@ A later reading of the work orders that follow added cases 19 to 22.
      - A planted fault inside vref_core is followed by the model, and once the core is drawn a
        schematic patch does not reach the simulated netlist.
      - serious
-     - The model's fault sits where the whole circuit sees it and the block runs do not.
-     - the model's ``[[fault]]``, listed in signoff/pending with the model
+     - The model's fault sits where the whole circuit sees it and the block runs do not (the MAG
+       bus reversed in vref_top).
+     - the model's ``[[fault]]``, caught by ``model_agreement`` at 71 to 82 mV
    * - 22
      - One passing and one failing layout per rule cannot catch a script that applies one spacing
        to every layer, ignores the run length or measures LU.b from the nearest edge.
