@@ -77,7 +77,10 @@ samples of each corner; psrr_dc_mismatch runs on 10 samples at tt. ¹ A stretch 
 gating nothing. A dash is a corner the row does not name. Every figure comes from the `.ci/run` of
 commit f4f4f53 on a clean clone on 2026-12-25 (`signoff run signoff/vref.toml`, SIGNOFF PASS, and
 `signoff run signoff/vref_core.toml`, SIGNOFF PASS). model_agreement compares the Verilog-A model
-with the transistors; every other row comes from transistor netlists.
+with the transistors; every other row comes from transistor netlists. In every run vref_core was
+simulated from its extraction and vref_ota_p, vref_ota_n, vref_start and vref_cap from their
+schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic;
+core_dvgs is the row of the core's own configuration, on the extracted core alone.
 
 ### CPU time of the benches
 
