@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import math
-import os
 import sys
 import time
 from dataclasses import replace
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
 
 import vref_core_gen as core_cells
+from trim_bench import BenchError, environment
 from vreftrim import measure
 from vreftrim.design import DESIGN
 from vreftrim.tester import STEPPING, Circuit, Ngspice, SimulationError, SpiceTester
@@ -52,17 +52,6 @@ LOOP_STEPS = 20
 OSDI = ROOT / "build/osdi/vref_model.osdi"
 BLOCK_LIBRARY = 9
 MODEL_CELL = "vref_model"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def figure(name, value):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import concurrent.futures
 import csv
 import hashlib
 import json
@@ -230,15 +229,6 @@ def read_curves(path):
 
 # runs
 
-def run_all(plan, jobs):
-    """Runs (config, bench, corner, out, target, samples) side by side, one core each."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(records.simulate, config, bench, corner, out, target, (), samples, 1)
-                   for config, bench, corner, out, target, samples in plan]
-        for future in futures:
-            future.result()
-
-
 def fitted(run, sample=0):
     """model_params.json of one point of a model run."""
     points = [point for point in run.points if point.sample == sample]
@@ -269,8 +259,8 @@ def code_map(simulating, jobs):
         (ROOT / bench_config).write_text(
             f'include = "{records.CONFIG}"\n\n[[bench]]\nname = "code_points"\n'
             f'command = "python3 tb/model_records.py points"\ncell = {json.dumps(cells(config))}\n')
-        run_all([(bench_config, bench, corner, out, "code-map", 0)
-                 for corner in CORNERS for bench, out in runs_of[corner].items()], jobs)
+        records.simulate_all([(bench_config, bench, corner, out, "code-map", (), 0)
+                              for corner in CORNERS for bench, out in runs_of[corner].items()], jobs)
     runs = {key: records.read_run(out, config) for corner in CORNERS for key, out in
             (((corner, bench), out) for bench, out in runs_of[corner].items())}
 
@@ -308,6 +298,15 @@ def compare(corner, code, model, transistors):
     return entry
 
 
+def save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
 def plot_map(maps, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -328,10 +327,7 @@ def plot_map(maps, path):
             axis.set_ylabel("MAG", fontsize=8)
             axis.tick_params(labelsize=7)
             figure.colorbar(image, ax=axis).ax.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    print(f"wrote {path.relative_to(ROOT)}")
+    save(figure, path)
 
 
 def code_map_document(config, runs, maps, comparisons, problems):
@@ -579,7 +575,8 @@ def population(simulating, jobs):
     folder = records.RUNS / "trim-population"
     outs = {corner: folder / corner for corner in CORNERS}
     if simulating:
-        run_all([(records.CONFIG, "model", corner, out, "trim-population", SAMPLES) for corner, out in outs.items()], jobs)
+        records.simulate_all([(records.CONFIG, "model", corner, out, "trim-population", (), SAMPLES)
+                              for corner, out in outs.items()], jobs)
     runs = {corner: records.read_run(out, config) for corner, out in outs.items()}
     limits = limits_of(config)
     temps = temperatures()
@@ -643,10 +640,7 @@ def plot_population(results, limits, path):
         axis.set_ylabel("parts", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    print(f"wrote {path.relative_to(ROOT)}")
+    save(figure, path)
 
 
 def population_document(config, runs, results, problems, limits):

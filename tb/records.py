@@ -128,10 +128,10 @@ FIRST = ("loops", "steps", "startup", "psrr", "trim")
 
 
 def simulate_all(runs, jobs):
-    """Runs (config, bench, corner, out, target, at) side by side, one core each."""
+    """Runs (config, bench, corner, out, target, at, samples) side by side, one core each."""
     ordered = sorted(runs, key=lambda run: FIRST.index(run[1]) if run[1] in FIRST else len(FIRST))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in [pool.submit(simulate, *run, 0, 1) for run in ordered]:
+        for future in [pool.submit(simulate, *run, 1) for run in ordered]:
             future.result()
 
 
@@ -381,7 +381,7 @@ def crossings(simulating, jobs):
     config = configuration(CONFIG)
     plan = list(crossing_runs(config))
     if simulating:
-        simulate_all([(CROSSINGS, bench, corner, out, "crossings", at) for bench, corner, at, out in plan], jobs)
+        simulate_all([(CROSSINGS, bench, corner, out, "crossings", at, 0) for bench, corner, at, out in plan], jobs)
     runs = [read_run(out, config) for *_, out in plan]
     corners = crossing_corners()
     write("doc/crossings.rst", crossings_document(config, corners, runs))
@@ -605,7 +605,7 @@ def shunt(simulating, jobs):
     if simulating:
         (ROOT / copy).parent.mkdir(parents=True, exist_ok=True)
         (ROOT / copy).write_text(without_shunt((ROOT / CONFIG).read_text()))
-        simulate_all([(CONFIG if shunted else copy, bench, corner, out, "shunt", at)
+        simulate_all([(CONFIG if shunted else copy, bench, corner, out, "shunt", at, 0)
                       for bench, corner, at, shunted, out in shunt_runs()], jobs)
     runs = {(bench, corner, shunted): read_run(out, config) for bench, corner, _, shunted, out in shunt_runs()}
     write("doc/shunt.rst", shunt_document(config, runs))
