@@ -112,7 +112,7 @@ above. The stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch
 rejection at 100 kHz (20 dB) is not, at 9.9 to 20.8 dB: the output pole of R3 with the 15 pF filter
 and the loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3, and more would take a
 larger filter or more loop-1 bandwidth, against a start-up at ss_cold, -40 C that already takes
-89.0 us of the 100 us on the worst mismatch sample. doc/failures.rst keeps the design failures met
+89.0 us of the 100 us on the worst mismatch sample. That row is the one entry of `signoff/pending`. doc/failures.rst keeps the design failures met
 so far with their causes and fixes, and doc/design_review.rst the review cases with the runs that
 cover them. doc/datasheet.rst is the reference manual of the macro.
 
