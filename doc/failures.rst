@@ -83,7 +83,8 @@ with "timestep too small", since with the 1 nF at the pin it leaves a time const
 bench therefore takes the port matrix of one S-parameter analysis a code set, with ports at both
 loop breaks and at the pin, and solves Tian's two injections of each loop with the pin port shorted.
 The same matrix from one operating point replaced five ac runs, each of which had solved its own
-transient operating point at -40 C, and gives the same margins within 0.001 degrees. The closed
+transient operating point at -40 C, and gives the same margins within 0.001 degrees (``loops`` at tt, 1.2 V and ss_cold, 1.0 V with
+both methods, 2026-12-25). The closed
 loops on the rectifier are shown by the ``steps`` bench, which steps a small current into each
 amplifier output.
 
@@ -277,7 +278,8 @@ land on the reference's operating point. That of sample 27 had PG at 48 mV, node
 against 594 mV at the slope tap, 58.8 uA from the pin and VREF at 928 mV. Those of samples 8 and 36
 sat at a low current (A at 114 and 130 mV) with the injector still on.
 
-Cause. A DC sweep of PG on sample 27 (ota_p's output cut, PG forced) shows the tap above node A
+Cause. A DC sweep of PG on sample 27 (ota_p's output cut, PG forced; ngspice runs of that sample's
+deck from ``make startup-samples`` at ss_cold, -40 C, 1.0 V, 2026-12-25) shows the tap above node A
 from PG = 0.445 V (the operating point, 1.09 uA) down to 0.205 V (A at 0.60 V, about 2.4 uA), and
 below it again at lower PG. Node B rises with the current through R1b and the R2 string while node
 A is held by M1, so MP2 and MPC2 run out of headroom first at 1.0 V, the B branch carries less than
@@ -289,7 +291,7 @@ after 400 us).
 
 Fix. Two matched sg13_lv NMOS of 0.15 um by 20 um pull both first-stage outputs of vref_ota_p
 (d1 and o1) down with about 15 nA from NBIAS. Matched, they add no systematic offset (Vref at tt
-448.2 mV against 448.3 mV before). When the pair starves, the mirror carries nothing and the
+448.2 mV against 448.3 mV before, ``signoff sim signoff/vref.toml whole --corner tt``, 2026-12-25). When the pair starves, the mirror carries nothing and the
 pull-down on o1 takes the driver's gate down, so PG rises and the current falls back below the
 crossing. The transient from the high state of sample 27 now leaves it within 100 us (one pull-down
 of 0.15 um by 40 um took 800 us), and the DC operating points of samples 8, 27 and 36 land on the
@@ -318,4 +320,5 @@ check counted the fault as not caught. The core block's ideal loops are closed a
 settled whole circuit, which keeps them closed on mismatch samples, but the faulted whole circuit
 sits at MAG 1 while the block runs at MAG 16, and its offsets cannot be held there. The bench now
 closes the loops again from zero offsets when the first closing fails. Under the fault it then
-reads 76.1, 82.1 and 70.9 mV at tt, ss_cold and ff_hot, and 0.095 mV at tt without it.
+reads 76.1, 82.1 and 70.9 mV at tt, ss_cold and ff_hot, and 0.095 mV at tt without it (``signoff
+sim signoff/vref.toml model`` on a copy with the patch applied and on the product, 2026-12-25).
