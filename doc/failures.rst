@@ -139,7 +139,7 @@ Because the PMOS half carries the current at ss_cold, the NMOS halves were narro
 left the ss_cold drop at 113 mV and raised the worst DC rejection at tt to 62.9 dB.
 
 Typical part trimmed away from the nominal slope code
-----------------------------------------------------
+-----------------------------------------------------
 
 With R2 taken from the core temperature sweep alone (R1/R2 = 1.55 at code 8), the trim bench at tt
 chose slope code 5 and magnitude code 15. The sweep reads the slopes at the two ends of the range
