@@ -341,7 +341,7 @@ the mirror.
 .. figure:: datasheet_untrimmed.png
 
    Untrimmed VREF at 27 C and 1.2 V at the nominal codes on every mismatch sample (trim bench,
-   sign-off run 344e2d13).
+   sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
 
 Trimmed results
 ---------------
@@ -357,7 +357,7 @@ middle of the range, and widens the box.
 .. figure:: datasheet_temperature.png
 
    Trimmed VREF against temperature at 1.2 V on every mismatch sample of tt, ss_cold and ff_hot
-   (trim bench, sign-off run 344e2d13).
+   (trim bench, sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
 
 Supply rejection
 ----------------
@@ -370,7 +370,7 @@ off, and near 100 kHz the output filter sets it.
 .. figure:: datasheet_psrr.png
 
    Supply rejection at the nominal codes, runs ``tt_vdd_1.2``, ``ss_cold_vdd_1.0`` and
-   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run 344e2d13).
+   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
 
 Supply current
 --------------
@@ -401,7 +401,7 @@ started.
 .. figure:: datasheet_startup.png
 
    Start-up from a 10 us supply ramp at SLOPE 8, MAG 13, run ``ss_cold_temp_-40_vdd_1.0`` (startup
-   bench, sign-off run 344e2d13).
+   bench, sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
 
 Trim
 ----
@@ -628,4 +628,4 @@ filter stay schematic.
 
 .. figure:: vref_core_layout.png
 
-   vref_core as drawn by layout/vref_core.py, plotted by ``make plot``.
+   vref_core as drawn by layout/vref_core.py, plotted by layout/plot.py (``make plot``).
