@@ -11,10 +11,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
 
 import vref_core_gen as core_cells
+from spice_tester import STEPPING, Circuit, Ngspice, SimulationError, SpiceTester
 from trim_bench import BenchError, environment
 from vreftrim import measure
 from vreftrim.design import DESIGN
-from vreftrim.tester import STEPPING, Circuit, Ngspice, SimulationError, SpiceTester
 
 SLOPE = 8
 MAG = 16

@@ -16,10 +16,10 @@ sys.path.insert(0, str(ROOT / "tb"))
 import model_bench
 import records
 from records import RecordError, number, paragraph, section, table, write
+from spice_tester import Ngspice, SimulationError, SpiceTester
 from vreftrim import measure
 from vreftrim.design import DESIGN
 from vreftrim.procedure import TrimError, trim
-from vreftrim.tester import Ngspice, SimulationError, SpiceTester
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL_SOURCE = ROOT / "model/vref_model.va"

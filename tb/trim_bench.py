@@ -6,11 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from spice_tester import SimulationError, SpiceTester
 from vreftrim import measure
 from vreftrim.command import write_readings
 from vreftrim.design import DESIGN
 from vreftrim.procedure import TrimError, trim
-from vreftrim.tester import SimulationError, SpiceTester
 
 
 class BenchError(RuntimeError):

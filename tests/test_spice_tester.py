@@ -1,8 +1,12 @@
 import math
+import sys
+from pathlib import Path
 
 import pytest
 
-from vreftrim import tester
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+import spice_tester as tester
 from vreftrim.design import DESIGN
 
 from casefiles import columns
@@ -18,6 +22,61 @@ def window_means(name, width_s):
             means.append(tester.window_mean(times[first:index + 1], volts[first:index + 1]) * 1e3)
             first = index
     return means
+
+
+# the shared library
+
+@pytest.fixture
+def no_library(tmp_path, monkeypatch):
+    monkeypatch.delenv(tester.LIBRARY_VARIABLE, raising=False)
+    monkeypatch.delenv("LD_LIBRARY_PATH", raising=False)
+    monkeypatch.setattr(tester.ctypes.util, "find_library", lambda name: None)
+    monkeypatch.setattr(tester.shutil, "which", lambda name: None)
+    monkeypatch.setattr(tester, "LIBRARY_FOLDERS", (str(tmp_path / "lib"),))
+    monkeypatch.setattr(tester.sysconfig, "get_config_var", lambda name: None)
+    (tmp_path / "lib").mkdir()
+    return tmp_path
+
+
+def test_the_library_variable_wins(no_library, monkeypatch):
+    library = no_library / "custom" / "libngspice.so"
+    library.parent.mkdir()
+    library.write_bytes(b"")
+    (no_library / "lib" / "libngspice.so").write_bytes(b"")
+    monkeypatch.setenv(tester.LIBRARY_VARIABLE, str(library))
+    assert tester.find_library() == str(library)
+
+
+def test_a_library_variable_naming_no_file_fails(no_library, monkeypatch):
+    monkeypatch.setenv(tester.LIBRARY_VARIABLE, str(no_library / "absent.so"))
+    with pytest.raises(tester.SimulationError, match="NGSPICE_LIBRARY .* not a file"):
+        tester.find_library()
+
+
+def test_the_loader_name_is_looked_for_in_the_folders(no_library, monkeypatch):
+    monkeypatch.setattr(tester.ctypes.util, "find_library", lambda name: "libngspice.so.0")
+    (no_library / "lib" / "libngspice.so.0").write_bytes(b"")
+    assert tester.find_library() == str(no_library / "lib" / "libngspice.so.0")
+
+
+def test_the_library_beside_the_program_is_found(no_library, monkeypatch):
+    program = no_library / "opt" / "bin" / "ngspice"
+    program.parent.mkdir(parents=True)
+    program.write_bytes(b"")
+    (no_library / "opt" / "lib").mkdir()
+    (no_library / "opt" / "lib" / "libngspice.so").write_bytes(b"")
+    monkeypatch.setattr(tester.shutil, "which", lambda name: str(program))
+    assert tester.find_library() == str(no_library / "opt" / "lib" / "libngspice.so")
+
+
+def test_a_missing_library_fails_and_says_so(no_library):
+    with pytest.raises(tester.SimulationError, match="libngspice cannot be found .* set NGSPICE_LIBRARY"):
+        tester.find_library()
+
+
+def test_the_library_of_this_machine_is_found(monkeypatch):
+    monkeypatch.delenv(tester.LIBRARY_VARIABLE, raising=False)
+    assert Path(tester.find_library()).is_file()
 
 
 # spiceinit

@@ -1,16 +1,19 @@
 import ctypes
+import ctypes.util
 import math
 import os
 import re
 import shutil
+import sysconfig
 import tempfile
 import time
 from pathlib import Path
 
-from . import measure
-from .design import DESIGN
+from vreftrim import measure
+from vreftrim.design import DESIGN
 
-LIBRARY = "/usr/local/lib/libngspice.so"
+LIBRARY_VARIABLE = "NGSPICE_LIBRARY"
+LIBRARY_FOLDERS = ("/usr/local/lib", "/usr/local/lib64", "/usr/lib", "/usr/lib64")
 
 # ngspice reports trouble only as text, so every command's output is scanned for these
 TROUBLE = re.compile(r"error|abort|fail|singular|too small|no convergence|not converge|unknown|cannot|can't|could not", re.IGNORECASE)
@@ -42,6 +45,46 @@ SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes
 SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def library_folders():
+    """Where a libngspice is looked for: the loader's path, the lib folder beside the ngspice program, the usual folders."""
+    folders = [folder for folder in os.environ.get("LD_LIBRARY_PATH", "").split(os.pathsep) if folder]
+    program = shutil.which("ngspice")
+    if program:
+        folders.append(str(Path(program).resolve().parent.parent / "lib"))
+    folders += LIBRARY_FOLDERS
+    multiarch = sysconfig.get_config_var("MULTIARCH")
+    if multiarch:
+        folders += [f"/usr/local/lib/{multiarch}", f"/usr/lib/{multiarch}"]
+    return list(dict.fromkeys(folders))
+
+
+def find_library():
+    """The path of libngspice, from NGSPICE_LIBRARY if set.
+
+    The path is needed and not only the name that the loader takes, because further simulators load
+    private copies of the file.
+    """
+    named = os.environ.get(LIBRARY_VARIABLE)
+    if named:
+        if not Path(named).is_file():
+            raise SimulationError(f"{LIBRARY_VARIABLE} is {named}, which is not a file")
+        return named
+    names = ["libngspice.so"]
+    found = ctypes.util.find_library("ngspice")
+    if found:
+        if Path(found).is_absolute() and Path(found).is_file():
+            return found
+        names.insert(0, found)
+    folders = library_folders()
+    for folder in folders:
+        for name in names:
+            path = Path(folder) / name
+            if path.is_file():
+                return str(path)
+    raise SimulationError(f"libngspice cannot be found (looked for {' and '.join(names)} in {', '.join(folders)}); "
+                          f"set {LIBRARY_VARIABLE} to its path")
 
 
 def osdi_files(pdk_root=None):
@@ -81,7 +124,8 @@ class Ngspice:
 
     _instances = {}
 
-    def __new__(cls, library=LIBRARY):
+    def __new__(cls, library=None):
+        library = library or find_library()
         if library not in cls._instances:
             instance = super().__new__(cls)
             instance._start(library)
@@ -100,7 +144,7 @@ class Ngspice:
             folder = Path(tempfile.mkdtemp(prefix="ngspice_"))
             try:
                 copy = folder / f"libngspice_{index}.so"
-                shutil.copyfile(LIBRARY, copy)
+                shutil.copyfile(find_library(), copy)
                 instance = super().__new__(cls)
                 instance._start(str(copy))
             finally:

@@ -201,7 +201,10 @@ core each, the longest benches first.
 
 The tools are those of the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk): ngspice with the
 kit's OSDI models, xschem, KLayout with its Python module, Magic and Netgen (which `signoff` runs
-for LVS and extraction), and Python 3 with pytest.
+for LVS and extraction), and Python 3 with pytest. The trim and model benches load ngspice's shared
+library (libngspice) into Python. It is found through the loader's cache, in the lib folder beside
+the ngspice program or in the usual library folders, and `NGSPICE_LIBRARY` gives its path where it
+lies elsewhere.
 
 ## Layout of the repository
 
@@ -209,7 +212,7 @@ for LVS and extraction), and Python 3 with pytest.
 |---|---|
 | cells/ | leaf schematics and symbols, the generator of vref_core's regular schematic, and vref_top.spice, the hand-written top level |
 | layout/ | the layout script of vref_core, its plot and the project's own rule measurements |
-| tb/ | benches and fixtures |
+| tb/ | benches and fixtures, and the libngspice driver of the trim and model benches (tb/spice_tester.py) |
 | vreftrim/ | the production trim procedure and the tester's command (`python3 -m vreftrim`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, the records made outside CI and the layout plot |
