@@ -6,6 +6,8 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
@@ -65,24 +67,13 @@ def dt_kelvin(temp_c):
     return temp_c + KELVIN - TNOM_K
 
 
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting on a small square system."""
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise ValueError("the fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for index in range(column, size + 1):
-                rows[row][index] -= factor * rows[column][index]
-    solution = [0.0] * size
-    for row in range(size - 1, -1, -1):
-        total = rows[row][size] - sum(rows[row][index] * solution[index] for index in range(row + 1, size))
-        solution[row] = total / rows[row][row]
-    return solution
+def least_squares(columns, values):
+    """Coefficients of the columns that fit values best."""
+    matrix = numpy.column_stack(columns)
+    coefficients, _, rank, _ = numpy.linalg.lstsq(matrix, numpy.asarray(values, dtype=float), rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("the fit is singular")
+    return [float(value) for value in coefficients]
 
 
 def polyfit(temps_c, values, order=FIT_ORDER):
@@ -95,11 +86,10 @@ def polyfit(temps_c, values, order=FIT_ORDER):
         raise ValueError("a temperature appears twice")
     if len(temps) <= order:
         raise ValueError(f"a fit of order {order} needs more than {order} points, got {len(temps)}")
-    # scaled to 100 K so that the normal equations stay well conditioned
-    xs = [dt_kelvin(temp) / 100 for temp in temps]
-    matrix = [[sum(x ** (row + column) for x in xs) for column in range(order + 1)] for row in range(order + 1)]
-    vector = [sum(value * x ** row for x, value in zip(xs, values)) for row in range(order + 1)]
-    return [coefficient / 100 ** power for power, coefficient in enumerate(solve(matrix, vector))]
+    # in units of 100 K, which keeps the columns of like size
+    xs = numpy.array([dt_kelvin(temp) / 100 for temp in temps])
+    coefficients = least_squares([xs ** power for power in range(order + 1)], values)
+    return [coefficient / 100 ** power for power, coefficient in enumerate(coefficients)]
 
 
 def evaluate(coefficients, temp_c):
@@ -483,12 +473,10 @@ def diode_law(points, strings, temp_c):
     law = []
     for diode in (0, 1):
         (volts_0, amps_0), rest = diodes[0][diode], [entry[diode] for entry in diodes[1:]]
-        xs = [math.log(amps / amps_0) for _, amps in rest]
+        xs = numpy.array([math.log(amps / amps_0) for _, amps in rest])
         ys = [(volts - volts_0) / vt for volts, _ in rest]
-        # least squares through the reference point
-        matrix = [[sum(x ** (row + column + 2) for x in xs) for column in range(2)] for row in range(2)]
-        vector = [sum(y * x ** (row + 1) for x, y in zip(xs, ys)) for row in range(2)]
-        law += solve(matrix, vector)
+        # through the reference point
+        law += least_squares([xs, xs ** 2], ys)
     return law
 
 

@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
@@ -463,17 +465,20 @@ PIVOT = 1e-6
 
 
 def cholesky(matrix):
+    matrix = numpy.asarray(matrix, dtype=float)
     size = len(matrix)
-    lower = [[0.0] * size for _ in range(size)]
+    lower = numpy.zeros((size, size))
+    kept = []
     for row in range(size):
-        for column in range(row + 1):
-            total = matrix[row][column] - sum(lower[row][k] * lower[column][k] for k in range(column))
-            if row == column:
-                if total < -1e-9:
-                    raise RecordError("the correlations do not form a valid covariance")
-                lower[row][row] = math.sqrt(max(total, 0.0))
-            elif lower[column][column] > PIVOT:
-                lower[row][column] = total / lower[column][column]
+        if kept:
+            factor = numpy.linalg.cholesky(matrix[numpy.ix_(kept, kept)])
+            lower[row, kept] = numpy.linalg.solve(factor, matrix[kept, row])
+        rest = matrix[row, row] - lower[row] @ lower[row]
+        if rest < -1e-9:
+            raise RecordError("the correlations do not form a valid covariance")
+        lower[row, row] = math.sqrt(max(rest, 0.0))
+        if lower[row, row] > PIVOT:
+            kept.append(row)
     return lower
 
 
@@ -483,12 +488,14 @@ def draw(spread, count, seed):
     unit = [[1.0 if row == column else spread.correlations.get((first, second), spread.correlations.get((second, first), 0.0))
              for column, second in enumerate(names)] for row, first in enumerate(names)]
     lower = cholesky(unit)
+    means = numpy.array([spread.means[name] for name in names])
+    deviations = numpy.array([spread.deviations[name] for name in names])
     generator = random.Random(seed)
     draws = []
     for _ in range(count):
-        normal = [generator.gauss(0.0, 1.0) for _ in names]
-        draws.append({name: spread.means[name] + spread.deviations[name] * sum(lower[row][k] * normal[k] for k in range(row + 1))
-                      for row, name in enumerate(names)})
+        normal = numpy.array([generator.gauss(0.0, 1.0) for _ in names])
+        values = means + deviations * (lower @ normal)
+        draws.append({name: float(value) for name, value in zip(names, values)})
     return draws
 
 

@@ -4,6 +4,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +101,25 @@ def test_draws_follow_the_spread():
     assert measured.deviations["b"] == pytest.approx(0.5, rel=0.05)
     assert measured.correlations["a", "b"] == pytest.approx(0.8, abs=0.03)
     assert model_records.draw(spread, 3, 7) == draws[:3]
+
+
+def test_factor_of_independent_parameters():
+    unit = [[1.0, 0.6, 0.2], [0.6, 1.0, -0.3], [0.2, -0.3, 1.0]]
+    lower = model_records.cholesky(unit)
+    assert numpy.abs(lower - numpy.linalg.cholesky(unit)).max() < 1e-15
+
+
+def test_factor_drops_a_dependent_direction():
+    # the last two move exactly against each other, as the R2 and R3 bases do
+    unit = [[1.0, 0.3, -0.3], [0.3, 1.0, -1.0], [-0.3, -1.0, 1.0]]
+    lower = model_records.cholesky(unit)
+    assert lower[2][2] <= model_records.PIVOT
+    assert numpy.abs(lower @ lower.T - unit).max() < 1e-12
+
+
+def test_factor_refuses_impossible_correlations():
+    with pytest.raises(RecordError, match="valid covariance"):
+        model_records.cholesky([[1.0, 0.9, -0.9], [0.9, 1.0, 0.9], [-0.9, 0.9, 1.0]])
 
 
 # fitted parameters

@@ -201,10 +201,10 @@ core each, the longest benches first.
 
 The tools are those of the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk): ngspice with the
 kit's OSDI models, xschem, KLayout with its Python module, Magic and Netgen (which `signoff` runs
-for LVS and extraction), and Python 3 with pytest. The trim and model benches load ngspice's shared
-library (libngspice) into Python. It is found through the loader's cache, in the lib folder beside
-the ngspice program or in the usual library folders, and `NGSPICE_LIBRARY` gives its path where it
-lies elsewhere.
+for LVS and extraction), and Python 3 with pytest, numpy and matplotlib. The trim and model benches
+load ngspice's shared library (libngspice) into Python. It is found through the loader's cache, in
+the lib folder beside the ngspice program or in the usual library folders, and `NGSPICE_LIBRARY`
+gives its path where it lies elsewhere.
 
 ## Layout of the repository
 
