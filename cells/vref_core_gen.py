@@ -12,7 +12,7 @@ from schematic import Sheet, nmos, pmos, resistor
 HERE = Path(__file__).resolve().parent
 
 PORTS = ["VDD", "VSS", "PG", "NG", "A", "TAP", "E", "F", "VREF", "NBIAS",
-         "SLOPE0", "SLOPE1", "SLOPE2", "SLOPE3", "MAG0", "MAG1", "MAG2", "MAG3", "MAG4"]
+         "SLOPE0", "SLOPE1", "SLOPE2", "SLOPE3", "MAG0", "MAG1", "MAG2", "MAG3", "MAG4", "VTRIM"]
 
 # rppd 0.5 um wide: a tap unit 3.6 um long (1.97 kOhm at tt), a strip five units long
 # (9.28 kOhm), a slope step 8.4 um long (4.41 kOhm) and a magnitude step 9.6 um long (5.02 kOhm)
@@ -33,6 +33,7 @@ SIZES = {
     "bias_leg": ("4u", "8u"),
     "cascode": ("4u", "1u"),
     "cascode_bias": ("1u", "10u"),
+    "bias_cascode": ("16u", "0.5u"),
     "bias_sink": ("1u", "4u"),
     "diode": ("2u", "11u"),
     "inverter_n": ("0.3u", "0.13u"),
@@ -42,11 +43,13 @@ SIZES = {
     "force_p": ("8u", "0.13u"),
     "sense_n": ("1u", "0.13u"),
     "sense_p": ("2u", "0.13u"),
+    "rail_source": ("1u", "8u"),
+    "rail_follower": ("1u", "4u"),
 }
 DIODES = 8
 
 OUTPUTS = ("VREF", "A", "TAP", "E", "F", "NBIAS")
-KINDS = [(port, "opin" if port in OUTPUTS else "iopin" if port in ("VDD", "VSS") else "ipin") for port in PORTS]
+KINDS = [(port, "opin" if port in OUTPUTS else "iopin" if port in ("VDD", "VSS", "VTRIM") else "ipin") for port in PORTS]
 
 
 def unit(sheet, name, top, bottom, note=None, kind="unit"):
@@ -84,15 +87,19 @@ def build():
     pmos(sheet, "MP1", "F", "PG", "VDD", *SIZES["mirror"], "mirror, w/l 1 keeps it saturated at 1.0 V, 57 mV over vdsat at ss_cold")
     pmos(sheet, "MP2", "F2", "PG", "VDD", *SIZES["mirror"])
     pmos(sheet, "MP3", "E", "PG", "VDD", *SIZES["mirror"])
-    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", *SIZES["bias_leg"], "half-width leg, 0.5 uA amplifier bias")
+    pmos(sheet, "MP4", "F4", "PG", "VDD", *SIZES["bias_leg"], "half-width leg, 0.5 uA amplifier bias")
 
     # cascodes
     pmos(sheet, "MPC1", "A", "vcp", "F", *SIZES["cascode"], "wide cascode, weak inversion keeps VSG low")
     pmos(sheet, "MPC2", "B", "vcp", "F2", *SIZES["cascode"])
     pmos(sheet, "MPC3", "X", "NG", "E", *SIZES["cascode"], "regulated cascode, gate from ota_n")
+    pmos(sheet, "MPC4", "NBIAS", "PG", "F4", *SIZES["bias_cascode"],
+         "self-cascode on PG, holds MP4 off VDD, because the amplifier offsets on mismatch samples follow their bias current; "
+         "a cascode on vcp has a second zero-current state")
 
     # cascode and amplifier bias
-    pmos(sheet, "MPB", "vcp", "vcp", "VDD", *SIZES["cascode_bias"], "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold")
+    pmos(sheet, "MPB", "vcp", "vcp", "VDD", *SIZES["cascode_bias"], "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold; "
+         "longer would ease the mirror's gds but crush MPC3 at slope 15, mag 31, ff_hot, 1.0 V")
     nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", *SIZES["bias_sink"], "0.5 uA sink, copy of NBIAS")
     nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", *SIZES["bias_sink"], "bias diode, the amplifiers mirror it")
 
@@ -124,19 +131,28 @@ def build():
              "one step, 1.13% of R3 at code 13" if index == 31 else None, TAP_KIND["mag"])
     string(sheet, "r3", mag_taps[0], "VSS", R3_BELOW_TAP0, "0.85 of R3 at code 13, so codes 0 and 31 give -14.6% and +20.3%, which the crossings need")
 
-    # bit inverters
+    # trim gate rail
     sheet.next_column()
+    pmos(sheet, "MPT", "VTRIM", "PG", "VDD", *SIZES["rail_source"],
+         "an eighth of the mirror, about 0.12 uA into the follower")
+    pmos(sheet, "MPF", "VSS", "X", "VTRIM", *SIZES["rail_follower"],
+         "VTRIM one VSG over X, so that the switch gates and their tunnelling current do not follow VDD; "
+         "long, so that VTRIM clips near VDD at ss_cold, 1.0 V; own well on VTRIM against body effect", bulk="VTRIM")
+
+    # bit drivers on the rail, pin, then _b, then _t
     for bit in [f"SLOPE{index}" for index in range(4)] + [f"MAG{index}" for index in range(5)]:
-        inverse = bit.lower() + "_b"
-        note = "minimum inverter, static pins draw no current" if bit == "SLOPE0" else None
-        pmos(sheet, f"MI{bit}p", inverse, bit, "VDD", *SIZES["inverter_p"], note)
+        inverse, true = bit.lower() + "_b", bit.lower() + "_t"
+        note = "minimum inverters, static pins draw no current; the pin reaches only the first gate" if bit == "SLOPE0" else None
+        pmos(sheet, f"MI{bit}p", inverse, bit, "VTRIM", *SIZES["inverter_p"], note, bulk="VTRIM")
         nmos(sheet, f"MI{bit}n", inverse, bit, "VSS", *SIZES["inverter_n"])
+        pmos(sheet, f"MT{bit}p", true, inverse, "VTRIM", *SIZES["inverter_p"], bulk="VTRIM")
+        nmos(sheet, f"MT{bit}n", true, inverse, "VSS", *SIZES["inverter_n"])
 
     # slope sense tree, tap index is the inverse of the code
     sheet.next_column()
 
     def slope_switch(name, child, parent, bit, value):
-        gate = f"slope{bit}_b" if value else f"SLOPE{bit}"
+        gate = f"slope{bit}_b" if value else f"slope{bit}_t"
         nmos(sheet, f"MS{name}", parent, gate, child, *SIZES["slope_switch"],
              "nmos only, taps sit below 0.35 V" if name.endswith("0_0") else None)
 
@@ -146,7 +162,7 @@ def build():
     sheet.next_column()
 
     def force_switch(name, child, parent, bit, value):
-        high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
+        high, low = (f"mag{bit}_t", f"mag{bit}_b") if value else (f"mag{bit}_b", f"mag{bit}_t")
         transmission_gate(sheet, f"MF{name}", parent, child, high, low, SIZES["force_n"], SIZES["force_p"],
                           "pmos carries at ss_cold, nmos kept narrow since its gate leakage reaches R3 and follows VDD; "
                           "pmos wells on X, the top of both trees, so that the pmos keeps little body effect at ss_cold"
@@ -158,7 +174,7 @@ def build():
     sheet.next_column()
 
     def sense_switch(name, child, parent, bit, value):
-        high, low = (f"MAG{bit}", f"mag{bit}_b") if value else (f"mag{bit}_b", f"MAG{bit}")
+        high, low = (f"mag{bit}_t", f"mag{bit}_b") if value else (f"mag{bit}_b", f"mag{bit}_t")
         transmission_gate(sheet, f"MK{name}", parent, child, high, low, SIZES["sense_n"], SIZES["sense_p"],
                           "no dc current; below threshold at ss_cold, -40 C, 1.0 V, sized with the 15 pF filter for start-up "
                           "there; nmos narrow since its gate leakage reaches R3 at 1.3 V; pmos wells on X" if name.endswith("0_0") else None, well="X")

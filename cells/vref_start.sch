@@ -134,3 +134,14 @@ C {lab_pin.sym} 100 490 0 0 {name=l15 lab=h}
 C {lab_pin.sym} 200 490 0 0 {name=l16 lab=m}
 C {lab_pin.sym} 300 490 0 0 {name=l17 lab=s}
 C {lab_pin.sym} 400 490 0 0 {name=l18 lab=sb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -100 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trim gate rail to VDD while
+injecting, so the trim switches
+conduct before the core starts} 1380 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -100 0 0 {name=l19 lab=sb}
+N 1360 -130 1360 -160 {lab=VDD}
+C {lab_pin.sym} 1360 -160 0 1 {name=l20 lab=VDD}
+N 1360 -100 1400 -100 {lab=VDD}
+C {lab_pin.sym} 1400 -100 0 1 {name=l21 lab=VDD}
+N 1360 -70 1360 -20 {lab=VTRIM}
+C {iopin.sym} 1360 -20 0 0 {name=p5 lab=VTRIM}

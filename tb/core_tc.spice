@@ -8,7 +8,7 @@ vref_core temperature sweep at the diode's own current
 vdd vdd 0 dc {vdd}
 vpg pg 0 dc {vdd - 0.65}
 vng ng 0 dc {vdd - 0.75}
-xcore vdd 0 pg ng a tap e f vref nbias s0 s1 s2 s3 m0 m1 m2 m3 m4 vref_core
+xcore vdd 0 pg ng a tap e f vref nbias s0 s1 s2 s3 m0 m1 m2 m3 m4 vtrim vref_core
 
 * static codes
 vs0 s0 0 dc {vdd*(floor(slope) - 2*floor(slope/2))}

@@ -19,7 +19,8 @@ xotan supply 0 f e ng nbias vref_ota_n
 vstart_supply start_supply 0 dc {vdd}
 vstart_pg start_pg start_supply dc -0.5
 vstart_a start_a 0 dc 0.26
-xstart start_supply 0 start_pg start_a vref_start
+vstart_vtrim start_vtrim 0 dc {0.75*vdd}
+xstart start_supply 0 start_pg start_a start_vtrim vref_start
 
 * vref_cap driven for its capacitance
 vcap_drive cap 0 dc 0 ac 1

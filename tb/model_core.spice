@@ -1,6 +1,6 @@
 * vref_core alone, its two loops closed by controlled sources, included after the cells
 
-xcore supply 0 pg ng a tap e f vref nbias slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_core
+xcore supply 0 pg ng a tap e f vref nbias slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vtrim vref_core
 vsource supply 0 dc {vdd}
 
 * loop 1 as vref_ota_p, pg rises with tap against a
