@@ -35,6 +35,8 @@ SIZES = {
     "cascode_bias": ("1u", "10u"),
     "bias_cascode": ("16u", "0.5u"),
     "bias_sink": ("1u", "4u"),
+    "cascode_sink": ("1.3u", "4u"),
+    "sink_cascode": ("8u", "1u"),
     "diode": ("2u", "11u"),
     "inverter_n": ("0.3u", "0.13u"),
     "inverter_p": ("0.3u", "0.13u"),
@@ -100,7 +102,9 @@ def build():
     # cascode and amplifier bias
     pmos(sheet, "MPB", "vcp", "vcp", "VDD", *SIZES["cascode_bias"], "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold; "
          "longer would ease the mirror's gds but crush MPC3 at slope 15, mag 31, ff_hot, 1.0 V")
-    nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", *SIZES["bias_sink"], "0.5 uA sink, copy of NBIAS")
+    nmos(sheet, "MNB2", "nb2", "NBIAS", "VSS", *SIZES["cascode_sink"], "0.5 uA sink, copy of NBIAS, wider for the lower VDS under MNB3")
+    nmos(sheet, "MNB3", "vcp", "NBIAS", "nb2", *SIZES["sink_cascode"],
+         "self-cascode, so vcp follows VDD; the sink's own gds moved the mirror's VDS by 6% of VDD, and the gds mismatch of MP1 to MP3 set the rejection on mismatch samples")
     nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", *SIZES["bias_sink"], "bias diode, the amplifiers mirror it")
 
     # diodes
