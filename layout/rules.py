@@ -37,6 +37,7 @@ TIERS = [
 ]
 
 Uncovered = namedtuple("Uncovered", "box area")
+Untied = namedtuple("Untied", "box area well")
 Crowded = namedtuple("Crowded", "layer tier space run box")
 
 
@@ -108,6 +109,33 @@ def latchup(cell):
 
     found = [Uncovered(polygon.bbox().to_dtype(dbu), polygon.area() * dbu * dbu)
              for polygon in uncovered.each()]
+    return sorted(found, key=lambda item: (item.box.left, item.box.bottom))
+
+
+def well_latchup(cell):
+    dbu = cell.layout().dbu
+    activ = region(cell, "Activ")
+    if activ.is_empty():
+        raise LayoutError(f"cell {cell.name} holds no Activ")
+
+    # P+ and well ties inside NWell
+    nwell = region(cell, "NWell")
+    inside = activ & nwell
+    psd = region(cell, "pSD")
+    pplus = inside & psd
+    ties = inside - psd
+
+    # P+ beyond the reach of every tie in its own well, since a tie in another well does not hold
+    # this one's potential
+    reach = disc(grid(TIE_REACH, dbu))
+    found = []
+    for well in nwell.each():
+        well = db.Region(well)
+        covered = (ties & well).minkowski_sum(reach).merged()
+        uncovered = ((pplus & well) - covered).merged()
+        box = well.bbox().to_dtype(dbu)
+        found += [Untied(polygon.bbox().to_dtype(dbu), polygon.area() * dbu * dbu, box)
+                  for polygon in uncovered.each()]
     return sorted(found, key=lambda item: (item.box.left, item.box.bottom))
 
 
@@ -197,19 +225,25 @@ def describe_latchup(item):
             f"({item.area:.3f} um2)")
 
 
+def describe_well_latchup(item):
+    return (f"P+ beyond {TIE_REACH:g} um of a tie in its NWell at {place(item.box)} "
+            f"({item.area:.3f} um2, well at {place(item.well)})")
+
+
 def describe_spacing(item):
     return (f"{item.layer} line wider than {item.tier.width:g} um: space {item.space:.3f} um "
             f"against {item.tier.space:g} um over a run of {item.run:.3f} um at {place(item.box)}")
 
 
 RULES = {
+    "lu_a": ("LU.a", well_latchup, describe_well_latchup),
     "lu_b": ("LU.b", latchup, describe_latchup),
     "wide_metal": ("wide-metal spacing", wide_spacing, describe_spacing),
 }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing on a layout.")
+    parser = argparse.ArgumentParser(description="Measure LU.a, LU.b and the wide-metal spacing on a layout.")
     parser.add_argument("gds")
     parser.add_argument("--top", default=TOP)
     parser.add_argument("--rule", choices=sorted(RULES), action="append")

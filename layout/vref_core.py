@@ -170,14 +170,18 @@ class Drawing(Canvas):
         self.devices = {}
         self.kit = {}
 
-    def mos(self, kind, size, x, y, mirror=False, **style):
-        """a device of size (w, l) from SIZES with its active area's lower left corner at x, y"""
+    def device(self, kind, size, **style):
+        """the cell of a device of size (w, l) from SIZES, drawn once for each style"""
         w, l = (microns(value) for value in size)
         ng = style.pop("ng", None) or fingers(size)
         key = (kind, w, l, ng, tuple(sorted(style.items())))
         if key not in self.devices:
             self.devices[key] = Mos(self.layout, kind, w, l, ng, **style)
-        device = self.devices[key]
+        return self.devices[key]
+
+    def mos(self, kind, size, x, y, mirror=False, **style):
+        """a device with its active area's lower left corner at x, y"""
+        device = self.device(kind, size, **style)
         return Placed(device, self.place(device.cell, x, y, mirror))
 
     def pcell(self, kind, params, x, y, mirror=False):
@@ -258,7 +262,9 @@ class Tree:
     """a binary switch tree, one row a level with the leaves below; a switch is one device of each
     half of every group, source on the child, drain on the parent. Each row has, from the bottom, the
     nmos gate tracks (VSS, hi, lo), the nmos, the parent tracks, the pmos and the pmos gate tracks
-    (VDD or X, hi, lo). Children come up on metal3 lanes, two a group in every column by level parity."""
+    (rail, hi, lo), where the rail is VTRIM under the bit inverters and X under a tree with a well.
+    hi carries the bit and lo its inverse. Children come up on metal3 lanes, two a group in every
+    column by level parity."""
 
     LANE = 0.6
 
@@ -279,7 +285,7 @@ class Tree:
         self.pmos_y = tracks + (len(groups) - 1) * TRACK + 0.9
         above = self.pmos_y + finger["pmos"] + 1.5
         self.a_y = {"VSS": 0.3, "hi": 0.9, "lo": 1.5}
-        self.b_y = {"VDD": above, "hi": above + TRACK, "lo": above + 2 * TRACK}
+        self.b_y = {"rail": above, "hi": above + TRACK, "lo": above + 2 * TRACK}
         self.height = above + 2 * TRACK + 0.6
         self.rows = [y0 + level * self.height for level in range(self.levels)]
 
@@ -290,8 +296,10 @@ class Tree:
             x += max(fingers(size) * (microns(size[1]) + 0.38) for _, size in halves) + 1.3
         self.pitch = x - 0.9
         every = max(1, int(28 // self.pitch))
-        self.inverter_x = x0 + 3.4
-        self.left = self.inverter_x + 3.4
+        # the pin's inverter, then the one that drives hi
+        inverter = max(fingers(size) * (microns(size[1]) + 0.38) for size in (SIZES["inverter_n"], SIZES["inverter_p"]))
+        self.inverters = (x0 + 3.4, x0 + 3.4 + inverter + 1.0)
+        self.left = self.inverters[1] + 3.4
         self.columns, self.ties, x = [], [], self.left + 0.4
         for column in range(count):
             if column % every == 0:
@@ -322,8 +330,8 @@ class Tree:
         drawing, base, well = self.drawing, self.rows[level], self.well
         width = 2 ** level
         for name in ("hi", "lo"):
-            drawing.wire("m2", self.inverter_x - 1.7, base + self.a_y[name], self.right - 0.4, base + self.a_y[name])
-            drawing.wire("m2", self.inverter_x - 1.7, base + self.b_y[name], self.right - 0.4, base + self.b_y[name])
+            drawing.wire("m2", self.left, base + self.a_y[name], self.right - 0.4, base + self.a_y[name])
+            drawing.wire("m2", self.left, base + self.b_y[name], self.right - 0.4, base + self.b_y[name])
         parents = {}
         for index in range(2 ** self.levels // width):
             column, value = index * width, index % 2
@@ -370,70 +378,80 @@ class Tree:
             drawing.via(x + 0.8, base + self.a_y["VSS"], "m1", "m2", bare=("m2",))
             if well:
                 drawing.tie("ntap1", x + 0.3, base + self.pmos_y, 1.0, 1.0)
-                drawing.wire("m1", x + 0.8, base + self.pmos_y + 0.5, x + 0.8, base + self.b_y["VDD"])
-                drawing.via(x + 0.8, base + self.b_y["VDD"], "m1", "m2", bare=("m2",))
-        drawing.wire("m2", self.inverter_x - 3.4, base + self.a_y["VSS"], self.right - 0.4, base + self.a_y["VSS"])
+                drawing.wire("m1", x + 0.8, base + self.pmos_y + 0.5, x + 0.8, base + self.b_y["rail"])
+                drawing.via(x + 0.8, base + self.b_y["rail"], "m1", "m2", bare=("m2",))
+        drawing.wire("m2", self.x0, base + self.a_y["VSS"], self.right - 0.4, base + self.a_y["VSS"])
         if well:
-            drawing.wire("m2", self.left, base + self.b_y["VDD"], self.right - 0.4, base + self.b_y["VDD"])
+            drawing.wire("m2", self.left, base + self.b_y["rail"], self.right - 0.4, base + self.b_y["rail"])
 
     def _inverters(self):
+        """the pin drives the first inverter onto lo, which drives the second onto hi"""
         drawing = self.drawing
-        x = self.inverter_x
-        for level, (hi, lo) in enumerate(self.bits):
+        first, second = self.inverters
+        for level, pin in enumerate(self.bits):
             base = self.rows[level]
-            n = drawing.mos("nmos", SIZES["inverter_n"], x - 0.15, base + self.nmos_y, reach=0.8)
-            p = drawing.mos("pmos", SIZES["inverter_p"], x - 0.15, base + self.pmos_y + device_finger(SIZES["inverter_p"]), mirror=True, reach=0.8)
-            for device, track in ((n, base + self.a_y["hi"]), (p, base + self.b_y["hi"])):
-                gx, gy = device.point("g", device.pin("g").left + 0.2)
-                drawing.drop("m1", gx, gy, track)
-                drawing.via(gx, track, "m1", "m2", bare=("m2",))
-            for device, track in ((n, base + self.a_y["VSS"]), (p, base + self.b_y["VDD"])):
-                sx, sy = device.point("s", x - 0.6)
-                drawing.drop("m1", sx, sy, track)
-                drawing.via(sx, track, "m1", "m2", bare=("m2",))
             out = base + self.parent_y[self.groups[0][0]]
-            dx = n.point("d")[0]
-            for device in (n, p):
-                drawing.drop("m1", dx, device.point("d")[1], out)
-            drawing.via(dx, out, "m1", "m3")
-            drawing.wire("m3", dx, base + self.a_y["lo"], dx, base + self.b_y["lo"])
-            for track in (self.a_y["lo"], self.b_y["lo"]):
-                drawing.via(dx, base + track, "m2", "m3", bare=("m2",))
-            drawing.wire("m3", x - 1.4, base + self.a_y["hi"], x - 1.4, base + self.b_y["hi"])
-            for track in (self.a_y["hi"], self.b_y["hi"]):
-                drawing.via(x - 1.4, base + track, "m2", "m3", bare=("m2",))
-            drawing.label("m2", hi, x - 1.4, base + self.a_y["hi"])
+            for x, gate, drain in ((first, "hi", "lo"), (second, "lo", "hi")):
+                n = drawing.mos("nmos", SIZES["inverter_n"], x - 0.15, base + self.nmos_y, reach=0.8)
+                p_y = base + self.pmos_y + device_finger(SIZES["inverter_p"])
+                p = drawing.mos("pmos", SIZES["inverter_p"], x - 0.15, p_y, mirror=True, reach=0.8)
+                for device, bands, supply in ((n, self.a_y, "VSS"), (p, self.b_y, "rail")):
+                    gx, gy = device.point("g", device.pin("g").left + 0.2)
+                    drawing.drop("m1", gx, gy, base + bands[gate])
+                    drawing.via(gx, base + bands[gate], "m1", "m2", bare=("m2",))
+                    if x == first:
+                        drawing.wire("m2", x - 1.4, base + bands[gate], gx, base + bands[gate])
+                    sx, sy = device.point("s", x - 0.6)
+                    drawing.drop("m1", sx, sy, base + bands[supply])
+                    drawing.via(sx, base + bands[supply], "m1", "m2", bare=("m2",))
 
-            # the inverter's own well on VDD
-            drawing.tie("ntap1", x - 2.5, base + self.pmos_y, 1.0, 1.0)
-            drawing.box("nwell", x - 2.8, base + self.pmos_y - 0.35, x + 1.0, base + self.pmos_y + 1.35)
-            drawing.wire("m1", x - 2.0, base + self.pmos_y + 0.5, x - 2.0, base + self.b_y["VDD"])
-            drawing.via(x - 2.0, base + self.b_y["VDD"], "m1", "m2", bare=("m2",))
-            drawing.wire("m2", x - 3.4, base + self.b_y["VDD"], x + 0.4, base + self.b_y["VDD"])
+                # drains to the output's tracks, which run on into the tree
+                dx = n.point("d")[0]
+                for device in (n, p):
+                    drawing.drop("m1", dx, device.point("d")[1], out)
+                drawing.via(dx, out, "m1", "m3")
+                drawing.wire("m3", dx, base + self.a_y[drain], dx, base + self.b_y[drain])
+                for bands in (self.a_y, self.b_y):
+                    drawing.via(dx, base + bands[drain], "m2", "m3", bare=("m2",))
+                    drawing.wire("m2", dx, base + bands[drain], self.left, base + bands[drain])
+
+            # the pin
+            drawing.wire("m3", first - 1.4, base + self.a_y["hi"], first - 1.4, base + self.b_y["hi"])
+            for track in (self.a_y["hi"], self.b_y["hi"]):
+                drawing.via(first - 1.4, base + track, "m2", "m3", bare=("m2",))
+            drawing.label("m2", pin, first - 1.4, base + self.a_y["hi"])
+
+            # both inverters in one well on VTRIM
+            drawing.tie("ntap1", first - 2.5, base + self.pmos_y, 1.0, 1.0)
+            drawing.box("nwell", first - 2.8, base + self.pmos_y - 0.35, second + 1.0, base + self.pmos_y + 1.35)
+            drawing.wire("m1", first - 2.0, base + self.pmos_y + 0.5, first - 2.0, base + self.b_y["rail"])
+            drawing.via(first - 2.0, base + self.b_y["rail"], "m1", "m2", bare=("m2",))
+            drawing.wire("m2", self.x0, base + self.b_y["rail"], second + 0.4, base + self.b_y["rail"])
 
     def _supplies(self):
-        """VDD and VSS up the left side, into every row's supply tracks"""
+        """VTRIM and VSS up the left side, into every row's supply tracks"""
         drawing = self.drawing
-        for name, x, bands in (("VDD", self.x0 + 0.3, self.b_y), ("VSS", self.x0 + 0.9, self.a_y)):
-            drawing.wire("m3", x, self.rows[0] + bands[name], x, self.rows[-1] + bands[name])
+        self.supplies = {}
+        for name, x, bands, key in (("VTRIM", self.x0 + 0.3, self.b_y, "rail"), ("VSS", self.x0 + 0.9, self.a_y, "VSS")):
+            drawing.wire("m3", x, self.rows[0] + bands[key], x, self.rows[-1] + bands[key])
             for base in self.rows:
-                drawing.via(x, base + bands[name], "m2", "m3", bare=("m2",))
-        self.supplies = {"VDD": (self.x0 + 0.3, self.rows[-1] + self.b_y["VDD"]), "VSS": (self.x0 + 0.9, self.rows[-1] + self.a_y["VSS"])}
+                drawing.via(x, base + bands[key], "m2", "m3", bare=("m2",))
+            self.supplies[name] = (x, self.rows[-1] + bands[key])
 
     def _well(self):
         """one n-well under every row's pmos, joined by a spine at the right, tied to the force root"""
         drawing = self.drawing
         bottom = self.rows[0] + self.pmos_y - 0.4
         for base in self.rows:
-            drawing.box("nwell", self.left, base + self.pmos_y - 0.4, self.right, base + self.b_y["VDD"] - 0.1)
-        top = self.rows[-1] + self.b_y["VDD"] - 0.1
+            drawing.box("nwell", self.left, base + self.pmos_y - 0.4, self.right, base + self.b_y["rail"] - 0.1)
+        top = self.rows[-1] + self.b_y["rail"] - 0.1
         drawing.box("nwell", self.right - 1.2, bottom, self.right, top)
         x = self.right - 0.6
-        drawing.wire("m3", x, self.rows[0] + self.b_y["VDD"], x, self.rows[-1] + self.b_y["VDD"])
+        drawing.wire("m3", x, self.rows[0] + self.b_y["rail"], x, self.rows[-1] + self.b_y["rail"])
         for base in self.rows:
-            drawing.via(x, base + self.b_y["VDD"], "m2", "m3", bare=("m2",))
+            drawing.via(x, base + self.b_y["rail"], "m2", "m3", bare=("m2",))
         root = self.roots[self.groups[0][0]]
-        drawing.via(root[0], self.rows[-1] + self.b_y["VDD"], "m2", "m3", bare=("m2",))
+        drawing.via(root[0], self.rows[-1] + self.b_y["rail"], "m2", "m3", bare=("m2",))
 
     def exit(self, group):
         """the root's lane, run up past the top row; returns its end"""
@@ -567,6 +585,23 @@ def bias_sinks(drawing, x0, y0, vss_y, vss_from):
     return {"VSS": (x0 - 1.0, vss_y), "NBIAS": (mnb2.point("g")[0] + 1.2, nbias_y), "vcp": (dx, dy), "right": tie + 0.6}
 
 
+def follower(drawing, tree):
+    """MPF left of the top row of a tree, in its own well on VTRIM with the tie at its left, its drain
+    on the row's VSS track carried out to it; returns the centres of the gate bar and of the tie"""
+    device = drawing.device("pmos", SIZES["rail_follower"], reach=1.55)
+    vss_y = tree.rows[-1] + tree.a_y["VSS"]
+    x = tree.x0 - 2.0 - device.width
+    y = vss_y - device.pins["d"].center().y
+    mpf = Placed(device, drawing.place(device.cell, x, y))
+    drawing.tie("ntap1", x - 1.8, y, 1.0, 1.0)
+    drawing.box("m1", x - 1.4, mpf.pin("s").bottom, x - 1.2, y + 0.5)
+    drawing.box("nwell", x - 2.1, y - 0.31, x + device.width + 0.31, y + max(device.finger, 1.0) + 0.31)
+    dx, _ = mpf.point("d")
+    drawing.via(dx, vss_y, "m1", "m2", bare=("m2",))
+    drawing.wire("m2", dx, vss_y, tree.x0, vss_y)
+    return mpf.point("g"), (x - 1.3, y + 0.5)
+
+
 def interdigitate(counts):
     """a symmetric order of unit pairs: half of each count on either side, odd ones in the middle"""
     left, remaining = [], {name: count // 2 for name, count in counts.items()}
@@ -581,14 +616,15 @@ def interdigitate(counts):
 
 def pmos_block(drawing, x0, y0):
     """the mirror in one interdigitated row with a dummy at either end, its drain tracks, then the
-    cascodes and the cascode bias; the whole block in one n-well on VDD with ties below the mirror"""
+    cascodes, the cascode bias, the bias leg's cascode and the VTRIM source; the whole block in one
+    n-well on VDD with ties below the mirror"""
     mirror_w, mirror_l = (microns(value) for value in SIZES["mirror"])
     leg_w = microns(SIZES["bias_leg"][0])
     pairs = 1
     while leg_w / (2 * pairs) > FINGER + 1e-9:
         pairs += 1
     finger = leg_w / (2 * pairs)
-    counts = {"F": round(mirror_w / (2 * finger)), "F2": round(mirror_w / (2 * finger)), "E": round(mirror_w / (2 * finger)), "NBIAS": pairs}
+    counts = {"F": round(mirror_w / (2 * finger)), "F2": round(mirror_w / (2 * finger)), "E": round(mirror_w / (2 * finger)), "F4": pairs}
     assert abs(counts["F"] * 2 * finger - mirror_w) < 1e-6, "the mirror width must be a whole number of leg fingers"
     order = interdigitate(counts)
 
@@ -607,7 +643,7 @@ def pmos_block(drawing, x0, y0):
     drawing.label("m1", "VDD", source.center().x, source.center().y)
 
     # drain tracks, then the cascode gate tracks
-    names = ["F", "F2", "E", "NBIAS", "vcp", "NG"]
+    names = ["F", "F2", "E", "F4", "vcp", "NG"]
     track = {name: y0 + finger + 0.9 + index * TRACK for index, name in enumerate(names)}
     spans = {name: [] for name in names}
     strips = mirror.strips()
@@ -636,22 +672,39 @@ def pmos_block(drawing, x0, y0):
         cascodes[name] = device
         x += device.device.width + 2.4
     mpb = drawing.mos("pmos", SIZES["cascode_bias"], x + 0.65, row_y, gate="top", diode=True, reach=0.8)
-    lane = x + 0.2
-    sx, sy = mpb.point("s", lane)
-    drawing.via(lane, sy, "m1", "m3")
+    vdd_lane = x + 0.2
     gx, gy = mpb.point("g")
     drawing.via(gx, gy, "m1", "m3")
     drawing.wire("m3", gx, gy, gx, track["vcp"])
     drawing.via(gx, track["vcp"], "m2", "m3", bare=("m2",))
     spans["vcp"].append(gx)
+    x += mpb.device.width + 2.4
+
+    # MPC4 from F4 to NBIAS, then MPT, their gate bars joined and fed from the mirror's on metal3
+    mpc4 = drawing.mos("pmos", SIZES["bias_cascode"], x + 0.65, row_y, reach=0.8)
+    lane = x + 0.2
+    sx, sy = mpc4.point("s", lane)
+    drawing.via(lane, sy, "m1", "m3")
+    drawing.wire("m3", lane, sy, lane, track["F4"])
+    drawing.via(lane, track["F4"], "m2", "m3", bare=("m2",))
+    spans["F4"].append(lane)
+    x += mpc4.device.width + 2.4
+    mpt = drawing.mos("pmos", SIZES["rail_source"], x + 0.65, row_y, reach=0.8)
+    mpt_lane = x + 0.2
+    bar = mpc4.pin("g")
+    drawing.box("m1", bar.left, bar.bottom, mpt.pin("g").right, bar.top)
+    pg_x = bar.left + 0.3
+    for y in (gate.center().y, bar.center().y):
+        drawing.via(pg_x, y, "m1", "m3")
+    drawing.wire("m3", pg_x, gate.center().y, pg_x, bar.center().y)
 
     for name in names:
         xs = spans[name] or [main_x]
         drawing.wire("m2", min(xs) - 0.3, track[name], max(xs) + 0.3, track[name])
-    for name in ("F", "E", "NBIAS", "NG"):
+    for name in ("F", "E", "NG"):
         drawing.label("m2", name, min(spans[name]), track[name])
 
-    # well ties under the gate bar, on a VDD rail joined to the source bar
+    # well ties under the gate bar, on a VDD rail joined to the source bar and to the sources of MPB and MPT
     rail = gate.bottom - 2.2
     ties = [dummy.pin("s").left + 0.4]
     while ties[-1] + 25 < right:
@@ -665,11 +718,18 @@ def pmos_block(drawing, x0, y0):
     for x in (dummy.pin("s").center().x, dummy2.pin("s").center().x):
         drawing.via(x, source.center().y, "m1", "m2")
         drawing.wire("m2", x, rail, x, source.center().y)
-    top = max(device.pin("d").top for device in cascodes.values())
+    for lane, device in ((vdd_lane, mpb), (mpt_lane, mpt)):
+        _, sy = device.point("s", lane)
+        drawing.via(lane, sy, "m1", "m3")
+        drawing.wire("m3", lane, sy, lane, rail)
+        drawing.via(lane, rail, "m2", "m3", bare=("m2",))
+
+    top = max(device.pin("d").top for device in list(cascodes.values()) + [mpc4, mpt])
     top = max(top, mpb.pin("g").top)
-    drawing.box("nwell", x0 - 1.0, rail - 1.0, max(right, mpb.pin("g").right) + 1.0, top + 0.6)
-    return {"A": cascodes["MPC1"], "B": cascodes["MPC2"], "X": cascodes["MPC3"], "VDD": (ties[0], rail), "vdd_lane": (lane, sy),
-            "NBIAS": (min(spans["NBIAS"]), track["NBIAS"]), "vcp": (max(spans["vcp"]), track["vcp"]), "top": top, "right": right}
+    edge = max(right, mpb.pin("g").right, mpc4.pin("d").right, mpt.pin("d").right)
+    drawing.box("nwell", x0 - 1.0, rail - 1.0, edge + 1.0, top + 0.6)
+    return {"A": cascodes["MPC1"], "B": cascodes["MPC2"], "X": cascodes["MPC3"], "NBIAS": mpc4.point("d"), "VTRIM": mpt.point("d"),
+            "vcp": (max(spans["vcp"]), track["vcp"]), "top": top, "right": right}
 
 
 def route(drawing, start, end, low=("m2", "m2")):
@@ -698,8 +758,8 @@ def lift(drawing, point, height):
 
 def build():
     drawing = Drawing()
-    slope_bits = [(f"SLOPE{bit}", f"slope{bit}_b") for bit in range(4)]
-    mag_bits = [(f"MAG{bit}", f"mag{bit}_b") for bit in range(5)]
+    slope_bits = [f"SLOPE{bit}" for bit in range(4)]
+    mag_bits = [f"MAG{bit}" for bit in range(5)]
 
     # main resistor row: R1a, R1b and the parts of R2 and R3 below tap 0
     names = ["r1a", "r1b", "r2", "r3"]
@@ -773,14 +833,19 @@ def build():
     x_point = lift(drawing, block["X"].point("d"), 3.0)
     route(drawing, x_point, (x_x, x_top), ("m2", "m3"))
 
+    # MPF beside the top row of the magnitude trees, its gate on X from the force root
+    mpf_gate, mpf_tie = follower(drawing, mag)
+    route(drawing, (x_x, x_top), mpf_gate, ("m3", "m1"))
+
     # bias
-    route(drawing, sinks["NBIAS"], block["NBIAS"])
+    drawing.label("m2", "NBIAS", *sinks["NBIAS"])
+    route(drawing, sinks["NBIAS"], block["NBIAS"], ("m2", "m1"))
     route(drawing, sinks["vcp"], block["vcp"], ("m3", "m2"))
 
-    # VSS along the gap between the main row and the tap rows, VDD along the rail under the pmos block
+    # VSS along the gap between the main row and the tap rows
     vss_y = tap_y - 2.5
     vss_points = [(slope.supplies["VSS"][0], slope.rows[0] + slope.a_y["VSS"]), (mag.supplies["VSS"][0], mag.rows[0] + mag.a_y["VSS"]),
-                  (main.left, main.top["VSS"]), (r2_taps.left, r2_taps.bottom["VSS"]), (r3_taps.left, r3_taps.bottom["VSS"])]
+                  (main.left, main.top["VSS"]), (r2_taps.left, r2_taps.bottom["VSS"]), (r3_taps.right, r3_taps.bottom["VSS"])]
     for x, y in vss_points:
         drawing.wire("m3", x, y, x, vss_y)
         drawing.via(x, vss_y, "m3", "m4")
@@ -791,18 +856,15 @@ def build():
     drawing.wire("m5", diodes["VSS"][0], vss_y, diodes["VSS"][0], diodes["VSS"][1])
     drawing.via(diodes["VSS"][0], vss_y, "m4", "m5")
 
-    rail_x, rail_y = block["VDD"]
-    vdd_y = mag.top + 2.0
-    vdd_points = [(slope.supplies["VDD"][0], slope.rows[-1] + slope.b_y["VDD"]), (mag.supplies["VDD"][0], mag.rows[-1] + mag.b_y["VDD"]),
-                  (rail_x, rail_y)]
-    for x, y in vdd_points:
-        drawing.wire("m3", x, y, x, vdd_y)
-        drawing.via(x, vdd_y, "m3", "m4")
-    drawing.via(rail_x, rail_y, "m2", "m3")
-    drawing.wire("m4", vdd_points[0][0], vdd_y, rail_x, vdd_y)
-    lane_x, lane_y = block["vdd_lane"]
-    drawing.wire("m3", lane_x, lane_y, lane_x, rail_y)
-    drawing.via(lane_x, rail_y, "m2", "m3", bare=("m2",))
+    # VTRIM over the trees from the inverters' spines and the follower's tie to the drain of MPT
+    vtrim_y = mag.top + 2.0
+    drawing.via(*mpf_tie, "m1", "m3")
+    for x, y in (slope.supplies["VTRIM"], mag.supplies["VTRIM"], mpf_tie):
+        drawing.wire("m3", x, y, x, vtrim_y)
+        drawing.via(x, vtrim_y, "m3", "m4")
+    start = (slope.supplies["VTRIM"][0], vtrim_y)
+    route(drawing, start, block["VTRIM"], ("m3", "m1"))
+    drawing.label("m4", "VTRIM", *start)
 
     drawing.save(OUTPUT)
 

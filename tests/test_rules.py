@@ -57,6 +57,11 @@ def latchup(tmp_path, shapes):
     return rules.latchup(cell)
 
 
+def well_latchup(tmp_path, shapes):
+    layout, cell = rules.load(write(tmp_path / "case.gds", shapes))
+    return rules.well_latchup(cell)
+
+
 def pair(layer, width, space, run, neighbour=0.2, length=20.0):
     # wide line along x from 0, neighbour above it starting at 0 with the given run
     return [
@@ -292,6 +297,55 @@ def test_nplus_partly_in_nwell(tmp_path):
     assert (found[0].box.left, found[0].box.right) == pytest.approx((20.0, 30.0), abs=0.002)
 
 
+# LU.a, every part of P+ inside NWell within 20 um of a tie in the same well
+
+WELL = [("NWell", (-3, -1, 50, 3))]
+WELL_TIE = [("Activ", (-2, 0, 0, 2))]
+
+
+def pplus(start, end, y=0.0):
+    return [("Activ", (start, y + 0.5, end, y + 1.5)), ("pSD", (start - 0.2, y + 0.3, end + 0.2, y + 1.7))]
+
+
+def test_pplus_with_far_end_beyond_reach(tmp_path):
+    found = well_latchup(tmp_path, WELL + WELL_TIE + pplus(5, 45))
+    assert len(found) == 1
+    box = found[0].box
+    assert box.left == pytest.approx(20.0, abs=0.002)
+    assert box.right == pytest.approx(45.0)
+    assert (box.bottom, box.top) == pytest.approx((0.5, 1.5))
+    assert found[0].area == pytest.approx(25.0, abs=0.01)
+    assert (found[0].well.left, found[0].well.right) == pytest.approx((-3.0, 50.0))
+
+
+def test_pplus_within_reach(tmp_path):
+    assert well_latchup(tmp_path, WELL + WELL_TIE + pplus(5, 15)) == []
+
+
+@pytest.mark.parametrize("end, count", [(19.9, 0), (20.1, 1)])
+def test_pplus_end_at_reach(tmp_path, end, count):
+    assert len(well_latchup(tmp_path, WELL + WELL_TIE + pplus(5, end))) == count
+
+
+def test_pplus_outside_nwell_is_exempt(tmp_path):
+    shapes = [("NWell", (-3, -1, 1, 3))] + WELL_TIE + pplus(5, 45)
+    assert well_latchup(tmp_path, shapes) == []
+
+
+def test_tie_in_another_well_does_not_count(tmp_path):
+    shapes = [("NWell", (-3, -1, 1, 3)), ("NWell", (4, -1, 16, 3))] + WELL_TIE + pplus(5, 15)
+    found = well_latchup(tmp_path, shapes)
+    assert len(found) == 1
+    assert (found[0].box.left, found[0].box.right) == pytest.approx((5.0, 15.0))
+    assert (found[0].well.left, found[0].well.right) == pytest.approx((4.0, 16.0))
+
+
+def test_tie_needs_nplus(tmp_path):
+    shapes = WELL + WELL_TIE + [("pSD", (-2.2, -0.2, 0.2, 2.2))] + pplus(5, 10)
+    found = well_latchup(tmp_path, shapes)
+    assert sorted(item.box.left for item in found) == pytest.approx([-2.0, 5.0])
+
+
 # layouts that must not pass
 
 def run_script(*args):
@@ -303,16 +357,19 @@ def test_clean_layout_passes(tmp_path):
     path = write(tmp_path / "clean.gds", TIE + strip(5, 15) + pair("Metal2", 0.5, 0.3, 5.0))
     result = run_script(path)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines() == ["LU.b: 0 violations", "wide-metal spacing: 0 violations"]
+    assert result.stdout.splitlines() == ["LU.a: 0 violations", "LU.b: 0 violations", "wide-metal spacing: 0 violations"]
 
 
 def test_violations_fail(tmp_path):
-    path = write(tmp_path / "bad.gds", TIE + strip(5, 45) + pair("Metal2", 0.5, 0.2, 5.0))
+    untied = [("NWell", (4, 99, 46, 103))] + pplus(5, 45, y=100.0)
+    path = write(tmp_path / "bad.gds", TIE + strip(5, 45) + pair("Metal2", 0.5, 0.2, 5.0) + untied)
     result = run_script(path)
     assert result.returncode == 1
     lines = result.stdout.splitlines()
+    assert "LU.a: 1 violation" in lines
     assert "LU.b: 1 violation" in lines
     assert "wide-metal spacing: 1 violation" in lines
+    assert re.search(r"P\+ beyond 20 um .*x 5\.000 to 45\.000, y 100\.500 to 101\.500", result.stdout)
     assert re.search(r"Metal2 .*space 0\.200 um .*x 0\.000 to 5\.000, y 0\.500 to 0\.700", result.stdout)
     assert "x 20.000 to 45.000" in result.stdout
 
@@ -359,5 +416,6 @@ def test_layout_without_activ_fails(tmp_path):
     path = write(tmp_path / "metal.gds", pair("Metal1", 0.5, 0.3, 5.0), background=False)
     result = run_script(path)
     assert result.returncode == 2
+    assert "LU.a: not measured" in result.stdout
     assert "LU.b: not measured" in result.stdout
     assert "wide-metal spacing: 0 violations" in result.stdout

@@ -119,8 +119,9 @@ cover them. doc/datasheet.rst is the reference manual of the macro.
 The core is drawn by layout/vref_core.py from the sizes and string makeups in
 cells/vref_core_gen.py, so a resize redraws it. Its configuration, signoff/vref_core.toml, holds the
 kit's DRC and LVS, the extraction and one row of its own on the core alone (core_dvgs, the dVGS of
-the 1:8 pair from the core temperature sweep). layout/rules.py measures two kit rules on the same
-layout (LU.b and the wide-metal spacing), and `make plot` draws doc/vref_core_layout.png.
+the 1:8 pair from the core temperature sweep). layout/rules.py measures three kit rules on the same
+layout (LU.a in every n-well, LU.b and the wide-metal spacing), and `make plot` draws
+doc/vref_core_layout.png.
 
 The Verilog-A model (model/vref_model.va) takes every parameter from block runs at the corner of
 its bench (tb/model_bench.py) and agrees with the whole circuit within 0.23 mV from -40 to 85 C at
@@ -183,7 +184,7 @@ configurations judge transistor netlists, the drawn core and the Verilog-A model
 | `make layouts` | build/gds/vref_core.gds from layout/vref_core.py |
 | `make plot` | doc/vref_core_layout.png from the core's GDS |
 | `make check` | `signoff run` on each configuration in signoff/, then `make rules` and the unit tests |
-| `make rules` | LU.b and the wide-metal spacing measured by layout/rules.py on the drawn core (build/gds/vref_core.gds), one line a rule with its count of violations, failing on any violation |
+| `make rules` | LU.a, LU.b and the wide-metal spacing measured by layout/rules.py on the drawn core (build/gds/vref_core.gds), one line a rule with its count of violations, failing on any violation |
 | `make core-tc` | temperature sweep of the core at each corner, printing the diode slopes and R1/R2 |
 | `make schematics` | types out vref_core's schematic again from cells/vref_core_gen.py, and the symbols |
 | `make datasheet-plots` | the datasheet's plots in doc/ and its table rows, from the sign-off run in build/signoff |
