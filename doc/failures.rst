@@ -322,3 +322,60 @@ sits at MAG 1 while the block runs at MAG 16, and its offsets cannot be held the
 closes the loops again from zero offsets when the first closing fails. Under the fault it then
 reads 76.1, 82.1 and 70.9 mV at tt, ss_cold and ff_hot, and 0.095 mV at tt without it (``signoff
 sim signoff/vref.toml model`` on a copy with the patch applied and on the product, 2026-12-25).
+
+Trim switch gates followed the supply
+-------------------------------------
+
+With every switch at its narrowest, the gates of the ON switches still sat at VDD, and their
+tunnelling current still followed the supply into the R2 and R3 strings. Once psrr_dc_mismatch ran
+at every corner, the extracted core gave 54.5 dB on ff_hot sample 2 at 1.3 V (``signoff sim`` of the
+``psrr`` bench at ff_hot on two samples). A copy of that deck with the nine bit inverters and the
+trim pins on a quiet source gave 73.9 to 84.0 dB over the five code sets, against 54.5 to 77.4 dB.
+Quieting only the magnitude bits or only the slope bits gave 45 to 51 dB on the nominal part at
+ff_hot, 1.3 V, because the currents of the two trees partly cancel, so every gate had to leave VDD.
+
+Every switch gate is now driven through two inverters on VTRIM, a rail that the core makes from an
+eighth of the mirror current (MPT) and a PMOS source follower on X, the top of both trees (MPF).
+VTRIM sits one VSG above X, 0.78 V at ff_hot, 1.0 V, SLOPE 0, MAG 31, and the pins reach only the
+gates of the first inverters. Copies of the ``psrr`` deck that drove VTRIM on its own read a
+VREF change of 0.64 mV per volt of VTRIM at ff_hot, 0.1 mV at tt and 0.03 mV at ss_cold (SLOPE 0,
+MAG 31), so VTRIM may follow VDD by a tenth before it costs a decibel at ff_hot. Where MPT runs out
+of headroom, at ss_cold, 1.0 V and at SLOPE 15, MAG 31 at ff_hot, 1.0 V, VTRIM clips toward VDD,
+which is harmless there. The start-up cell pulls VTRIM to VDD while it injects, so that the trees
+conduct before the core starts.
+
+Trim gate rail below VDD at ss_cold
+-----------------------------------
+
+With a 1 um by 1 um follower, VTRIM clipped 34 mV below VDD at ss_cold, 1.0 V, and the ON NMOS halves
+of the sense tree, in weak inversion there, lost about a factor of three of conductance. The
+``psrr`` bench at ss_cold, 1.0 V gave 46.8 dB at SLOPE 15, MAG 0 (``signoff sim`` at ss_cold on the
+schematic). Its 300 us transient operating point left VREF 0.35 mV short of the tap, and with the
+filter still charging, the small-signal run read VTRIM, which followed the supply by 0.49 with MPT
+in its linear region, through the transconductance of the ON switch. The follower is now 4 um
+long, VTRIM stays within about 11 mV of VDD there, and the same code set gives 65.1 dB.
+
+Bias currents followed the supply on mismatch samples
+-----------------------------------------------------
+
+With the switch gates on VTRIM the nominal parts gave 68 dB and more at ff_hot, but the mismatch
+samples spread down to 60.0 dB at ff_hot, 1.0 V, MAG 31 and to 52.6 dB at ss_cold, 1.0 V, where one
+sample lay between 52.6 and 55.7 dB at every code set (``signoff sim`` runs of the ``psrr`` bench on
+the schematic). Small-signal ratios of every node to the pin showed a change of the core current,
+with the slope tap still on node A and the same relative change at every R3 tap, so no current
+entered the strings. The current followed the supply through the NMOS sinks, whose gds is 0.3 to
+0.45 of their current per volt at ff_hot and ss_cold and still 0.18 at 20 um length. MNB2 let vcp
+follow VDD by only 0.944, so the mirror's VDS moved by 6% of the supply, and the gds mismatch of
+MP1, MP2 and MP3, which sit 36 to 70 mV over VDSsat, turned that into a current ratio that followed
+VDD. MP4 and the sink in vref_ota_p did the same to the amplifiers' bias and, with it, to their
+offsets. Replacing either sink by an ideal current source in a copy of the deck raised the worst
+sample by 6 to 12 dB.
+
+Two cascodes failed first. MP4 cascoded on vcp gave the core a second zero-current state, in which a
+high vcp held the cascode off and NBIAS at zero, and the start-up run at ss_cold, -40 C never
+released its injector. An NMOS cascode on MNB2 with its gate on X latched at X = 0.92 V at ss_cold.
+MP4, MNB2 and the sink of vref_ota_p are now self-cascoded, MP4 under a 16 um by 0.5 um device on
+PG and each sink under an 8 um by 1 um device on NBIAS, with the sinks widened to 1.3 um so that the
+lower VDS leaves their current as before. This needs no new bias and adds no state, and vcp now
+follows VDD by 0.99. The ``psrr`` bench on the schematic then gives 68.3 to 76.8 dB at ff_hot on
+the nominal part and 67.0 to 78.3 dB on its 10 mismatch samples (``signoff sim`` at ff_hot).
