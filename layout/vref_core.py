@@ -562,27 +562,40 @@ def diode_array(drawing, x0, y0):
 
 
 def bias_sinks(drawing, x0, y0, vss_y, vss_from):
-    """MNB1, the bias diode, and MNB2, which sinks the cascode bias; sources down to a VSS track"""
-    size = SIZES["bias_sink"]
-    mnb1 = drawing.mos("nmos", size, x0, y0, gate="top", diode=True)
-    mnb2 = drawing.mos("nmos", size, x0 + mnb1.device.width + 2.0, y0, gate="top", far=True)
-    nbias_y = y0 + mnb1.device.finger + 1.8
+    """MNB1, the bias diode, and its mirror MNB2 side by side, then MNB3, which cascodes MNB2 from nb2
+    up to vcp; sources of MNB1 and MNB2 down to a VSS track, gates up to an NBIAS track"""
+    mnb1 = drawing.mos("nmos", SIZES["bias_sink"], x0, y0, gate="top", diode=True)
+    x = x0 + mnb1.device.width + 2.0
+    mnb2 = drawing.mos("nmos", SIZES["cascode_sink"], x, y0, gate="top", far=True)
+    x += mnb2.device.width + 2.0
+    mnb3 = drawing.mos("nmos", SIZES["sink_cascode"], x, y0, gate="top")
+    devices = (mnb1, mnb2, mnb3)
+    nbias_y = y0 + max(device.device.finger for device in devices) + 1.8
     for device in (mnb1, mnb2):
         sx, sy = device.point("s", device.pin("s").left + 0.1)
         drawing.drop("m1", sx, sy, vss_y)
         drawing.via(sx, vss_y, "m1", "m2", bare=("m2",))
+    for device in devices:
         gx, gy = device.point("g")
         drawing.drop("m1", gx, gy, nbias_y)
         drawing.via(gx, nbias_y, "m1", "m2", bare=("m2",))
-    drawing.wire("m2", mnb1.point("g")[0], nbias_y, mnb2.point("g")[0] + 1.2, nbias_y)
-    tie = x0 + mnb1.device.width + 2.0 + mnb2.device.width + 1.0
+    drawing.wire("m2", mnb1.point("g")[0], nbias_y, mnb3.point("g")[0] + 1.2, nbias_y)
+
+    # nb2 on a metal1 jog through the gap
+    drain, source = mnb2.pin("d"), mnb3.pin("s")
+    jog = x - 1.0
+    drawing.box("m1", drain.left, drain.bottom, jog + 0.1, drain.top)
+    drawing.box("m1", jog - 0.1, min(drain.bottom, source.bottom), jog + 0.1, max(drain.top, source.top))
+    drawing.box("m1", jog - 0.1, source.bottom, source.right, source.top)
+
+    tie = x + mnb3.device.width + 1.0
     drawing.wire("m2", vss_from, vss_y, tie + 0.6, vss_y)
     drawing.tie("ptap1", tie, y0, 0.6, 0.6)
     drawing.drop("m1", tie + 0.3, y0 + 0.3, vss_y)
     drawing.via(tie + 0.3, vss_y, "m1", "m2", bare=("m2",))
-    dx, dy = mnb2.point("d", mnb2.pin("d").left + 0.2)
+    dx, dy = mnb3.point("d")
     drawing.via(dx, dy, "m1", "m3")
-    return {"VSS": (x0 - 1.0, vss_y), "NBIAS": (mnb2.point("g")[0] + 1.2, nbias_y), "vcp": (dx, dy), "right": tie + 0.6}
+    return {"VSS": (x0 - 1.0, vss_y), "NBIAS": (mnb3.point("g")[0] + 1.2, nbias_y), "vcp": (dx, dy), "right": tie + 0.6}
 
 
 def follower(drawing, tree):
