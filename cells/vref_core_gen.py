@@ -32,18 +32,15 @@ SIZES = {
     "mirror": ("8u", "8u"),
     "bias_leg": ("4u", "8u"),
     "cascode": ("4u", "1u"),
-    "cascode_bias": ("1u", "10u"),
-    "bias_cascode": ("16u", "0.5u"),
+    "cascode_bias": ("1u", "13u"),
     "bias_sink": ("1u", "4u"),
-    "cascode_sink": ("1.3u", "4u"),
-    "sink_cascode": ("8u", "1u"),
     "diode": ("2u", "11u"),
     "inverter_n": ("0.3u", "0.13u"),
     "inverter_p": ("0.3u", "0.13u"),
     "slope_switch": ("0.5u", "0.13u"),
     "force_n": ("0.3u", "0.13u"),
     "force_p": ("8u", "0.13u"),
-    "sense_n": ("1u", "0.13u"),
+    "sense_n": ("2u", "0.13u"),
     "sense_p": ("2u", "0.13u"),
     "rail_source": ("1u", "8u"),
     "rail_follower": ("1u", "4u"),
@@ -86,25 +83,20 @@ def build():
     sheet = Sheet(KINDS, "cells/vref_core_gen.py", column=400, height=2400)
 
     # mirror
-    pmos(sheet, "MP1", "F", "PG", "VDD", *SIZES["mirror"], "mirror, w/l 1 keeps it saturated at 1.0 V, 57 mV over vdsat at ss_cold")
+    pmos(sheet, "MP1", "F", "PG", "VDD", *SIZES["mirror"], "mirror, w/l 1 keeps it saturated at 1.0 V")
     pmos(sheet, "MP2", "F2", "PG", "VDD", *SIZES["mirror"])
     pmos(sheet, "MP3", "E", "PG", "VDD", *SIZES["mirror"])
-    pmos(sheet, "MP4", "F4", "PG", "VDD", *SIZES["bias_leg"], "half-width leg, 0.5 uA amplifier bias")
+    pmos(sheet, "MP4", "NBIAS", "PG", "VDD", *SIZES["bias_leg"], "half-width leg, 0.5 uA amplifier bias")
 
     # cascodes
     pmos(sheet, "MPC1", "A", "vcp", "F", *SIZES["cascode"], "wide cascode, weak inversion keeps VSG low")
     pmos(sheet, "MPC2", "B", "vcp", "F2", *SIZES["cascode"])
     pmos(sheet, "MPC3", "X", "NG", "E", *SIZES["cascode"], "regulated cascode, gate from ota_n")
-    pmos(sheet, "MPC4", "NBIAS", "PG", "F4", *SIZES["bias_cascode"],
-         "self-cascode on PG, holds MP4 off VDD, because the amplifier offsets on mismatch samples follow their bias current; "
-         "a cascode on vcp has a second zero-current state")
 
     # cascode and amplifier bias
-    pmos(sheet, "MPB", "vcp", "vcp", "VDD", *SIZES["cascode_bias"], "narrow diode, VSG exceeds the cascode's by about 0.2 V, F 0.2 V below VDD at ss_cold; "
-         "longer would ease the mirror's gds but crush MPC3 at slope 15, mag 31, ff_hot, 1.0 V")
-    nmos(sheet, "MNB2", "nb2", "NBIAS", "VSS", *SIZES["cascode_sink"], "0.5 uA sink, copy of NBIAS, wider for the lower VDS under MNB3")
-    nmos(sheet, "MNB3", "vcp", "NBIAS", "nb2", *SIZES["sink_cascode"],
-         "self-cascode, so vcp follows VDD; the sink's own gds moved the mirror's VDS by 6% of VDD, and the gds mismatch of MP1 to MP3 set the rejection on mismatch samples")
+    pmos(sheet, "MPB", "vcp", "vcp", "VDD", *SIZES["cascode_bias"], "long narrow diode, so the mirror keeps 85 mV over vdsat at ss_cold, 1.0 V, where its gds "
+         "mismatch sets the rejection on mismatch samples; longer crushes MPC3 at SLOPE 15, MAG 31, ff_hot, 1.0 V")
+    nmos(sheet, "MNB2", "vcp", "NBIAS", "VSS", *SIZES["bias_sink"], "0.5 uA sink, copy of NBIAS")
     nmos(sheet, "MNB1", "NBIAS", "NBIAS", "VSS", *SIZES["bias_sink"], "bias diode, the amplifiers mirror it")
 
     # diodes
@@ -181,7 +173,7 @@ def build():
         high, low = (f"mag{bit}_t", f"mag{bit}_b") if value else (f"mag{bit}_b", f"mag{bit}_t")
         transmission_gate(sheet, f"MK{name}", parent, child, high, low, SIZES["sense_n"], SIZES["sense_p"],
                           "no dc current; below threshold at ss_cold, -40 C, 1.0 V, sized with the 15 pF filter for start-up "
-                          "there; nmos narrow since its gate leakage reaches R3 at 1.3 V; pmos wells on X" if name.endswith("0_0") else None, well="X")
+                          "there, where VTRIM clips about 10 mV under VDD; pmos wells on X" if name.endswith("0_0") else None, well="X")
 
     tree(sheet, "k", mag_taps, "VREF", range(5), sense_switch)
 

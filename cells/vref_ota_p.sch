@@ -20,27 +20,16 @@ C {opin.sym} 1720 -140 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -160 120 0 0 {name=p6 lab=NBIAS}
 N -160 -400 1600 -400 {lab=VDD}
 N -160 240 1660 240 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 120 0 0 {name=MNB l=4u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 120 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of the core
-bias diode, 0.5 uA,
-wider for the low VDS
-under MNBC} -150 160 0 0 0.2 0.2 {}
+bias diode, 0.5 uA} -150 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -300 0 1 {name=MPB l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bias unit, wide and long,
 saturated at 0.2 V} -150 -250 0 0 0.2 0.2 {}
 N -160 120 0 120 {lab=NBIAS}
 N 40 120 40 240 {lab=VSS}
 N 40 -400 40 -300 {lab=VDD}
-N 40 -270 40 0 {lab=pb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 30 0 0 {name=MNBC l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {self-cascode, so the bias
-does not follow VDD through
-the sink's gds} -260 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 30 0 0 {name=l40 lab=NBIAS}
-N 40 60 40 90 {lab=pbn}
-C {lab_wire.sym} 40 75 0 0 {name=l42 lab=pbn}
-N 40 30 70 30 {lab=VSS}
-C {lab_pin.sym} 70 30 0 1 {name=l41 lab=VSS}
+N 40 -270 40 90 {lab=pb}
 N 80 -300 140 -300 {lab=pb}
 N 100 -300 100 -220 {lab=pb}
 N 40 -220 100 -220 {lab=pb}
