@@ -48,10 +48,9 @@ zero-current state, which the start-up injector leaves.
      - Contents
      - Netlist in the figures below
    * - vref_core
-     - M1 and M2 (1:8), the mirror MP1 to MP4, the cascodes MPC1 to MPC4, the cascode bias MPB with
-       its self-cascoded sink (MNB2 under MNB3), the amplifier bias diode MNB1, the trim gate rail
-       VTRIM (MPT and MPF), R1a, R1b, the R2 and R3 strings, both switch trees and the two inverters
-       of each trim bit
+     - M1 and M2 (1:8), the mirror MP1 to MP4, the cascodes MPC1 to MPC3, the cascode bias MPB with
+       its sink MNB2, the amplifier bias diode MNB1, the trim gate rail VTRIM (MPT and MPF), R1a, R1b,
+       the R2 and R3 strings, both switch trees and the two inverters of each trim bit
      - extracted layout, devices and wiring capacitance
    * - vref_ota_p
      - two-stage p-input Miller amplifier of loop 1, input pair in weak inversion

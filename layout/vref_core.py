@@ -562,40 +562,27 @@ def diode_array(drawing, x0, y0):
 
 
 def bias_sinks(drawing, x0, y0, vss_y, vss_from):
-    """MNB1, the bias diode, and its mirror MNB2 side by side, then MNB3, which cascodes MNB2 from nb2
-    up to vcp; sources of MNB1 and MNB2 down to a VSS track, gates up to an NBIAS track"""
-    mnb1 = drawing.mos("nmos", SIZES["bias_sink"], x0, y0, gate="top", diode=True)
-    x = x0 + mnb1.device.width + 2.0
-    mnb2 = drawing.mos("nmos", SIZES["cascode_sink"], x, y0, gate="top", far=True)
-    x += mnb2.device.width + 2.0
-    mnb3 = drawing.mos("nmos", SIZES["sink_cascode"], x, y0, gate="top")
-    devices = (mnb1, mnb2, mnb3)
-    nbias_y = y0 + max(device.device.finger for device in devices) + 1.8
+    """MNB1, the bias diode, and MNB2, which sinks the cascode bias; sources down to a VSS track"""
+    size = SIZES["bias_sink"]
+    mnb1 = drawing.mos("nmos", size, x0, y0, gate="top", diode=True)
+    mnb2 = drawing.mos("nmos", size, x0 + mnb1.device.width + 2.0, y0, gate="top", far=True)
+    nbias_y = y0 + mnb1.device.finger + 1.8
     for device in (mnb1, mnb2):
         sx, sy = device.point("s", device.pin("s").left + 0.1)
         drawing.drop("m1", sx, sy, vss_y)
         drawing.via(sx, vss_y, "m1", "m2", bare=("m2",))
-    for device in devices:
         gx, gy = device.point("g")
         drawing.drop("m1", gx, gy, nbias_y)
         drawing.via(gx, nbias_y, "m1", "m2", bare=("m2",))
-    drawing.wire("m2", mnb1.point("g")[0], nbias_y, mnb3.point("g")[0] + 1.2, nbias_y)
-
-    # nb2 on a metal1 jog through the gap
-    drain, source = mnb2.pin("d"), mnb3.pin("s")
-    jog = x - 1.0
-    drawing.box("m1", drain.left, drain.bottom, jog + 0.1, drain.top)
-    drawing.box("m1", jog - 0.1, min(drain.bottom, source.bottom), jog + 0.1, max(drain.top, source.top))
-    drawing.box("m1", jog - 0.1, source.bottom, source.right, source.top)
-
-    tie = x + mnb3.device.width + 1.0
+    drawing.wire("m2", mnb1.point("g")[0], nbias_y, mnb2.point("g")[0] + 1.2, nbias_y)
+    tie = x0 + mnb1.device.width + 2.0 + mnb2.device.width + 1.0
     drawing.wire("m2", vss_from, vss_y, tie + 0.6, vss_y)
     drawing.tie("ptap1", tie, y0, 0.6, 0.6)
     drawing.drop("m1", tie + 0.3, y0 + 0.3, vss_y)
     drawing.via(tie + 0.3, vss_y, "m1", "m2", bare=("m2",))
-    dx, dy = mnb3.point("d")
+    dx, dy = mnb2.point("d", mnb2.pin("d").left + 0.2)
     drawing.via(dx, dy, "m1", "m3")
-    return {"VSS": (x0 - 1.0, vss_y), "NBIAS": (mnb3.point("g")[0] + 1.2, nbias_y), "vcp": (dx, dy), "right": tie + 0.6}
+    return {"VSS": (x0 - 1.0, vss_y), "NBIAS": (mnb2.point("g")[0] + 1.2, nbias_y), "vcp": (dx, dy), "right": tie + 0.6}
 
 
 def follower(drawing, tree):
@@ -629,15 +616,15 @@ def interdigitate(counts):
 
 def pmos_block(drawing, x0, y0):
     """the mirror in one interdigitated row with a dummy at either end, its drain tracks, then the
-    cascodes, the cascode bias, the bias leg's cascode and the VTRIM source; the whole block in one
-    n-well on VDD with ties below the mirror"""
+    cascodes, the cascode bias and the VTRIM source; the whole block in one n-well on VDD with ties
+    below the mirror"""
     mirror_w, mirror_l = (microns(value) for value in SIZES["mirror"])
     leg_w = microns(SIZES["bias_leg"][0])
     pairs = 1
     while leg_w / (2 * pairs) > FINGER + 1e-9:
         pairs += 1
     finger = leg_w / (2 * pairs)
-    counts = {"F": round(mirror_w / (2 * finger)), "F2": round(mirror_w / (2 * finger)), "E": round(mirror_w / (2 * finger)), "F4": pairs}
+    counts = {"F": round(mirror_w / (2 * finger)), "F2": round(mirror_w / (2 * finger)), "E": round(mirror_w / (2 * finger)), "NBIAS": pairs}
     assert abs(counts["F"] * 2 * finger - mirror_w) < 1e-6, "the mirror width must be a whole number of leg fingers"
     order = interdigitate(counts)
 
@@ -656,7 +643,7 @@ def pmos_block(drawing, x0, y0):
     drawing.label("m1", "VDD", source.center().x, source.center().y)
 
     # drain tracks, then the cascode gate tracks
-    names = ["F", "F2", "E", "F4", "vcp", "NG"]
+    names = ["F", "F2", "E", "NBIAS", "vcp", "NG"]
     track = {name: y0 + finger + 0.9 + index * TRACK for index, name in enumerate(names)}
     spans = {name: [] for name in names}
     strips = mirror.strips()
@@ -693,19 +680,10 @@ def pmos_block(drawing, x0, y0):
     spans["vcp"].append(gx)
     x += mpb.device.width + 2.4
 
-    # MPC4 from F4 to NBIAS, then MPT, their gate bars joined and fed from the mirror's on metal3
-    mpc4 = drawing.mos("pmos", SIZES["bias_cascode"], x + 0.65, row_y, reach=0.8)
-    lane = x + 0.2
-    sx, sy = mpc4.point("s", lane)
-    drawing.via(lane, sy, "m1", "m3")
-    drawing.wire("m3", lane, sy, lane, track["F4"])
-    drawing.via(lane, track["F4"], "m2", "m3", bare=("m2",))
-    spans["F4"].append(lane)
-    x += mpc4.device.width + 2.4
+    # MPT, its gate bar fed from the mirror's on metal3
     mpt = drawing.mos("pmos", SIZES["rail_source"], x + 0.65, row_y, reach=0.8)
     mpt_lane = x + 0.2
-    bar = mpc4.pin("g")
-    drawing.box("m1", bar.left, bar.bottom, mpt.pin("g").right, bar.top)
+    bar = mpt.pin("g")
     pg_x = bar.left + 0.3
     for y in (gate.center().y, bar.center().y):
         drawing.via(pg_x, y, "m1", "m3")
@@ -737,11 +715,11 @@ def pmos_block(drawing, x0, y0):
         drawing.wire("m3", lane, sy, lane, rail)
         drawing.via(lane, rail, "m2", "m3", bare=("m2",))
 
-    top = max(device.pin("d").top for device in list(cascodes.values()) + [mpc4, mpt])
+    top = max(device.pin("d").top for device in list(cascodes.values()) + [mpt])
     top = max(top, mpb.pin("g").top)
-    edge = max(right, mpb.pin("g").right, mpc4.pin("d").right, mpt.pin("d").right)
+    edge = max(right, mpb.pin("g").right, mpt.pin("d").right)
     drawing.box("nwell", x0 - 1.0, rail - 1.0, edge + 1.0, top + 0.6)
-    return {"A": cascodes["MPC1"], "B": cascodes["MPC2"], "X": cascodes["MPC3"], "NBIAS": mpc4.point("d"), "VTRIM": mpt.point("d"),
+    return {"A": cascodes["MPC1"], "B": cascodes["MPC2"], "X": cascodes["MPC3"], "NBIAS": (min(spans["NBIAS"]), track["NBIAS"]), "VTRIM": mpt.point("d"),
             "vcp": (max(spans["vcp"]), track["vcp"]), "top": top, "right": right}
 
 
@@ -852,7 +830,7 @@ def build():
 
     # bias
     drawing.label("m2", "NBIAS", *sinks["NBIAS"])
-    route(drawing, sinks["NBIAS"], block["NBIAS"], ("m2", "m1"))
+    route(drawing, sinks["NBIAS"], block["NBIAS"])
     route(drawing, sinks["vcp"], block["vcp"], ("m3", "m2"))
 
     # VSS along the gap between the main row and the tap rows
