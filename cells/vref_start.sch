@@ -104,9 +104,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -100 0 0 {name=MIP l=2u w=0.3u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 40 0 0 {name=MIN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inverter, long for a slow
 edge, s idles at a rail} 1010 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=MINJ l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {injector, long and weak so the ota_p
-output overrides it near the operating point} 940 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=MINJ l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {injector, weak so the ota_p output overrides
+it near the operating point, strong enough to
+lift the core out of its resistor-only state
+at ss_cold on slow supply ramps} 940 330 0 0 0.2 0.2 {}
 N 940 -30 940 200 {lab=s}
 N 940 200 960 200 {lab=s}
 C {lab_pin.sym} 940 -30 0 0 {name=l11 lab=s}
