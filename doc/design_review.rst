@@ -307,3 +307,36 @@ A later reading of the work orders that follow added cases 19 to 22.
      - Nulling resistor 63 kOhm and Miller capacitor 3.6 pF (Design failures, Core loop margin at
        the slow, cold crossing with bcs passives).
      - ``make crossings``, recorded in doc/crossings.rst; ``pm_core_loop`` at every corner
+   * - 25
+     - The gate tunnelling of the trim switches with their gates on VDD follows the supply into R2
+       and R3; with psrr_dc_mismatch at every corner, ff_hot sample 2 gave 54.5 dB at 1.3 V on the
+       extracted core.
+     - serious
+     - Every switch gate is driven from VTRIM, one VSG above X, through two inverters a bit; the
+       pins reach only the first inverters (Design failures, Trim switch gates followed the
+       supply).
+     - ``psrr_dc`` and ``psrr_dc_mismatch`` at tt, ss_cold and ff_hot
+   * - 26
+     - The NMOS bias sinks keep 0.3 to 0.45 of their current per volt as gds, so vcp and the
+       amplifier bias follow VDD, and on mismatch samples the mirror's gds mismatch and the amplifier
+       offsets turn that into a supply dependence of Vref.
+     - serious
+     - MPB is 13 um long, which gives the mirror 91 mV over VDSsat at ss_cold, 1.0 V. Self-cascoded
+       sinks fixed the dependence but opened a start-up state and were taken out (Design failures,
+       Bias currents followed the supply on mismatch samples).
+     - ``psrr_dc_mismatch`` on 10 samples at tt, ss_cold and ff_hot
+   * - 27
+     - With a supply ramp of 1 ms at ss_cold, 1.0 V the core can stay in a state with the injector on
+       and the core at a third of its current, where loop 1 sees its tap on node A through the
+       resistors alone. The start-up bench ramps in 10 us and does not reach it.
+     - serious
+     - MINJ is 10 um long instead of 20 um, which lifted the samples that stayed there (3 and 4 of
+       the ten at ss_cold, and sample 4 before the trim rail). No bench of CI ramps the supply that
+       slowly; copies of the ``psrr`` deck with a 1 ms ramp at ss_cold are the only run of it.
+     - the transient operating points of ``psrr`` at ss_cold on 10 samples
+   * - 28
+     - psrr_dc_mismatch at three corners adds 60 runs of the psrr bench to a CI that already took
+       202 CPU minutes.
+     - serious
+     - See the CPU table in the README.
+     - the CI time of each landing

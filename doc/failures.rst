@@ -352,8 +352,14 @@ of the sense tree, in weak inversion there, lost about a factor of three of cond
 ``psrr`` bench at ss_cold, 1.0 V gave 46.8 dB at SLOPE 15, MAG 0 (``signoff sim`` at ss_cold on the
 schematic). Its 300 us transient operating point left VREF 0.35 mV short of the tap, and with the
 filter still charging, the small-signal run read VTRIM, which followed the supply by 0.49 with MPT
-in its linear region, through the transconductance of the ON switch. The follower is now 4 um
-long, VTRIM stays within about 11 mV of VDD there, and the same code set gives 65.1 dB.
+in its linear region, through the transconductance of the ON switch. With a 4 um long follower
+VTRIM stays within about 11 mV of VDD there and the same code set gives 65.1 dB, but the start-up at
+ss_cold, -40 C still took 90.8 us at the nominal codes against 80.7 us with the gates on VDD
+(``signoff sim`` of the ``startup`` bench on the schematic), since the filter charges through the
+sense tree. A copy of that deck with VTRIM tied to VDD gave 80.7 us, so the rail alone made the
+difference. The gate current of the sense switches no longer follows VDD where VTRIM does not, so
+their NMOS halves went back to 2 um, which changed the DC rejection by less than 0.6 dB at ff_hot
+and tt and brought the start-up to 71.9 us.
 
 Bias currents followed the supply on mismatch samples
 -----------------------------------------------------
@@ -366,16 +372,21 @@ with the slope tap still on node A and the same relative change at every R3 tap,
 entered the strings. The current followed the supply through the NMOS sinks, whose gds is 0.3 to
 0.45 of their current per volt at ff_hot and ss_cold and still 0.18 at 20 um length. MNB2 let vcp
 follow VDD by only 0.944, so the mirror's VDS moved by 6% of the supply, and the gds mismatch of
-MP1, MP2 and MP3, which sit 36 to 70 mV over VDSsat, turned that into a current ratio that followed
-VDD. MP4 and the sink in vref_ota_p did the same to the amplifiers' bias and, with it, to their
-offsets. Replacing either sink by an ideal current source in a copy of the deck raised the worst
-sample by 6 to 12 dB.
+MP1, MP2 and MP3 turned that into a current ratio that followed VDD. On the worst sample at ss_cold
+the mirror sat only 36 mV over VDSsat. MP4 and the sink in vref_ota_p moved the amplifiers' bias,
+and with it their offsets, in the same way. Replacing either sink by an ideal current source in a
+copy of the deck raised the worst sample by 6 to 12 dB.
 
-Two cascodes failed first. MP4 cascoded on vcp gave the core a second zero-current state, in which a
-high vcp held the cascode off and NBIAS at zero, and the start-up run at ss_cold, -40 C never
+Cascodes were tried first. MP4 cascoded on vcp gave the core a second zero-current state, in which
+a high vcp held the cascode off and NBIAS at zero, and the start-up run at ss_cold, -40 C never
 released its injector. An NMOS cascode on MNB2 with its gate on X latched at X = 0.92 V at ss_cold.
-MP4, MNB2 and the sink of vref_ota_p are now self-cascoded, MP4 under a 16 um by 0.5 um device on
-PG and each sink under an 8 um by 1 um device on NBIAS, with the sinks widened to 1.3 um so that the
-lower VDS leaves their current as before. This needs no new bias and adds no state, and vcp now
-follows VDD by 0.99. The ``psrr`` bench on the schematic then gives 68.3 to 76.8 dB at ff_hot on
-the nominal part and 67.0 to 78.3 dB on its 10 mismatch samples (``signoff sim`` at ff_hot).
+Self-cascodes on MP4 (a 16 um by 0.5 um device on PG) and on both sinks (8 um by 1 um devices on
+NBIAS) made vcp follow VDD by 0.99 and gave 67.0 to 78.3 dB on the ten samples at ff_hot, but with
+them the ``psrr`` bench at ss_cold, 1.0 V found three of the ten samples in a state with the
+injector on and the core at a third of its current (6 to 9 dB), and a 1 ms supply ramp at ss_cold
+reached that state on samples the 10 us ramp of the start-up bench does not. They were taken out
+again. The mirror instead takes more VDS from a longer MPB (13 um): 91 mV over VDSsat at ss_cold,
+1.0 V and 121 mV at ff_hot at the nominal codes, where 16 um would crush MPC3 at SLOPE 15, MAG 31,
+ff_hot, 1.0 V. The worst sample at ss_cold then gives 65.5 dB, and the thinnest case is ff_hot,
+1.0 V, sample 10, at 59.9 dB on the schematic, whose offsets follow the amplifiers' bias through
+MP4 (``signoff sim`` at ff_hot on the schematic).

@@ -26,10 +26,14 @@ start-up injector and the output filter stay schematic.
                        |
    vref_ota_p:  TAP vs A  -> PG   (loop 1, core)
    vref_ota_n:  F   vs E  -> NG   (loop 2, regulated cascode)
+   VTRIM = X + VSG(MPF), fed by MPT from PG: the rail of the bit inverters that drive both trees
 ```
 
 Vref = R3(MAG) (VGS1/R1 + dVGS/R2(SLOPE)). Loop 1 holds the selected tap of the R2 string at node A,
-loop 2 holds E at F so that MP3 sees exactly the bias of MP1.
+loop 2 holds E at F so that MP3 sees exactly the bias of MP1. The trim pins reach only a first
+inverter each. The switch gates are driven from VTRIM, a rail one VSG above X, so that their gate
+tunnelling, which enters the strings, does not follow the supply. The start-up cell pulls VTRIM to
+VDD while it injects.
 
 ## Ports
 
