@@ -17,6 +17,8 @@ set num_threads=1
 save vref pin core_ua
 set wr_singlescale
 set wr_vecnames
+* keepopinfo leaves the operating point of each ac run in the plot before it, one point long
+set keepopinfo
 compose slope_codes values 8 0 0 15 15
 compose mag_codes values 13 0 31 0 31
 let failures = 0
@@ -24,15 +26,35 @@ let index = 0
 while index lt 5
   let slope_code = slope_codes[index]
   let mag_code = mag_codes[index]
-  alterparam slope = $&slope_code
-  alterparam mag = $&mag_code
-  reset
-  * reset drops keepopinfo; a failed operating point stops the ac run with an error, which voids the run
-  set keepopinfo
+
+  * trim pins of tb/fixture.spice, 1k to the pin for a one and 1k to ground for a zero
+  * alter sets them in place, where alterparam needs a reset that parses the whole circuit again
+  let bit = 0
+  while bit lt 4
+    if floor(slope_code/2^bit) - 2*floor(slope_code/2^(bit + 1)) gt 0.5
+      alter rslope{$&bit}_high = 1k
+      alter rslope{$&bit}_low = 1T
+    else
+      alter rslope{$&bit}_high = 1T
+      alter rslope{$&bit}_low = 1k
+    end
+    let bit = bit + 1
+  end
+  let bit = 0
+  while bit lt 5
+    if floor(mag_code/2^bit) - 2*floor(mag_code/2^(bit + 1)) gt 0.5
+      alter rmag{$&bit}_high = 1k
+      alter rmag{$&bit}_low = 1T
+    else
+      alter rmag{$&bit}_high = 1T
+      alter rmag{$&bit}_low = 1k
+    end
+    let bit = bit + 1
+  end
+
+  * a failed operating point stops the ac run with an error, which voids the run
   ac dec 5 1m 100k
   set ac_plot = $curplot
-
-  * keepopinfo leaves the operating point of the ac run in the plot before it, one point long
   setplot previous
   let core_points = length(v(core_ua))
   set core_points = "$&core_points"

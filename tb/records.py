@@ -368,10 +368,10 @@ def crossing_runs(config):
     for corner in crossing_corners():
         for bench in config.get("bench", []):
             name = bench["name"]
-            if "command" in bench:
-                at = ()
-            elif name == "psrr":
+            if name == "psrr":
                 at = (("vdd", SUPPLIES), ("temp", (corner["temp"],)))
+            elif "command" in bench:
+                at = ()
             else:
                 at = (("vdd", (corner["vdd"],)), ("temp", (corner["temp"],)))
             yield name, corner["name"], at, RUNS / "crossings" / corner["name"] / name

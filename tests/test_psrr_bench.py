@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+import psrr_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# the deck and its runs
+
+def test_deck_splits_at_its_control_block():
+    title, circuit, control = psrr_bench.split(psrr_bench.DECK.read_text())
+    assert title.startswith("supply rejection")
+    assert any(line.startswith("xdut ") for line in circuit)
+    assert control.startswith(".control") and control.endswith(".endc")
+    assert ".end" not in [line.strip() for line in circuit]
+
+
+def test_deck_without_control_is_refused():
+    with pytest.raises(psrr_bench.BenchError):
+        psrr_bench.split("title\nr1 a 0 1k\n.end\n")
+
+
+def test_includes_are_taken_from_the_root():
+    assert psrr_bench.rooted(".include tb/fixture.spice") == f".include {psrr_bench.ROOT / 'tb/fixture.spice'}"
+    assert psrr_bench.rooted(".include /opt/models.lib") == ".include /opt/models.lib"
+    assert psrr_bench.rooted("xdut a b vref_top") == "xdut a b vref_top"
+
+
+# the operating point of the first run
+
+def test_raw_voltages_are_read_in_full():
+    voltages = psrr_bench.operating_point(CASES / "psrr_seed.raw")
+    assert voltages["xdut.pg"] == 5.113912256899432e-01
+    assert "bcore_ua" not in voltages and len(voltages) == 5
+
+
+def test_short_raw_is_refused(tmp_path):
+    raw = tmp_path / "seed.raw"
+    raw.write_text((CASES / "psrr_seed.raw").read_text().rsplit("\t", 1)[0] + "\n")
+    with pytest.raises(psrr_bench.BenchError):
+        psrr_bench.operating_point(raw)
+
+
+def test_nodesets_leave_out_trim_nodes_and_device_nodes():
+    held = psrr_bench.nodesets(psrr_bench.operating_point(CASES / "psrr_seed.raw"))
+    assert held == [".nodeset v(supply_dc)=1", ".nodeset v(xdut.pg)=0.511391225689943"]
+
+
+# the transient operating point of the first run
+
+def test_first_run_shortens_the_configured_transient(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\noptran 1 0 1 300n 300u 20u\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert psrr_bench.seed_optran() == "optran 1 0 0 300n 0.00015 20u\n"
+
+
+def test_first_run_keeps_a_configuration_without_optran(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert psrr_bench.seed_optran() == ""

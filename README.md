@@ -101,7 +101,9 @@ The whole `.ci/run` took 28.2 minutes on 8 cores, of which the runs of signoff/v
 extraction, core_dvgs and its fault) took under a minute. One run of the shunt record (the psrr
 bench without the node shunt at ss_cold, 1.3 V) ran beside it on one core. The loops bench takes one
 S-parameter analysis a code set, so each code set solves a single transient operating point at
--40 C, where it took five before.
+-40 C, where it took five before. The psrr bench (tb/psrr_bench.py) solves a transient operating point
+once, at the nominal codes, and then runs tb/psrr.spice with a nodeset on every node of it but the
+trim nodes, so that each code set converges by Newton in about a dozen iterations.
 
 ## Status
 
