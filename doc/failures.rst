@@ -390,3 +390,21 @@ again. The mirror instead takes more VDS from a longer MPB (13 um): 91 mV over V
 ff_hot, 1.0 V. The worst sample at ss_cold then gives 65.5 dB, and the thinnest case is ff_hot,
 1.0 V, sample 10, at 59.9 dB on the schematic, whose offsets follow the amplifiers' bias through
 MP4 (``signoff sim`` at ff_hot on the schematic).
+
+Two settled operating points in the psrr bench
+----------------------------------------------
+
+The psrr bench took 130 to 140 CPU seconds a run at tt and ss_cold, because Newton and source
+stepping failed there and each of the five code sets ran the 300 us transient operating point. It
+now solves that transient once, at the nominal codes, and runs the code sets by Newton from a
+nodeset on every node but the trim nodes (tb/psrr_bench.py), about 18 CPU seconds a run. Newton
+cannot start from a converged point within one ngspice run on this circuit (its first iteration
+returns NaN, and every ac run overwrites the solution), so the nodesets come from a first run. The
+Newton solutions are not exactly where the transient operating points of the old bench stopped:
+at tt, 1.0 V and the nominal codes VREF is 448.2737 mV against 448.2915 mV, and the core current is
+0.01% lower. A 300 us transient from zero settles on the Newton solution, while the old point did
+not move over 2 s of transient at tt, and Newton started from the old point returns the new one.
+The DC rejection at 1 mHz reads up to 3.1 dB apart between the two points (ss_cold, 1.0 V, one
+sample), the rejection at 100 kHz and the core current within 0.01 dB and 0.013%. What holds the
+old point was not found; the start-up cell's node s moves most between the two. The bench reports
+the Newton solution, the circuit's DC solution.
