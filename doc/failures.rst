@@ -258,6 +258,70 @@ nodesets of the part settled at 1.2 V, the 85 C transient starts from the state 
 and a step that stalls is run once more as a new transient from a settled state at the new codes;
 a second stall still fails the bench. Both samples then trimmed (42.3 and 41.6 ppm/C).
 
+The run of 16 samples on cd5993a (``signoff sim signoff/vref.toml trim --corner ss_cold --samples
+16``) still needed that retry 14 times on 11 samples, and a part whose retry stalls as well fails
+the row. Five stalls came at the first reading at 27 C, SLOPE 8, MAG 13, 0.61 to 0.66 us after the
+code step, one in the 27 C power-up at SLOPE 4, MAG 13, 1.19 us after the start, one at the 27 C
+seed of the dc sweeps, and seven at the first step after a resume at 85 C.
+
+Cause. At every stall each node of the solution held NaN (``set ngdebug``). The node that ngspice
+names, net_82_36_18 of the R3 string below tap 0, is only the first node of the matrix, because it
+opens the extracted netlist. PSP103 and r3_cmc are OSDI modules, which ngspice evaluates at the last
+Newton iterate, and a rejected step keeps that iterate. Once it holds NaN, every shorter step
+evaluates the devices at NaN again, down to 3e-18 s. In replays of samples 5 and 12 the method,
+reltol, itl4, gmin and the matrix solver (KLU) did not remove the stall. With linear resistors in
+place of the rppd devices a power-up still ended in NaN where the MAG inverters switch, so the
+resistor model is not the cause, and every stall was at 27 or 85 C, none at -40 C. Two things sent
+the iterate astray.
+
+The 85 C transient started from a deck with a nodeset on each node, the state settled at 27 C, and
+so did a retry wherever the other temperature had settled at the new codes. ngspice loads those
+nodesets again at every resume as the first Newton iterate of the OSDI models, so each 10 us window
+at 85 C began with the part in its 27 C state, at other codes. A probe in PSP103 read the first
+evaluation after each resume of sample 5 at the nodeset values to nine digits (a force tree node at
+482.6 mV against 452.5 mV settled). A batch replay of that transient stalled at the start of its
+window at 194.5 us, and ran on when the halt before it was left out. An ``.ic`` on each node with
+``uic`` was loaded again in the same way.
+
+The transients ran with trtol=7 in place of the trtol=1 of the configuration. A code step brings a
+trim pin through the threshold of its bit inverter about 0.6 us later, and the edge of that inverter
+then reroutes a switch tree. With trtol=7 the steps crossed that edge 0.15 us apart and the step
+after it ended in NaN (sample 12, 27 C, SLOPE 12 to 8). With trtol=1 the same window takes 57 points
+in its first 1.5 us, down to 3 ns apart at the edge. The power-up takes the MAG pins through their
+inverters about 1.2 us after the start, where sample 5 stalled in the same way at trtol=7. Gear at
+order 1 (maxord=1) left 12 retries, all at 85 C, and took three times as long.
+
+Fix. Every transient of the trim bench powers up from zero at the codes it is asked for, with no
+nodesets, and keeps the trtol of the configuration. The dc sweeps after the trim, which are never
+resumed, still start from nodesets of the settled part. A step that stalls is still run once more as
+a power-up at the new codes with half the step. The model bench reads the whole circuit at a single
+code pair and keeps trtol=7, so none of its figures changed. The trim bench on the same 16 samples
+gave these retries, and no sample failed in any of the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient at 85 C
+     - trtol
+     - Retries
+   * - from the 27 C state (cd5993a)
+     - 7
+     - 14, at 27 and 85 C
+   * - from the 27 C state
+     - 1
+     - 8, all at 85 C
+   * - power-up
+     - 7
+     - 7, all at 27 C
+   * - power-up (the fix)
+     - 1
+     - 0
+
+On the ten samples of CI (``--samples 10``) the fix left every code and the worst value of every row
+as they were. The trimmed readings moved by at most 0.0001 mV, the coefficients by at most 0.0004
+ppm/C and the untrimmed reading by 0.0034 mV, within the 0.01 mV to which a reading settles. The
+windows took 14% more time.
+
 Trim procedure refused the parts after the diode change
 -------------------------------------------------------
 

@@ -377,26 +377,25 @@ RETRY_STEP_SCALE = 0.5
 class Transient(Circuit):
     """The part in a transient at one temperature, halted between windows of simulated time.
 
-    A new code pair or supply settles in simulated time from the state at the last one, where an operating
-    point from scratch needs source stepping or the transient operating point. Without nodesets in the deck
-    the part powers up from zero through its start-up cell.
+    The part powers up from zero through its start-up cell. A new code pair or supply then settles in
+    simulated time from the state at the last one, where an operating point from scratch needs source
+    stepping or the transient operating point.
     """
 
-    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False, step_scale=1.0):
+    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, step_scale=1.0):
         super().__init__(spice, deck, design)
         self.set_temperature(temp_c)
         self.set_supply(vdd)
         self.set_codes(slope, mag)
         self.index = 0
         self.time_s = 0.0
-        # only the settled state is read, so the steps need not follow the trajectory as closely as the
-        # options of the other runs ask
-        self.spice.command(f"option trtol={design.transient_trtol:g}")
+        # The trtol of the configuration holds unless the design loosens it. With trtol=7 the steps crossed the
+        # edge of a trim bit's inverter in 0.15 us, after a code step or in the power-up, and the next step
+        # ended in NaN.
+        if design.transient_trtol is not None:
+            self.spice.command(f"option trtol={design.transient_trtol:g}")
         step = design.window_s / design.window_points * step_scale
-        self.window_mv = self.advance(f"tran {step:.6g} {RUN_LIMIT_S:g} 0 {step:.6g}{'' if seeded else ' uic'}")
-        self.settled = False
-        # the point at which each supply and code pair last settled, whose state seeds other temperatures
-        self.settled_points = {}
+        self.window_mv = self.advance(f"tran {step:.6g} {RUN_LIMIT_S:g} 0 {step:.6g} uic")
 
     def set_temperature(self, temp_c):
         if self.temp_c is not None and temp_c != self.temp_c:
@@ -406,13 +405,13 @@ class Transient(Circuit):
     def set_supply(self, vdd):
         changed = super().set_supply(vdd)
         if changed:
-            self.window_mv, self.settled = None, False
+            self.window_mv = None
         return changed
 
     def set_codes(self, slope, mag):
         changed = super().set_codes(slope, mag)
         if changed:
-            self.window_mv, self.settled = None, False
+            self.window_mv = None
         return changed
 
     def advance(self, command="resume"):
@@ -437,17 +436,13 @@ class Transient(Circuit):
         except SimulationError as error:
             raise SimulationError(f"VREF at {self.temp_c:g} C, {self.vdd:g} V, SLOPE {self.codes[0]}, MAG {self.codes[1]} "
                                   f"has not settled: {error}") from None
-        self.settled = True
-        self.settled_points[(self.vdd, self.codes)] = self.index
         return self.window_mv
 
-    def state(self, names=None, index=None):
-        """The node voltages at the end of the last window or at the point index, of every node unless names are given."""
+    def state(self, names=None):
+        """The node voltages at the end of the last window, of every node unless names are given."""
         if names is None:
             names = self.node_names()
-        if index is None:
-            return {name: self.spice.tail(name, self.index)[-1] for name in names}
-        return {name: self.spice.tail(name, index)[0] for name in names}
+        return {name: self.spice.tail(name, self.index)[-1] for name in names}
 
     def node_names(self):
         return [name for name in self.spice.names() if name != "time" and "#" not in name]
@@ -494,25 +489,14 @@ class SpiceTester:
             self.transients[temp_c] = self.start(self.simulator(), temp_c, vdd, slope, mag)
         return self.transients[temp_c]
 
-    def start(self, spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
-        """A transient at temp_c, from a settled state of one at another temperature where there is one.
+    def start(self, spice, temp_c, vdd, slope, mag, step_scale=1.0):
+        """A transient at temp_c that powers up at the supply and codes given.
 
-        Newton converges across the temperature step from that state at its own codes and supply, which
-        the new transient takes. A state settled earlier at the codes and supply asked for is preferred,
-        because a code step soon after the start stopped the transient at timestep too small more often
-        than not. A state at other codes will do unless other_codes is false. Otherwise the part powers up
-        at the codes asked for.
+        No transient starts from nodesets. ngspice loads the nodesets again at every resume as the first
+        Newton guess of the OSDI models (every MOS and rppd device), so a transient seeded from a state at
+        another temperature began each window from that state, and on ss_cold samples the step after a
+        resume ended in NaN.
         """
-        others = [circuit for other, circuit in self.transients.items() if other != temp_c]
-        for circuit in others:
-            index = circuit.settled_points.get((vdd, (slope, mag)))
-            if index is not None:
-                deck = self.seeded_deck(f"{temp_c:g}c", circuit.state(index=index))
-                return Transient(spice, deck, self.design, temp_c, vdd, slope, mag, seeded=True, step_scale=step_scale)
-        for circuit in others:
-            if other_codes and circuit.settled:
-                deck = self.seeded_deck(f"{temp_c:g}c", circuit.state())
-                return Transient(spice, deck, self.design, temp_c, circuit.vdd, *circuit.codes, seeded=True, step_scale=step_scale)
         return Transient(spice, self.deck, self.design, temp_c, vdd, slope, mag, step_scale=step_scale)
 
     def settle_at(self, temp_c, vdd, slope, mag, where):
@@ -523,17 +507,12 @@ class SpiceTester:
             circuit.set_codes(slope, mag)
             value_mv = circuit.settle()
         except SimulationError as first:
-            # After a step of the codes the transient now and then stops at timestep too small, on the
-            # extracted core always on the second time point after a resume and at any step size. A new
-            # transient starts at the new codes, from a state settled at them at the other temperature or
-            # else from power-up. A restart at the old codes stopped again at the same step, and an
-            # operating point at the new codes from the last settled state often needed the 300 us
-            # transient operating point at ss_cold, about 25 s against 8 s for the power-up.
-            # The power-up itself stopped the same way on one ss_cold sample, so the new transient takes
-            # a shorter step, which moves its time points.
+            # A step that stops at timestep too small is run once more in a new transient, which powers up at
+            # the new codes with a shorter step so that its time points move. A restart at the old codes
+            # stopped again at the same step.
             spice = self.transients[temp_c].spice if temp_c in self.transients else self.simulator()
             try:
-                circuit = self.start(spice, temp_c, vdd, slope, mag, other_codes=False, step_scale=RETRY_STEP_SCALE)
+                circuit = self.start(spice, temp_c, vdd, slope, mag, step_scale=RETRY_STEP_SCALE)
                 self.transients[temp_c] = circuit
                 value_mv = circuit.settle()
             except SimulationError as second:

@@ -206,14 +206,12 @@ class FakeTransient:
 
     made = []
 
-    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, seeded=False, step_scale=1.0, outcomes=(450.0,)):
-        self.spice, self.deck, self.temp_c, self.seeded = spice, deck, temp_c, seeded
+    def __init__(self, spice, deck, design, temp_c, vdd, slope, mag, step_scale=1.0, outcomes=(450.0,)):
+        self.spice, self.deck, self.temp_c = spice, deck, temp_c
         self.step_scale = step_scale
         self.vdd, self.codes = vdd, (slope, mag)
         self.started_at = (vdd, (slope, mag))
         self.outcomes = list(outcomes)
-        self.settled = False
-        self.settled_points = {}
         FakeTransient.made.append(self)
 
     def set_supply(self, vdd):
@@ -226,12 +224,10 @@ class FakeTransient:
         outcome = self.outcomes.pop(0)
         if isinstance(outcome, Exception):
             raise outcome
-        self.settled = True
         return outcome
 
-    def state(self, names=None, index=None):
-        values = {**GOOD_NODES, "index": -1 if index is None else index}
-        return values if names is None else {name: values[name] for name in names}
+    def state(self, names=None):
+        return dict(GOOD_NODES) if names is None else {name: GOOD_NODES[name] for name in names}
 
 
 @pytest.fixture
@@ -243,42 +239,20 @@ def part(tmp_path, monkeypatch):
     return tester.SpiceTester(deck, spice=object())
 
 
-def nodesets(deck):
-    return dict(line[len(".nodeset v("):].split(")=") for line in deck.read_text().splitlines() if line.startswith(".nodeset"))
-
-
-def test_a_new_temperature_starts_from_a_state_settled_at_its_codes(part):
-    room = FakeTransient(None, part.deck, DESIGN, 27.0, 1.2, 12, 13)
-    room.settled = True
-    room.settled_points = {(1.2, (4, 13)): 17, (1.2, (12, 13)): 40}
-    part.transients[27.0] = room
-    hot = part.start("spice", 85.0, 1.2, 4, 13)
-    assert hot.seeded and hot.started_at == (1.2, (4, 13))
-    assert nodesets(hot.deck)["index"] == "17"
-
-
-def test_a_new_temperature_takes_the_codes_of_its_seed_when_none_match(part):
-    room = FakeTransient(None, part.deck, DESIGN, 27.0, 1.2, 12, 13)
-    room.settled = True
-    room.settled_points = {(1.2, (12, 13)): 40}
-    part.transients[27.0] = room
-    hot = part.start("spice", 85.0, 1.2, 4, 13)
-    assert hot.seeded and hot.started_at == (1.2, (12, 13))
-    assert nodesets(hot.deck)["index"] == "-1"
-
-
 def test_the_first_transient_powers_up(part):
     room = part.start("spice", 27.0, 1.2, 4, 13)
-    assert not room.seeded and room.deck == part.deck
+    assert room.deck == part.deck and room.started_at == (1.2, (4, 13))
 
 
-def test_a_restart_takes_no_state_at_other_codes(part):
-    room = FakeTransient(None, part.deck, DESIGN, 27.0, 1.2, 12, 13)
-    room.settled = True
-    room.settled_points = {(1.2, (12, 13)): 40}
+def test_a_new_temperature_powers_up_at_its_own_codes(part, monkeypatch):
+    monkeypatch.setattr(part, "simulator", lambda: "spice")
+    room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13)
+    room.settle()
     part.transients[27.0] = room
-    hot = part.start("spice", 85.0, 1.2, 4, 13, other_codes=False)
-    assert not hot.seeded and hot.started_at == (1.2, (4, 13))
+    hot = part.transient(85.0, 1.2, 4, 13)
+    assert hot is not room and hot.temp_c == 85.0
+    assert hot.deck == part.deck and hot.started_at == (1.2, (4, 13))
+    assert not list(part.deck.parent.glob("*_85c*"))
 
 
 def test_a_stalled_step_is_retried_once(part):
@@ -288,7 +262,7 @@ def test_a_stalled_step_is_retried_once(part):
     assert part.read(27.0, 1.2, 8, 13) == 450.0
     again = part.transients[27.0]
     assert again is FakeTransient.made[-1] is not room
-    assert again.spice == "spice" and not again.seeded and again.started_at == (1.2, (8, 13))
+    assert again.spice == "spice" and again.deck == part.deck and again.started_at == (1.2, (8, 13))
     assert part.retries == ["the reading at 27 C, 1.2 V, SLOPE 8, MAG 13"]
 
 
@@ -297,7 +271,7 @@ def test_a_step_that_stalls_twice_fails(part, monkeypatch):
     room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13, outcomes=[stall])
     part.transients[27.0] = room
 
-    def stalled_start(spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
+    def stalled_start(spice, temp_c, vdd, slope, mag, step_scale=1.0):
         return FakeTransient(spice, part.deck, DESIGN, temp_c, vdd, slope, mag, outcomes=[stall])
 
     monkeypatch.setattr(part, "start", stalled_start)
@@ -309,7 +283,7 @@ def test_a_step_that_stalls_twice_fails(part, monkeypatch):
 def test_a_dead_core_after_a_retry_still_fails(part, monkeypatch):
     room = FakeTransient("spice", part.deck, DESIGN, 27.0, 1.2, 12, 13)
     part.transients[27.0] = room
-    monkeypatch.setattr(room, "state", lambda names=None, index=None: {name: 0.0 for name in names})
+    monkeypatch.setattr(room, "state", lambda names=None: {name: 0.0 for name in names})
     with pytest.raises(tester.SimulationError, match="has not started"):
         part.read(27.0, 1.2, 12, 13)
 
@@ -331,7 +305,7 @@ def test_a_stalled_power_up_is_retried_with_a_shorter_step(part, monkeypatch):
     stall = tester.SimulationError("timestep too small")
     starts = []
 
-    def start(spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
+    def start(spice, temp_c, vdd, slope, mag, step_scale=1.0):
         starts.append(step_scale)
         if len(starts) == 1:
             raise stall
@@ -344,7 +318,7 @@ def test_a_stalled_power_up_is_retried_with_a_shorter_step(part, monkeypatch):
 
 
 def test_a_power_up_that_stalls_twice_fails(part, monkeypatch):
-    def start(spice, temp_c, vdd, slope, mag, other_codes=True, step_scale=1.0):
+    def start(spice, temp_c, vdd, slope, mag, step_scale=1.0):
         raise tester.SimulationError("timestep too small")
 
     monkeypatch.setattr(part, "start", start)

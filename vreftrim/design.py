@@ -57,7 +57,8 @@ class Design:
     window_points: int = 4
     settle_tolerance_mv: float = 0.01
     settle_windows: int = 50
-    transient_trtol: float = 7.0
+    # trtol of the transients, None for that of the configuration
+    transient_trtol: float | None = None
 
     # sweeps after trim, each (start, stop, step), the temperatures from the room temperature
     check_supplies: tuple = (1.0, 1.1, 1.2, 1.3)
