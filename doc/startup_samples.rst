@@ -8,8 +8,8 @@ copy that the record writes beside its runs. settle_us is the time from the star
 until VREF stays within 1% of its final value, start_released is 1 once the injector has let go, and
 start_op_error_pct compares the final VREF with the released DC operating point.
 
-Every figure comes from ``make startup-samples``, run on 2026-12-25 on the extracted netlists of
-vref_core and the schematic netlists of the other cells. The runs took 15 minutes in all with ``-j
+Every figure comes from ``make startup-samples``, run on 2026-12-26 on the extracted netlists of
+vref_core and the schematic netlists of the other cells. The runs took 21 minutes in all with ``-j
 4``, and their folders are in ``build/records/startup-samples``.
 
 Worst samples
@@ -26,12 +26,12 @@ Worst samples
    * - settle_us
      - -40
      - ≤ 100
-     - 89.021 (sample 1)
+     - 79.715 (sample 14)
      - none
    * - settle_us
      - 85
      - ≤ 100
-     - 51.062 (sample 28)
+     - 71.318 (sample 13)
      - none
    * - start_released
      - -40
@@ -46,12 +46,12 @@ Worst samples
    * - start_op_error_pct
      - -40
      - ≤ 1
-     - 0.092966 (sample 23)
+     - 0.094169 (sample 13)
      - none
    * - start_op_error_pct
      - 85
      - ≤ 1
-     - 0.062565 (sample 21)
+     - 0.068146 (sample 13)
      - none
 
 Every sample
@@ -68,292 +68,292 @@ Every sample
      - start_released at 85 C
      - start_op_error_pct at 85 C
    * - 0
-     - 80.714
+     - 71.934
      - 1
-     - 0.046006
-     - 50.963
+     - 0.044711
+     - 70.235
      - 1
-     - 0.051422
+     - 0.050782
    * - 1
-     - 89.021
+     - 72.159
      - 1
-     - 0.06751
-     - 51.062
+     - 0.026249
+     - 69.933
      - 1
-     - 0.058962
+     - 0.044796
    * - 2
-     - 79.917
+     - 79.051
      - 1
-     - 0.070956
-     - 50.961
+     - 0.043661
+     - 70.315
      - 1
-     - 0.057999
+     - 0.056269
    * - 3
-     - 80.841
+     - 70.186
      - 1
-     - 0.044138
-     - 50.962
+     - 0.049769
+     - 70.354
      - 1
-     - 0.046714
+     - 0.060027
    * - 4
-     - 79.689
+     - 71.695
      - 1
-     - 0.035352
-     - 50.922
+     - 0.041423
+     - 70.331
      - 1
-     - 0.044391
+     - 0.057476
    * - 5
-     - 80.164
+     - 78.88
      - 1
-     - 0.06867
-     - 50.961
+     - 0.040225
+     - 70.347
      - 1
-     - 0.057383
+     - 0.055371
    * - 6
-     - 81.897
+     - 78.374
      - 1
-     - 0.044992
-     - 51.058
+     - 0.03604
+     - 70.106
      - 1
-     - 0.055562
+     - 0.052183
    * - 7
-     - 81.835
+     - 70.288
      - 1
-     - 0.074826
-     - 51.062
+     - 0.065236
+     - 70.497
      - 1
-     - 0.055157
+     - 0.057635
    * - 8
-     - 81.209
+     - 71.671
      - 1
-     - 0.085536
-     - 50.958
+     - 0.054392
+     - 70.585
      - 1
-     - 0.059172
+     - 0.058763
    * - 9
-     - 80.852
+     - 71.829
      - 1
-     - 0.047343
-     - 50.941
+     - 0.029243
+     - 69.988
      - 1
-     - 0.049475
+     - 0.046883
    * - 10
-     - 80.937
+     - 78.706
      - 1
-     - 0.038305
-     - 50.963
+     - 0.043649
+     - 70.283
      - 1
-     - 0.047466
+     - 0.05608
    * - 11
-     - 80.348
+     - 77.974
      - 1
-     - 0.063105
-     - 50.962
+     - 0.022773
+     - 69.703
      - 1
-     - 0.055184
+     - 0.039852
    * - 12
-     - 81.471
+     - 71.234
      - 1
-     - 0.053484
-     - 51.062
+     - 0.082271
+     - 70.719
      - 1
-     - 0.046924
+     - 0.061242
    * - 13
-     - 78.813
+     - 69.387
      - 1
-     - 0.045227
-     - 50.925
+     - 0.094169
+     - 71.318
      - 1
-     - 0.047143
+     - 0.068146
    * - 14
-     - 80.171
+     - 79.715
      - 1
-     - 0.036631
-     - 50.952
+     - 0.033
+     - 70.005
      - 1
-     - 0.052438
+     - 0.049397
    * - 15
-     - 80.424
+     - 70.803
      - 1
-     - 0.055377
-     - 50.947
+     - 0.030222
+     - 69.953
      - 1
-     - 0.049461
+     - 0.053353
    * - 16
-     - 78.9
+     - 71.015
      - 1
-     - 0.051421
-     - 50.862
+     - 0.029736
+     - 69.815
      - 1
-     - 0.055005
+     - 0.045068
    * - 17
-     - 80.144
+     - 71.864
      - 1
-     - 0.068629
-     - 50.965
+     - 0.062838
+     - 70.528
      - 1
-     - 0.054989
+     - 0.058776
    * - 18
-     - 80.172
+     - 71.75
      - 1
-     - 0.028281
-     - 50.942
+     - 0.063617
+     - 70.764
      - 1
-     - 0.042359
+     - 0.059
    * - 19
-     - 79.08
+     - 72.337
      - 1
-     - 0.020246
-     - 50.939
+     - 0.032988
+     - 70.143
      - 1
-     - 0.040439
+     - 0.047906
    * - 20
-     - 80.542
+     - 78.468
      - 1
-     - 0.030735
-     - 50.964
+     - 0.035856
+     - 69.869
      - 1
-     - 0.041724
+     - 0.046513
    * - 21
-     - 79.543
+     - 70.983
      - 1
-     - 0.074205
-     - 50.961
+     - 0.048426
+     - 70.393
      - 1
-     - 0.062565
+     - 0.05582
    * - 22
-     - 80.243
+     - 78.834
      - 1
-     - 0.027236
-     - 50.944
+     - 0.026289
+     - 69.634
      - 1
-     - 0.043023
+     - 0.040878
    * - 23
-     - 80.178
+     - 78.735
      - 1
-     - 0.092966
-     - 50.959
+     - 0.031446
+     - 70.007
      - 1
-     - 0.060045
+     - 0.046726
    * - 24
-     - 80.68
+     - 79.1
      - 1
-     - 0.045284
-     - 50.963
+     - 0.06809
+     - 70.392
      - 1
-     - 0.046348
+     - 0.050547
    * - 25
-     - 80.3
+     - 70.227
      - 1
-     - 0.03702
-     - 50.963
+     - 0.058886
+     - 70.439
      - 1
-     - 0.048957
+     - 0.056391
    * - 26
-     - 80.651
+     - 72.08
      - 1
-     - 0.040056
-     - 50.963
+     - 0.052743
+     - 70.241
      - 1
-     - 0.049898
+     - 0.055315
    * - 27
-     - 80.525
+     - 70.238
      - 1
-     - 0.031538
-     - 50.966
+     - 0.08566
+     - 71.281
      - 1
-     - 0.043587
+     - 0.067271
    * - 28
-     - 81.569
+     - 71.899
      - 1
-     - 0.059986
-     - 51.062
+     - 0.035905
+     - 70.146
      - 1
-     - 0.05041
+     - 0.050647
    * - 29
-     - 80.81
+     - 72.001
      - 1
-     - 0.058854
-     - 50.963
+     - 0.046483
+     - 70.275
      - 1
-     - 0.053856
+     - 0.052351
    * - 30
-     - 78.874
+     - 71.611
      - 1
-     - 0.026422
-     - 50.862
+     - 0.082176
+     - 70.958
      - 1
-     - 0.043672
+     - 0.057803
    * - 31
-     - 80.659
+     - 71.665
      - 1
-     - 0.034975
-     - 50.965
+     - 0.035068
+     - 70.132
      - 1
-     - 0.050644
+     - 0.046533
    * - 32
-     - 79.77
+     - 71.476
      - 1
-     - 0.056037
-     - 50.962
+     - 0.047161
+     - 70.442
      - 1
-     - 0.054685
+     - 0.053805
    * - 33
-     - 82.123
+     - 71.717
      - 1
-     - 0.089527
-     - 51.061
+     - 0.02828
+     - 70.057
      - 1
-     - 0.053635
+     - 0.04782
    * - 34
-     - 80.386
+     - 71.747
      - 1
-     - 0.042747
-     - 50.961
+     - 0.041775
+     - 70.21
      - 1
-     - 0.053095
+     - 0.049104
    * - 35
-     - 80.187
+     - 70.691
      - 1
-     - 0.055219
-     - 50.966
+     - 0.064243
+     - 70.797
      - 1
-     - 0.059042
+     - 0.061912
    * - 36
-     - 82.012
+     - 72.105
      - 1
-     - 0.0821
-     - 51.027
+     - 0.051612
+     - 70.271
      - 1
-     - 0.055632
+     - 0.052588
    * - 37
-     - 80.825
+     - 72.252
      - 1
-     - 0.047368
-     - 50.961
+     - 0.037946
+     - 70.225
      - 1
-     - 0.051427
+     - 0.04939
    * - 38
-     - 80.292
+     - 78.914
      - 1
-     - 0.050593
-     - 50.963
+     - 0.042684
+     - 70.127
      - 1
-     - 0.051025
+     - 0.048243
    * - 39
-     - 80.911
+     - 71.245
      - 1
-     - 0.042056
-     - 50.942
+     - 0.039333
+     - 70.022
      - 1
-     - 0.044713
+     - 0.048152
    * - 40
-     - 80.044
+     - 72.194
      - 1
-     - 0.041482
-     - 50.964
+     - 0.027584
+     - 70.066
      - 1
-     - 0.052802
+     - 0.047621
 
 Failures
 --------
