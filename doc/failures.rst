@@ -461,7 +461,9 @@ Two settled operating points in the psrr bench
 The psrr bench took 130 to 140 CPU seconds a run at tt and ss_cold, because Newton and source
 stepping failed there and each of the five code sets ran the 300 us transient operating point. It
 now solves that transient once, at the nominal codes, and runs the code sets by Newton from a
-nodeset on every node but the trim nodes (tb/psrr_bench.py), about 18 CPU seconds a run. Newton
+nodeset on every node but the trim nodes (tb/psrr_bench.py), about 18 CPU seconds a run. The
+first run keeps source stepping: without it, the transient alone took 7 to 11 minutes a run at
+ff_hot on the core with the trim gate rail, where source stepping converges at once. Newton
 cannot start from a converged point within one ngspice run on this circuit (its first iteration
 returns NaN, and every ac run overwrites the solution), so the nodesets come from a first run. The
 Newton solutions are not exactly where the transient operating points of the old bench stopped:

@@ -80,12 +80,12 @@ def simulate(deck, show=True):
 
 
 def seed_optran():
-    """The configuration's optran command without source stepping and with the final time of the first run."""
+    """The configuration's optran command with the final time of the first run."""
     spiceinit = Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit"
     for line in spiceinit.read_text().splitlines():
         words = line.split()
         if words and words[0] == "optran" and len(words) == 7:
-            words[3] = "0"
+            # source stepping stays on: at ff_hot it converges at once, where the transient takes minutes
             words[5] = f"{SEED_TRANSIENT_S:g}"
             return " ".join(words) + "\n"
     return ""

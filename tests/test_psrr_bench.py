@@ -56,7 +56,7 @@ def test_nodesets_leave_out_trim_nodes_and_device_nodes():
 def test_first_run_shortens_the_configured_transient(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\noptran 1 0 1 300n 300u 20u\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    assert psrr_bench.seed_optran() == "optran 1 0 0 300n 0.00015 20u\n"
+    assert psrr_bench.seed_optran() == "optran 1 0 1 300n 0.00015 20u\n"
 
 
 def test_first_run_keeps_a_configuration_without_optran(tmp_path, monkeypatch):
