@@ -321,7 +321,7 @@ A later reading of the work orders that follow added cases 19 to 22.
        amplifier bias follow VDD, and on mismatch samples the mirror's gds mismatch and the amplifier
        offsets turn that into a supply dependence of Vref.
      - serious
-     - MPB is 13 um long, which gives the mirror 91 mV over VDSsat at ss_cold, 1.0 V. Self-cascoded
+     - MPB is 11 um long, which gives the mirror 69 mV over VDSsat at ss_cold, 1.0 V. Self-cascoded
        sinks fixed the dependence but opened a start-up state and were taken out (Design failures,
        Bias currents followed the supply on mismatch samples).
      - ``psrr_dc_mismatch`` on 10 samples at tt, ss_cold and ff_hot
@@ -338,5 +338,7 @@ A later reading of the work orders that follow added cases 19 to 22.
      - psrr_dc_mismatch at three corners adds 60 runs of the psrr bench to a CI that already took
        202 CPU minutes.
      - serious
-     - See the CPU table in the README.
+     - The psrr bench solves one transient operating point a run and the code sets by Newton from
+       its nodesets. The CI still takes more than its 30 minutes and 200 CPU minutes, listed in
+       ``signoff/pending`` (ci_time) with the figures of the README's CPU table.
      - the CI time of each landing

@@ -294,9 +294,10 @@ order 1 (maxord=1) left 12 retries, all at 85 C, and took three times as long.
 Fix. Every transient of the trim bench powers up from zero at the codes it is asked for, with no
 nodesets, and keeps the trtol of the configuration. The dc sweeps after the trim, which are never
 resumed, still start from nodesets of the settled part. A step that stalls is still run once more as
-a power-up at the new codes with half the step. The model bench reads the whole circuit at a single
-code pair and keeps trtol=7, so none of its figures changed. The trim bench on the same 16 samples
-gave these retries, and no sample failed in any of the runs.
+a power-up at the new codes with half the step. The model bench, which reads the whole circuit at a
+single code pair, kept trtol=7 at first and then stalled at tt and ss_cold on the core with the trim
+gate rail (the ``.ci/run`` of 1cac472), so it keeps the trtol of the configuration as well. The
+trim bench on the same 16 samples gave these retries, and no sample failed in any of the runs.
 
 .. list-table::
    :header-rows: 1
@@ -449,11 +450,14 @@ NBIAS) made vcp follow VDD by 0.99 and gave 67.0 to 78.3 dB on the ten samples a
 them the ``psrr`` bench at ss_cold, 1.0 V found three of the ten samples in a state with the
 injector on and the core at a third of its current (6 to 9 dB), and a 1 ms supply ramp at ss_cold
 reached that state on samples the 10 us ramp of the start-up bench does not. They were taken out
-again. The mirror instead takes more VDS from a longer MPB (13 um): 91 mV over VDSsat at ss_cold,
-1.0 V and 121 mV at ff_hot at the nominal codes, where 16 um would crush MPC3 at SLOPE 15, MAG 31,
-ff_hot, 1.0 V. The worst sample at ss_cold then gives 65.5 dB, and the thinnest case is ff_hot,
-1.0 V, sample 10, at 59.9 dB on the schematic, whose offsets follow the amplifiers' bias through
-MP4 (``signoff sim`` at ff_hot on the schematic).
+again. The mirror instead takes more VDS from a longer MPB: 11 um, which leaves it 69 mV over
+VDSsat at ss_cold, 1.0 V and 92 mV at ff_hot at the nominal codes, against 55 and 70 mV with 10 um.
+At 13 um the worst sample at ss_cold rose from 61.3 to 65.5 dB in copies of the deck, but loop 2 lost
+its headroom at SLOPE 15, MAG 31 at the crossing of ss with 85 C and 1.0 V, which then gave 57.4 dB
+(``signoff sim`` of the ``psrr`` bench at the ss_hot crossing); 11 um gives 71.5 dB there and 63.2 dB
+on that sample at ss_cold. The thinnest case is ff_hot, 1.0 V, sample 10, whose offsets follow the
+amplifiers' bias through MP4: 60.6 to 60.9 dB in copies of the deck for MPB from 10 to 13 um. The
+results of the whole bench are in the README.
 
 Two settled operating points in the psrr bench
 ----------------------------------------------

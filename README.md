@@ -47,80 +47,94 @@ VDD while it injects.
 
 ## Results
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Verdict of the run |
-|---|---|---|---|---|---|---|
-| vref_typical | ≥ 441, ≤ 459 | mV | 448.1 | - | - | met |
-| trim_reach | ≥ 4.5 | mV | 67.37 | 34.82 | 54.97 | met |
-| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.5 to 452.4 | 447.3 to 452.7 | 447.8 to 452.3 | met |
-| tc_trimmed | ≤ 150 | ppm/C | 35.79 to 72.85 | 39.5 to 60.44 | 23.97 to 53.06 | met |
-| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 35.79 to 72.85 | 39.5 to 60.44 | 23.97 to 53.06 | met (stretch) |
-| psrr_dc | ≥ 55 | dB | 72.29 to 98.35 | 65.63 to 90.28 | 56.39 to 80.61 | met |
-| psrr_dc_mismatch | ≥ 55 | dB | 63.07 to 110 | - | - | met |
-| psrr_100k_stretch ¹ | ≥ 20 | dB | 11.72 to 13.16 | 13.86 to 20.81 | 9.866 to 11.35 | missed (stretch) |
-| supply_current | ≤ 20 | uA | 11.51 | - | - | met |
-| pm_core_loop | ≥ 50 | deg | 71.62 to 81.58 | 63.46 to 74.93 | 73.85 to 85.95 | met |
-| pm_cascode_loop | ≥ 50 | deg | 76.21 to 78.4 | 82.68 to 85.37 | 71.25 to 73.74 | met |
-| startup | ≤ 100 | us | 39.26 to 50.73 | 49.23 to 80.71 | 29.68 to 40.21 | met |
-| model_agreement | ≤ 2 | mV | 0.0946 | 0.02835 | 0.2227 | met |
-| start_released | ≥ 1 |  | 1 | 1 | 1 | met |
-| start_op_released | ≥ 1 |  | 1 | 1 | 1 | met |
-| start_op_error | ≤ 1 | % | 0.02923 to 0.07259 | 0.03549 to 0.08039 | 0.02433 to 0.06653 | met |
-| core_conducts_whole | ≥ 0.535 | uA | 0.9843 | 1.076 | 0.9154 | met |
-| core_conducts_psrr | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8278 to 0.9985 | met |
-| core_conducts_loops | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8278 to 0.9985 | met |
-| core_conducts_trim | ≥ 0.535 | uA | 0.9499 to 1.011 | 1.041 to 1.103 | 0.875 to 0.9308 | met |
-| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 4.312 | 0 to 0.003 | met |
-| step_cascode_ring | ≤ 18 | % | 4.701 to 7.236 | 7.174 to 10.04 | 3.807 to 6.287 | met |
-| step_core_settle | ≤ 10 | us | 1.07 to 1.53 | 0.81 to 0.99 | 1.31 to 2.13 | met |
-| step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.31 | 0.13 to 0.15 | met |
-| core_conducts_steps | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8279 to 0.9985 | met |
-| core_dvgs | ≥ 89.6, ≤ 102.4 | mV | 95.83 | 94.34 | 97.51 | met |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst margin | Verdict of the run |
+|---|---|---|---|---|---|---|---|
+| vref_typical | ≥ 441, ≤ 459 | mV | 448.1 | - | - | 7.122 | met |
+| trim_reach | ≥ 4.5 | mV | 67.38 | 34.85 | 55.13 | 30.35 | met |
+| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.7 to 452.7 | 447.4 to 452.6 | 447.6 to 452.3 | 1.757 | met |
+| tc_trimmed | ≤ 150 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 75.75 | met |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 5.749 | met (stretch) |
+| psrr_dc ² | ≥ 55 | dB | 77.66 to 87.6 | 71.53 to 89.29 | 68.07 to 74.6 | 13.07 | met |
+| psrr_dc_mismatch ² | ≥ 55 | dB | 61.67 to 102.5 | 59.62 to 112.2 | 60.64 to 81.89 | 4.619 | met |
+| psrr_100k_stretch ¹ | ≥ 20 | dB | 12.36 to 14.81 | 14.35 to 20.14 | 10.45 to 12.46 | -9.552 | missed (stretch) |
+| supply_current | ≤ 20 | uA | 11.62 | - | - | 8.38 | met |
+| pm_core_loop | ≥ 50 | deg | 69.64 to 80.64 | 61.79 to 73.8 | 71.94 to 84.83 | 11.79 | met |
+| pm_cascode_loop | ≥ 50 | deg | 76.16 to 78.37 | 82.61 to 85.32 | 71.2 to 74.51 | 21.2 | met |
+| startup | ≤ 100 | us | 40.11 to 69.58 | 49.66 to 79.94 | 31.35 to 58.48 | 20.06 | met |
+| model_agreement | ≤ 2 | mV | 0.0944 | 0.02768 | 0.2153 | 1.785 | met |
+| start_released | ≥ 1 |  | 1 | 1 | 1 | 0 | met |
+| start_op_released | ≥ 1 |  | 1 | 1 | 1 | 0 | met |
+| start_op_error | ≤ 1 | % | 0.02882 to 0.07145 | 0.03611 to 0.08484 | 0.02116 to 0.06748 | 0.9152 | met |
+| core_conducts_whole | ≥ 0.535 | uA | 0.9844 | 1.076 | 0.9163 | 0.3813 | met |
+| core_conducts_psrr | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9987 | 0.2938 | met |
+| core_conducts_loops | ≥ 0.535 | uA | 0.9218 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9986 | 0.2938 | met |
+| core_conducts_trim | ≥ 0.535 | uA | 0.9443 to 1.015 | 1.028 to 1.103 | 0.8661 to 0.9313 | 0.3311 | met |
+| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 5.6 | 0.001 to 0.003 | 12.4 | met |
+| step_cascode_ring | ≤ 18 | % | 4.702 to 7.315 | 7.032 to 10.13 | 3.797 to 6.363 | 7.866 | met |
+| step_core_settle | ≤ 10 | us | 1.07 to 1.53 | 0.81 to 0.99 | 1.31 to 2.15 | 7.85 | met |
+| step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.33 | 0.13 to 0.15 | 9.67 | met |
+| core_conducts_steps | ≥ 0.535 | uA | 0.9218 to 1.043 | 1.032 to 1.117 | 0.8289 to 0.9987 | 0.2939 | met |
+| core_dvgs | ≥ 89.6, ≤ 102.4 | mV | - | - | - | - | not run in that CI |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
-samples of each corner; psrr_dc_mismatch runs on 10 samples at tt. ¹ A stretch row, printed but
-gating nothing. A dash is a corner the row does not name. Every figure comes from the `.ci/run` of
-commit f4f4f53 on a clean clone on 2026-12-25 (`signoff run signoff/vref.toml`, SIGNOFF PASS, and
-`signoff run signoff/vref_core.toml`, SIGNOFF PASS). model_agreement compares the Verilog-A model
-with the transistors; every other row comes from transistor netlists. In every run vref_core was
+samples of each corner; psrr_dc_mismatch runs on 10 samples at each of tt, ss_cold and ff_hot. The
+worst margin is the worst figure's distance from its limit, in the row's unit. ¹ A stretch row,
+printed but gating nothing. ² The design's own target for the DC rejection is 60 dB, 5 dB over the
+specification's 55 dB. psrr_dc keeps 8.1 dB over that target. psrr_dc_mismatch keeps it at tt and
+ff_hot (61.7 and 60.6 dB at worst) and misses it by 0.4 dB at ss_cold, 1.0 V, sample 10 (59.6 dB).
+A dash is a corner the row does not name. Every figure comes from the `.ci/run` of commit b3753f4
+on a clean clone on 2026-12-26. Its `signoff run signoff/vref.toml` passed every row (23 of 23),
+but ended SIGNOFF FAIL, because the planted fault that reverses the MAG bus in vref_top no longer
+applied once vref_core had its VTRIM port, and `make check` stopped there, so the core's own
+configuration (DRC, LVS, extraction and core_dvgs) did not run in it. The patch is refreshed since;
+`signoff run signoff/vref.toml --only faults` and `signoff run signoff/vref_core.toml` were run on
+it afterwards, not a whole `.ci/run` (see Status). model_agreement compares the Verilog-A model with
+the transistors; every other row comes from transistor netlists. In every run vref_core was
 simulated from its extraction and vref_ota_p, vref_ota_n, vref_start and vref_cap from their
-schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic;
-core_dvgs is the row of the core's own configuration, on the extracted core alone.
+schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic.
 
 ### CPU time of the benches
 
 | Bench | Runs | CPU minutes | Longest run (min) | Rows |
 |---|---|---|---|---|
-| psrr | 39 | 66.7 | 2.5 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
-| trim | 120 | 65.3 | 1.1 | vref_trimmed, tc_trimmed, core_conducts_trim |
-| steps | 9 | 28.9 | 4.1 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
-| startup | 6 | 19.5 | 4.3 | startup, start_released, start_op_released, start_op_error |
-| loops | 9 | 13.7 | 2.6 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
-| whole | 3 | 5.9 | 2.4 | vref_typical, trim_reach, core_conducts_whole |
-| model | 3 | 1.5 | 0.5 | model_agreement |
+| trim | 120 | 122.6 | 1.4 | vref_trimmed, tc_trimmed, core_conducts_trim |
+| psrr | 117 | 143.5 | 23.1 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
+| steps | 9 | 30.1 | 4.6 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
+| startup | 6 | 20.5 | 5.2 | startup, start_released, start_op_released, start_op_error |
+| loops | 9 | 16.0 | 2.8 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
+| whole | 3 | 6.9 | 2.5 | vref_typical, trim_reach, core_conducts_whole |
+| model | 3 | 1.9 | 0.6 | model_agreement |
 | supply | 1 | 0.6 | 0.6 | supply_current |
 
-The minutes are the wall time of each run of the same `.ci/run`, added up, 202 CPU minutes in all.
-The whole `.ci/run` took 28.2 minutes on 8 cores, of which the runs of signoff/vref.toml spanned
-26.1 minutes and its two planted faults 1.4 minutes; the core's own configuration (DRC, LVS,
-extraction, core_dvgs and its fault) took under a minute. One run of the shunt record (the psrr
-bench without the node shunt at ss_cold, 1.3 V) ran beside it on one core. The loops bench takes one
-S-parameter analysis a code set, so each code set solves a single transient operating point at
--40 C, where it took five before. The psrr bench (tb/psrr_bench.py) solves a transient operating point
-once, at the nominal codes, and then runs tb/psrr.spice with a nodeset on every node of it but the
-trim nodes, so that each code set converges by Newton in about a dozen iterations.
+The minutes are the wall time of each run of the same `.ci/run`, added up, 342 CPU minutes in
+all, against the project's budget of 200. The whole `.ci/run` took 48.7 minutes on 8 cores (340 CPU minutes of user time), against
+the 30 minutes it should keep, so both are over. Every run shared the 8 cores with seven others, and
+a run of the psrr bench that takes about 18 CPU seconds alone took 35 to 60 s there. One run
+(ff_hot, 1.2 V, sample 7) took 23 minutes: source stepping failed there and its transient
+operating point at ff_hot crawled, as the first run of every ff_hot point did before source stepping
+was kept (Design failures, Two settled operating points in the psrr bench). The trim bench
+grew most: its transients now run at the configuration's trtol and power up at their own codes (see
+Design failures, Trim bench stalls on the extracted core), which cured its stalls. The psrr bench
+(tb/psrr_bench.py) solves a transient operating point once, at the nominal codes, and then runs
+tb/psrr.spice with a nodeset on every node of it but the trim nodes, so that each code set converges
+by Newton in about a dozen iterations. The loops bench takes one S-parameter analysis a code set.
 
 ## Status
 
 Every row of the specification is built and run at tt, ss_cold and ff_hot, the trim rows on 40
-mismatch samples a corner and the DC rejection on 10 samples at tt, with vref_core simulated from
-its extraction. Every binding row is met, and both configurations end SIGNOFF PASS in the run named
-above. The stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the
-rejection at 100 kHz (20 dB) is not, at 9.9 to 20.8 dB: the output pole of R3 with the 15 pF filter
-and the loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3, and more would take a
-larger filter or more loop-1 bandwidth, against a start-up at ss_cold, -40 C that already takes
-89.0 us of the 100 us on the worst mismatch sample. That row is the one entry of `signoff/pending`. doc/failures.rst keeps the design failures met
-so far with their causes and fixes, and doc/design_review.rst the review cases with the runs that
-cover them. doc/datasheet.rst is the reference manual of the macro.
+mismatch samples a corner and the DC rejection on 10 samples at each of the three corners, with
+vref_core simulated from its extraction. In the `.ci/run` of b3753f4 every row was met, 23 of 23,
+but the run ended SIGNOFF FAIL on a planted fault whose patch no longer applied, as described under
+Results. That patch is refreshed; the faults check and the core's configuration were then run on
+their own, and no whole `.ci/run` has been made since, so the state is not signed off. The DC
+rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB). The
+stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the rejection at
+100 kHz (20 dB) is not, at 10.4 to 20.1 dB: the output pole of R3 with the 15 pF filter and the
+loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3. `signoff/pending` lists that
+row and the CI time, which is over its budget (see the CPU table). doc/failures.rst keeps the design
+failures met so far with their causes and fixes, and doc/design_review.rst the review cases with the
+runs that cover them. doc/datasheet.rst is the reference manual of the macro; its tables and plots
+still come from the `.ci/run` of f4f4f53, before the trim gate rail, and were not made again.
 
 The core is drawn by layout/vref_core.py from the sizes and string makeups in
 cells/vref_core_gen.py, so a resize redraws it. Its configuration, signoff/vref_core.toml, holds the
@@ -140,11 +154,14 @@ Every bench runs with `rshunt=1e11` (a 100 GOhm shunt on each node) and a 300 us
 operating point that ramps the supplies over its first 20 us, because no DC operating point
 converges at -40 C without them. doc/shunt.rst gives the shunt's effect at ss_cold and ff_hot.
 
-Records too long for CI are make targets whose results are written to doc/, each from the final
-netlists with the extracted core: `make crossings` (doc/crossings.rst, every row met at the four
-crossings), `make startup-samples` (doc/startup_samples.rst, 40 of 40 samples settle at both
-temperature ends, within 89.0 us at -40 C), `make shunt` (doc/shunt.rst), `make code-map`
-(doc/code_map.rst) and `make trim-population` (doc/trim_population.rst).
+Records too long for CI are make targets whose results are written to doc/: `make crossings`
+(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst, 40 of 40 samples settle at
+both temperature ends, within 79.7 us at -40 C), `make shunt` (doc/shunt.rst), `make code-map`
+(doc/code_map.rst) and `make trim-population` (doc/trim_population.rst). Only the start-up record
+was made again after the trim gate rail, the 2 um sense switches and the stronger injector went in,
+on netlists whose MPB was 13 um long instead of the final 11 um; the others still hold the runs of
+the circuit before them, as their dates say, and were not run on the current netlists. The psrr
+bench alone was run at the four crossings on the current netlists (see Status).
 
 ## Sign-off
 
