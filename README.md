@@ -74,7 +74,7 @@ VDD while it injects.
 | step_core_settle | ≤ 10 | us | 1.07 to 1.53 | 0.81 to 0.99 | 1.31 to 2.15 | 7.85 | met |
 | step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.33 | 0.13 to 0.15 | 9.67 | met |
 | core_conducts_steps | ≥ 0.535 | uA | 0.9218 to 1.043 | 1.032 to 1.117 | 0.8289 to 0.9987 | 0.2939 | met |
-| core_dvgs | ≥ 89.6, ≤ 102.4 | mV | - | - | - | - | not run in that CI |
+| core_dvgs ³ | ≥ 89.6, ≤ 102.4 | mV | 94.34 to 97.61 over the three corners | | | 4.74 | met |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
 samples of each corner; psrr_dc_mismatch runs on 10 samples at each of tt, ss_cold and ff_hot. The
@@ -82,13 +82,17 @@ worst margin is the worst figure's distance from its limit, in the row's unit. �
 printed but gating nothing. ² The design's own target for the DC rejection is 60 dB, 5 dB over the
 specification's 55 dB. psrr_dc keeps 8.1 dB over that target. psrr_dc_mismatch keeps it at tt and
 ff_hot (61.7 and 60.6 dB at worst) and misses it by 0.4 dB at ss_cold, 1.0 V, sample 10 (59.6 dB).
-A dash is a corner the row does not name. Every figure comes from the `.ci/run` of commit b3753f4
+³ From `signoff run signoff/vref_core.toml` on the netlists of b3753f4, run on its own after the CI,
+which gives the range over the three corners. A dash is a corner the row does not name. Every other
+figure comes from the `.ci/run` of commit b3753f4
 on a clean clone on 2026-12-26. Its `signoff run signoff/vref.toml` passed every row (23 of 23),
 but ended SIGNOFF FAIL, because the planted fault that reverses the MAG bus in vref_top no longer
 applied once vref_core had its VTRIM port, and `make check` stopped there, so the core's own
-configuration (DRC, LVS, extraction and core_dvgs) did not run in it. The patch is refreshed since;
-`signoff run signoff/vref.toml --only faults` and `signoff run signoff/vref_core.toml` were run on
-it afterwards, not a whole `.ci/run` (see Status). model_agreement compares the Verilog-A model with
+configuration (DRC, LVS, extraction and core_dvgs) did not run in it. The patch is refreshed since
+and applies to vref_top again (checked with `patch`); the faults check itself, which runs the whole
+specification once more, was not run to its end. `signoff run signoff/vref_core.toml` on the same
+netlists ended SIGNOFF PASS: 545 devices and 20 ports match, no DRC error, 36,145 um2, core_dvgs
+94.34 to 97.61 mV. model_agreement compares the Verilog-A model with
 the transistors; every other row comes from transistor netlists. In every run vref_core was
 simulated from its extraction and vref_ota_p, vref_ota_n, vref_start and vref_cap from their
 schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic.
@@ -125,8 +129,8 @@ Every row of the specification is built and run at tt, ss_cold and ff_hot, the t
 mismatch samples a corner and the DC rejection on 10 samples at each of the three corners, with
 vref_core simulated from its extraction. In the `.ci/run` of b3753f4 every row was met, 23 of 23,
 but the run ended SIGNOFF FAIL on a planted fault whose patch no longer applied, as described under
-Results. That patch is refreshed; the faults check and the core's configuration were then run on
-their own, and no whole `.ci/run` has been made since, so the state is not signed off. The DC
+Results. That patch is refreshed and the core's configuration was then run on its own; no whole
+`.ci/run` has been made since, so the state is not signed off. The DC
 rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB). The
 stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the rejection at
 100 kHz (20 dB) is not, at 10.4 to 20.1 dB: the output pole of R3 with the 15 pF filter and the
