@@ -131,7 +131,11 @@ vref_core simulated from its extraction. In the `.ci/run` of b3753f4 every row w
 but the run ended SIGNOFF FAIL on a planted fault whose patch no longer applied, as described under
 Results. That patch is refreshed and the core's configuration was then run on its own; no whole
 `.ci/run` has been made since, so the state is not signed off. The DC
-rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB). The
+rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB). At the
+four crossings of tb/crossings.toml the psrr bench alone, on the nominal part at 1.0, 1.2 and 1.3 V
+and every code set, gives 72.9 to 85.0 dB (ss_hot), 78.0 to 88.0 dB (ff_cold), 66.9 to 87.3 dB
+(ss_cold_bcs) and 66.2 to 72.8 dB (ff_hot_wcs) (`signoff sim tb/crossings.toml psrr --corner NAME
+--samples 0` on the netlists of b3753f4, 2026-12-26). The
 stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the rejection at
 100 kHz (20 dB) is not, at 10.4 to 20.1 dB: the output pole of R3 with the 15 pF filter and the
 loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3. `signoff/pending` lists that
