@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from trim_bench import BenchError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tb/psrr.spice"
@@ -29,16 +30,6 @@ op
 write seed.raw
 .endc"""
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def split(text):

@@ -249,14 +249,19 @@ def strip(start, end):
     return [("Activ", (start, 0.5, end, 1.5))]
 
 
-def test_strip_with_far_end_beyond_reach(tmp_path):
-    found = latchup(tmp_path, TIE + strip(5, 45))
+def assert_far_end(found):
+    """one finding, the part of a 5 to 45 um strip beyond 20 um of the tie"""
     assert len(found) == 1
     box = found[0].box
     assert box.left == pytest.approx(20.0, abs=0.002)
     assert box.right == pytest.approx(45.0)
     assert (box.bottom, box.top) == pytest.approx((0.5, 1.5))
     assert found[0].area == pytest.approx(25.0, abs=0.01)
+
+
+def test_strip_with_far_end_beyond_reach(tmp_path):
+    found = latchup(tmp_path, TIE + strip(5, 45))
+    assert_far_end(found)
 
 
 def test_strip_within_reach(tmp_path):
@@ -309,12 +314,7 @@ def pplus(start, end, y=0.0):
 
 def test_pplus_with_far_end_beyond_reach(tmp_path):
     found = well_latchup(tmp_path, WELL + WELL_TIE + pplus(5, 45))
-    assert len(found) == 1
-    box = found[0].box
-    assert box.left == pytest.approx(20.0, abs=0.002)
-    assert box.right == pytest.approx(45.0)
-    assert (box.bottom, box.top) == pytest.approx((0.5, 1.5))
-    assert found[0].area == pytest.approx(25.0, abs=0.01)
+    assert_far_end(found)
     assert (found[0].well.left, found[0].well.right) == pytest.approx((-3.0, 50.0))
 
 
