@@ -7,7 +7,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 import psrr_bench
 
-CASES = Path(__file__).resolve().parent / "cases"
+# an ascii operating point as ngspice writes it, cut to a few vectors
+SEED = """Title: seed
+Date: Sat Dec 26 05:05:40  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+	0	v(supply_dc)	voltage
+	1	i(bcore_ua)	current
+	2	v(mag4)	voltage
+	3	v(xdut.xcore.mag4_b)	voltage
+	4	v(xdut.pg)	voltage
+	5	v(n.xdut.xstart.xmin.nsg13_lv_nmos#gp)	voltage
+Values:
+ 0	1.000000000000000e+00
+	-1.083236605968536e-11
+	7.637706467301553e-09
+	9.939714577444425e-01
+	5.113912256899432e-01
+	9.587479684329812e-03
+
+"""
+
+
+@pytest.fixture
+def seed(tmp_path):
+    path = tmp_path / "seed.raw"
+    path.write_text(SEED)
+    return path
 
 
 # the deck and its runs
@@ -33,21 +62,21 @@ def test_includes_are_taken_from_the_root():
 
 # the operating point of the first run
 
-def test_raw_voltages_are_read_in_full():
-    voltages = psrr_bench.operating_point(CASES / "psrr_seed.raw")
+def test_raw_voltages_are_read_in_full(seed):
+    voltages = psrr_bench.operating_point(seed)
     assert voltages["xdut.pg"] == 5.113912256899432e-01
     assert "bcore_ua" not in voltages and len(voltages) == 5
 
 
 def test_short_raw_is_refused(tmp_path):
-    raw = tmp_path / "seed.raw"
-    raw.write_text((CASES / "psrr_seed.raw").read_text().rsplit("\t", 1)[0] + "\n")
+    raw = tmp_path / "short.raw"
+    raw.write_text(SEED.rsplit("\t", 1)[0] + "\n")
     with pytest.raises(psrr_bench.BenchError):
         psrr_bench.operating_point(raw)
 
 
-def test_nodesets_leave_out_trim_nodes_and_device_nodes():
-    held = psrr_bench.nodesets(psrr_bench.operating_point(CASES / "psrr_seed.raw"))
+def test_nodesets_leave_out_trim_nodes_and_device_nodes(seed):
+    held = psrr_bench.nodesets(psrr_bench.operating_point(seed))
     assert held == [".nodeset v(supply_dc)=1", ".nodeset v(xdut.pg)=0.511391225689943"]
 
 
