@@ -213,6 +213,8 @@ def transistor_points():
         writer.writerows(rows)
     for point in tester.retries:
         print(f"code_points: {point} converged on the second attempt", file=sys.stderr)
+    for point in tester.fallbacks:
+        print(f"code_points: Newton failed, settled in a transient instead: {point}", file=sys.stderr)
     print(f"code_points: {tester.summary()}", file=sys.stderr)
     return 1 if failed else 0
 

@@ -16,20 +16,31 @@ TRIM_NODE = re.compile(r"(slope|mag)\d")
 # lines of ngspice's that void a run
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
-# The first run solves with KLU, in about half the time, and ends its transient operating point here,
-# where the configuration's runs take 300 us. Every operating point of the second run comes from Newton,
-# so the first needs only to be past the start-up, which the startup bench shows within 89 us on every
-# mismatch sample at ss_cold, -40 C. Source stepping is left out of it, because with KLU it failed at
-# tt, ss_cold and ff_hot alike, after about 10 s at tt. Where KLU fails, the first run is made again
-# exactly as configured.
-SEED_TRANSIENT_S = 150e-6
+# The first run powers the part up in a transient from zero, with the supply ramped over ramp_time by
+# the fixture, and keeps its last point. Every operating point of the second run comes from Newton, so
+# the first needs only to be past the start-up, which the startup bench shows within 80 us on every
+# mismatch sample at ss_cold, -40 C. At ss_cold, 1.0 V, sample 1 this took 20 s where the configured
+# transient operating point with KLU took 38 s, and the second run's figures agreed within 0.03 dB
+# away from the rejection's null. KLU is not used: on the same point its ac solution read the DC
+# rejection 1.3 dB above a central difference of two operating points 10 mV apart, where the default
+# solver read it 0.3 dB above. Where the transient fails, the first run is made again as configured.
+SEED_STEP_S = 2.5e-6
+SEED_STOP_S = 100e-6
+SEED_KEPT_S = 3e-6
 
-SEED_CONTROL = """.control
-{optran}set filetype=ascii
+SEED_TRANSIENT = f""".control
+set filetype=ascii
+tran {SEED_STEP_S:g} {SEED_STOP_S:g} {SEED_STOP_S - SEED_KEPT_S:g} {SEED_STEP_S:g} uic
+write seed.raw
+.endc"""
+
+SEED_CONFIGURED = """.control
+set filetype=ascii
 op
 write seed.raw
 .endc"""
 
+RAMP = re.compile(r"(?i)^\s*\.param\s+ramp_on\s*=")
 
 
 def split(text):
@@ -70,41 +81,42 @@ def simulate(deck, show=True):
     return passed
 
 
-def seed_optran():
-    """The configuration's optran command with the final time of the first run."""
-    spiceinit = Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit"
-    for line in spiceinit.read_text().splitlines():
-        words = line.split()
-        if words and words[0] == "optran" and len(words) == 7:
-            # source stepping stays on: at ff_hot it converges at once, where the transient takes minutes
-            words[5] = f"{SEED_TRANSIENT_S:g}"
-            return " ".join(words) + "\n"
-    return ""
+def ramped(circuit):
+    """The circuit lines with the fixture's supply ramp switched on."""
+    lines = [".param ramp_on = 1" if RAMP.match(line) else line for line in circuit]
+    if lines == list(circuit):
+        raise BenchError(f"{DECK.name} sets no ramp_on for the fixture's supply ramp")
+    return lines
 
 
 def seed_point(folder, title, circuit):
-    """The operating point at the deck's own codes."""
+    """The node voltages at the deck's own codes, from which Newton solves every code set."""
     seed = folder / "seed.raw"
-    attempts = (("psrr_seed_klu", [".option klu"], seed_optran(), False), ("psrr_seed", [], "", True))
-    for name, extra, optran, last in attempts:
+    attempts = (("psrr_seed", ramped(circuit), SEED_TRANSIENT, False),
+                ("psrr_seed_configured", circuit, SEED_CONFIGURED, True))
+    for name, lines, control, last in attempts:
         seed.unlink(missing_ok=True)
-        deck = compose(folder / f"{name}.spice", title, circuit, SEED_CONTROL.format(optran=optran), extra)
+        deck = compose(folder / f"{name}.spice", title, lines, control)
         if simulate(deck, show=last) and seed.is_file():
             return operating_point(seed)
         if not last:
-            print(f"psrr bench: no operating point with KLU, see {name}.log; solved again as configured",
+            print(f"psrr bench: the power-up transient failed, see {name}.log; solved again as configured",
                   file=sys.stderr, flush=True)
     raise BenchError(f"no operating point at the codes of {DECK.name}")
 
 
 def operating_point(path):
-    """The node voltages of an ascii raw file of one point."""
+    """The node voltages at the last point of an ascii raw file."""
     text = path.read_text()
     header, _, values = text.partition("\nValues:\n")
     names = re.findall(r"(?m)^\t\d+\t(\S+)\t", header)
-    numbers = [float(word) for word in values.split()[1:]]
-    if not names or len(numbers) != len(names):
-        raise BenchError(f"{path} holds {len(numbers)} values of {len(names)} vectors")
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", header)
+    words = values.split()
+    # each point is its index, then one value a vector
+    if not names or not points or int(points[1]) < 1 or len(words) != int(points[1]) * (len(names) + 1):
+        raise BenchError(f"{path} holds {len(words)} words, not {points[1] if points else 'a count of'} points "
+                         f"of {len(names)} vectors")
+    numbers = [float(word) for word in words[-len(names):]]
     return {name[2:-1]: value for name, value in zip(names, numbers) if name.startswith("v(") and name.endswith(")")}
 
 

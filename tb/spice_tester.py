@@ -22,6 +22,9 @@ HARMLESS = re.compile(r"transient op finished successfully|gmin stepping complet
 STEPPING = re.compile(HARMLESS.pattern + r"|gmin stepping failed|source stepping failed|singular matrix|pivot for step", re.IGNORECASE)
 HALTED = re.compile(r"condition met", re.IGNORECASE)
 
+# the trim pins and the core's copies of them, by the last part of their names
+TRIM_NODE = re.compile(r"(slope|mag)\d")
+
 # the end time given to every transient, far beyond any run, whose windows are ended by stop conditions
 RUN_LIMIT_S = 1.0
 
@@ -162,7 +165,8 @@ class Ngspice:
         self.sweep_points = 0
         self.transient_ops = 0
         self.windows = 0
-        self.seconds = {"loads": 0.0, "windows": 0.0, "sweeps": 0.0}
+        self.seconds = {"loads": 0.0, "windows": 0.0, "readings": 0.0, "sweeps": 0.0}
+        self.readings = 0
 
         def send_char(text, ident, user):
             self.lines.append(text.decode(errors="replace"))
@@ -242,6 +246,27 @@ class Ngspice:
         values = {node: self.vectors(node, count) for node in nodes}
         self.command(f"destroy {after}")
         return values
+
+    def final(self, command, scale=None):
+        """Every node voltage at the last point of an operating point or a dc sweep, and the sweep's last value."""
+        before = self.plot()
+        start = time.monotonic()
+        try:
+            output = self.command(command, allow=STEPPING)
+        finally:
+            self.seconds["readings"] += time.monotonic() - start
+        self.stepped(command, output)
+        after = self.plot()
+        if after == before or not after.startswith(("op", "dc")):
+            raise SimulationError(f"ngspice '{command}' produced no result")
+        names = self.names()
+        state = {name: self.tail(name, 0)[-1] for name in names if "#" not in name and not name.endswith("-sweep")}
+        last = self.tail(scale, 0)[-1] if scale else None
+        self.command(f"destroy {after}")
+        if not state:
+            raise SimulationError(f"ngspice '{command}' left no node voltages")
+        self.readings += 1
+        return state, last
 
     def run_until(self, command, stop_s):
         """Start or resume a transient and halt it at the first time point past stop_s."""
@@ -455,6 +480,14 @@ class SpiceTester:
     reading to the next. A reading is the mean VREF over a window, once it agrees with the window before.
     The dc sweeps after the trim run in a further copy of the deck whose nodesets are the settled transient
     state at their first point, so that Newton converges there directly.
+
+    Only the first reading is settled in the transient. Every later one is the operating point of the dc
+    copy of the deck at the new codes and supply, by Newton from nodesets at a settled state, and a dc sweep
+    of temp carries it to another temperature. That is the value the windows settle to, without simulating
+    the settling: the trim bench's transients spent about 80 s a part on it at ss_cold, most of it in the
+    first window after each code step, where the power-up itself took 15 to 24 s. The settling after a
+    code step is the steps bench's. A reading that Newton cannot reach, or that the check refuses, is
+    settled in the transient instead and listed in fallbacks.
     """
 
     def __init__(self, deck, design=DESIGN, spice=None):
@@ -467,6 +500,7 @@ class SpiceTester:
         self.dc = None
         self.dc_seed = None
         self.retries = []
+        self.fallbacks = []
 
     def simulator(self):
         index = len(self.transients) + (self.dc is not None)
@@ -475,13 +509,21 @@ class SpiceTester:
         return self.simulators[index]
 
     def seeded_deck(self, label, state):
-        """A copy of the deck with a nodeset on every node."""
+        """A copy of the deck with a nodeset on every node but the trim pins and the core's copies of them.
+
+        Those follow the codes. With a nodeset there, Newton held the switches at the seed's codes and failed
+        at every other code pair, and each reading then took a transient operating point of 40 to 55 s.
+        The copy solves with KLU: at ss_cold an iteration of its operating points loaded in 21 ms against
+        85 ms with the default solver, to the same VREF within 1 nV. The transients keep the default solver,
+        since with KLU the psrr bench's power-up took three times the iterations.
+        """
         lines = self.deck.read_text().rstrip().splitlines()
         if not lines or lines[-1].strip().lower() != ".end":
             raise SimulationError(f"{self.deck} does not end with .end")
-        nodesets = [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(state.items())]
+        nodesets = [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(state.items())
+                    if not TRIM_NODE.match(node.rsplit(".", 1)[-1])]
         deck = self.deck.with_name(f"{self.deck.stem}_{label}{self.deck.suffix}")
-        deck.write_text("\n".join(lines[:-1] + nodesets + [".end"]) + "\n")
+        deck.write_text("\n".join(lines[:-1] + nodesets + [".option klu", ".end"]) + "\n")
         return deck
 
     def transient(self, temp_c, vdd, slope, mag):
@@ -549,23 +591,71 @@ class SpiceTester:
                                       f"more than {self.design.loop_error_limit_mv:g} mV, the loop is out of regulation")
 
     def read(self, temp_c, vdd, slope, mag):
+        """VREF in mV at a temperature, supply and code pair."""
         where = f"the reading at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
-        return self.settle_at(temp_c, vdd, slope, mag, where)[1]
+        if self.dc is None:
+            # the first reading powers the part up and settles, and its state seeds the dc copy
+            circuit, value_mv = self.settle_at(temp_c, vdd, slope, mag, where)
+            self.seed_from(circuit.state(), temp_c, slope, mag)
+            return value_mv
+        return self.solve(temp_c, vdd, slope, mag, where)[self.design.output_node] * 1e3
+
+    def solve(self, temp_c, vdd, slope, mag, where):
+        """The checked node voltages at a point, from the dc copy, or settled in the transient where that fails."""
+        try:
+            state = self.operating_point(temp_c, vdd, slope, mag)
+            self.check(state, where)
+            return state
+        except SimulationError as error:
+            circuit, _ = self.settle_at(temp_c, vdd, slope, mag, where)
+            self.fallbacks.append(f"{where}: {error}")
+            return circuit.state()
+
+    def operating_point(self, temp_c, vdd, slope, mag):
+        """Every node voltage of the dc copy at a point, by Newton from its nodesets at the seed temperature,
+        and by a dc sweep of temp from there to any other temperature."""
+        design = self.design
+        circuit = self.dc
+        seed_c = self.dc_seed[0]
+        circuit.set_supply(vdd)
+        circuit.set_codes(slope, mag)
+        if temp_c == seed_c:
+            circuit.set_temperature(temp_c)
+            return circuit.spice.final("op")[0]
+        largest = abs((design.hot_sweep if temp_c > seed_c else design.cold_sweep)[2])
+        steps = max(1, math.ceil(abs(temp_c - seed_c) / largest - 1e-9))
+        command = f"dc temp {seed_c:.6g} {temp_c:.6g} {(temp_c - seed_c) / steps:.9g}"
+        try:
+            state, reached = circuit.spice.final(command, "temp-sweep")
+        finally:
+            # a sweep leaves its swept setting to ngspice
+            circuit.temp_c = None
+        if abs(reached - temp_c) > 1e-6 * max(1.0, abs(temp_c)):
+            raise SimulationError(f"'{command}' ended at {reached:g} C, not {temp_c:g} C")
+        return state
+
+    def seed_from(self, state, temp_c, slope, mag):
+        """Load the dc copy of the deck with nodesets from a settled state at temp_c, the trim supply and the codes."""
+        deck = self.seeded_deck("dc", state)
+        self.dc = Circuit(self.dc.spice if self.dc else self.simulator(), deck, self.design)
+        self.dc_seed = (temp_c, slope, mag)
 
     def seed_dc(self, temp_c, slope, mag):
-        """Load the deck for dc sweeps, with nodesets from the transient settled at temp_c, the trim supply and the codes.
+        """Load the deck for dc sweeps, with nodesets from the part settled at temp_c, the trim supply and the codes.
 
         The seed stays at the trim supply, where the procedure left the part, and Newton converges from it at
-        the first point of a sweep of the supply as well.
+        the first point of a sweep of the supply as well. Once the dc copy exists, the seed is its own
+        operating point at the codes; before that, the transient settles there.
         """
         if self.dc is not None and self.dc_seed == (temp_c, slope, mag):
             return
         vdd = self.design.trim_vdd
         where = f"the seed of the dc sweeps at {temp_c:g} C, {vdd:g} V, SLOPE {slope}, MAG {mag}"
-        seed, _ = self.settle_at(temp_c, vdd, slope, mag, where)
-        deck = self.seeded_deck("dc", seed.state())
-        self.dc = Circuit(self.dc.spice if self.dc else self.simulator(), deck, self.design)
-        self.dc_seed = (temp_c, slope, mag)
+        if self.dc is None:
+            state = self.settle_at(temp_c, vdd, slope, mag, where)[0].state()
+        else:
+            state = self.solve(temp_c, vdd, slope, mag, where)
+        self.seed_from(state, temp_c, slope, mag)
 
     def sweep(self, inner, outer, slope, mag, temp_c=None, vdd=None):
         """Solve every point of a nested dc sweep, inner fastest, and return (inner, outer, node values) for each.
@@ -625,6 +715,7 @@ class SpiceTester:
     def summary(self):
         simulators = self.simulators
         return (f"{len(self.transients)} transients, {sum(spice.windows for spice in simulators)} windows, "
+                f"{sum(spice.readings for spice in simulators)} readings by Newton, {len(self.fallbacks)} settled in a transient instead, "
                 f"{sum(spice.sweeps for spice in simulators)} dc sweeps of {sum(spice.sweep_points for spice in simulators)} points, "
                 f"{sum(spice.transient_ops for spice in simulators)} transient operating points, "
-                + ", ".join(f"{sum(spice.seconds[kind] for spice in simulators):.1f} s in {kind}" for kind in ("loads", "windows", "sweeps")))
+                + ", ".join(f"{sum(spice.seconds[kind] for spice in simulators):.1f} s in {kind}" for kind in ("loads", "windows", "readings", "sweeps")))

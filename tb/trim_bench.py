@@ -132,6 +132,8 @@ def main():
         if tester is not None:
             for point in tester.retries:
                 print(f"trim bench: {point} converged on the second attempt", file=sys.stderr)
+            for point in tester.fallbacks:
+                print(f"trim bench: Newton failed, settled in a transient instead: {point}", file=sys.stderr)
             print(f"trim bench: {tester.summary()}", file=sys.stderr)
     return 0
 

@@ -80,15 +80,31 @@ def test_nodesets_leave_out_trim_nodes_and_device_nodes(seed):
     assert held == [".nodeset v(supply_dc)=1", ".nodeset v(xdut.pg)=0.511391225689943"]
 
 
-# the transient operating point of the first run
+# the power-up transient of the first run
 
-def test_first_run_shortens_the_configured_transient(tmp_path, monkeypatch):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\noptran 1 0 1 300n 300u 20u\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    assert psrr_bench.seed_optran() == "optran 1 0 1 300n 0.00015 20u\n"
+def test_first_run_ramps_the_supply():
+    _, circuit, _ = psrr_bench.split(psrr_bench.DECK.read_text())
+    lines = psrr_bench.ramped(circuit)
+    assert ".param ramp_on = 1" in lines and len(lines) == len(circuit)
+    assert not any(line.replace(" ", "") == ".paramramp_on=0" for line in lines)
 
 
-def test_first_run_keeps_a_configuration_without_optran(tmp_path, monkeypatch):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    assert psrr_bench.seed_optran() == ""
+def test_deck_without_a_ramp_is_refused():
+    with pytest.raises(psrr_bench.BenchError):
+        psrr_bench.ramped(["xdut a b vref_top"])
+
+
+def test_last_point_of_a_transient_is_read(tmp_path):
+    raw = tmp_path / "tran.raw"
+    raw.write_text("Title: seed\nPlotname: Transient Analysis\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                   "\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\nValues:\n"
+                   " 0\t9.7e-05\n\t4.8e-01\n\n 1\t1.0e-04\n\t4.9e-01\n\n")
+    assert psrr_bench.operating_point(raw) == {"vref": 0.49}
+
+
+def test_raw_with_a_point_missing_is_refused(tmp_path):
+    raw = tmp_path / "tran.raw"
+    raw.write_text("Title: seed\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                   "\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\nValues:\n 0\t9.7e-05\n\t4.8e-01\n\n")
+    with pytest.raises(psrr_bench.BenchError):
+        psrr_bench.operating_point(raw)

@@ -179,14 +179,16 @@ def test_code_gains():
 
 # seeded decks
 
-def test_a_seeded_deck_holds_a_nodeset_on_each_node(tmp_path):
+def test_a_seeded_deck_holds_a_nodeset_on_each_node_but_the_trim_nodes(tmp_path):
     deck = tmp_path / "trim.spice"
     deck.write_text("trim deck\n.include fixture.spice\n.end\n")
     part = tester.SpiceTester(deck, spice=object())
-    seeded = part.seeded_deck("dc", {"vref": 0.45, "xvref.a": 0.2512345678})
+    seeded = part.seeded_deck("dc", {"vref": 0.45, "xvref.a": 0.2512345678, "mag3": 1.2, "xvref.xcore.slope0_b": 0.0,
+                                     "xvref.xcore.tm3": 0.3})
     assert seeded == tmp_path / "trim_dc.spice"
     assert seeded.read_text().splitlines() == ["trim deck", ".include fixture.spice", ".nodeset v(vref)=0.45",
-                                               ".nodeset v(xvref.a)=0.251234568", ".end"]
+                                               ".nodeset v(xvref.a)=0.251234568", ".nodeset v(xvref.xcore.tm3)=0.3",
+                                               ".option klu", ".end"]
 
 
 def test_a_deck_without_end_cannot_be_seeded(tmp_path):
@@ -324,3 +326,77 @@ def test_a_power_up_that_stalls_twice_fails(part, monkeypatch):
     monkeypatch.setattr(part, "start", start)
     with pytest.raises(tester.SimulationError, match="two attempts"):
         part.read(27.0, 1.2, 8, 13)
+
+
+# readings after the first, from the dc copy of the deck
+
+class FakeSpice:
+    """Stands in for the simulator of the dc copy, recording its commands and answering each solve in turn."""
+
+    def __init__(self, outcomes=()):
+        self.commands, self.solved, self.outcomes = [], [], list(outcomes)
+
+    def load(self, deck):
+        self.deck = deck
+
+    def command(self, text, allow=None):
+        self.commands.append(text)
+        return []
+
+    def final(self, command, scale=None):
+        self.solved.append(command)
+        outcome = self.outcomes.pop(0) if self.outcomes else 0.46
+        if isinstance(outcome, Exception):
+            raise outcome
+        state = dict(GOOD_NODES, vref=outcome)
+        last = float(command.split()[3]) if scale else None
+        return state, last
+
+
+@pytest.fixture
+def seeded(part, monkeypatch):
+    """A part whose first reading has been made at 27 C, SLOPE 4, MAG 13."""
+    spice = FakeSpice()
+    monkeypatch.setattr(part, "simulator", lambda: spice)
+    assert part.read(27.0, 1.2, 4, 13) == 450.0
+    assert part.dc.spice is spice and part.dc_seed == (27.0, 4, 13)
+    return part, spice
+
+
+def test_later_readings_are_operating_points_of_the_dc_copy(seeded):
+    part, spice = seeded
+    assert part.read(27.0, 1.2, 12, 13) == pytest.approx(460.0)
+    assert spice.solved == ["op"]
+    assert len(FakeTransient.made) == 1 and part.fallbacks == []
+
+
+def test_another_temperature_is_reached_by_a_sweep_of_temp(seeded):
+    part, spice = seeded
+    part.read(85.0, 1.2, 4, 13)
+    part.read(-40.0, 1.2, 4, 13)
+    # 27 to 85 C in steps of the hot sweep, 27 to -40 C in steps of the cold sweep
+    assert spice.solved == ["dc temp 27 85 11.6", "dc temp 27 -40 -13.4"]
+
+
+def test_a_reading_that_newton_cannot_reach_is_settled_in_the_transient(seeded):
+    part, spice = seeded
+    spice.outcomes = [tester.SimulationError("no convergence")]
+    FakeTransient.made[0].outcomes = [449.0]
+    assert part.read(27.0, 1.2, 12, 13) == pytest.approx(450.0)
+    assert FakeTransient.made[0].codes == (12, 13)
+    assert len(part.fallbacks) == 1 and "no convergence" in part.fallbacks[0]
+
+
+def test_a_reading_in_a_false_state_is_settled_in_the_transient(seeded, monkeypatch):
+    part, spice = seeded
+    monkeypatch.setattr(spice, "final", lambda command, scale=None: ({node: 0.0 for node in GOOD_NODES}, None))
+    FakeTransient.made[0].outcomes = [449.0]
+    assert part.read(27.0, 1.2, 12, 13) == pytest.approx(450.0)
+    assert len(part.fallbacks) == 1 and "has not started" in part.fallbacks[0]
+
+
+def test_the_dc_seed_is_the_dc_copy_own_point_once_it_exists(seeded):
+    part, spice = seeded
+    part.seed_dc(27.0, 10, 3)
+    assert spice.solved == ["op"] and part.dc_seed == (27.0, 10, 3)
+    assert len(FakeTransient.made) == 1
