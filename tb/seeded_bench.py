@@ -1,4 +1,13 @@
 #!/usr/bin/env python3
+"""Runs a bench deck whose every operating point converges by Newton from nodesets.
+
+    python3 tb/seeded_bench.py tb/psrr.spice
+
+A first run finds the operating point at the deck's own codes, and the deck then runs with its own
+.control block and a nodeset on every node of that point. The psrr, loops and steps benches solve an
+operating point at each of their code sets, and as configured each is a transient operating point of
+300 us, 40 to 55 s at ss_cold.
+"""
 import re
 import subprocess
 import sys
@@ -7,7 +16,6 @@ from pathlib import Path
 from trim_bench import BenchError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "tb/psrr.spice"
 
 # The trim pins and the core's copies of them follow the codes. A nodeset there would hold the switches at
 # the codes of the first run, and Newton then fails at the end codes.
@@ -43,14 +51,14 @@ write seed.raw
 RAMP = re.compile(r"(?i)^\s*\.param\s+ramp_on\s*=")
 
 
-def split(text):
+def split(text, name="the deck"):
     """The title, the circuit lines and the control block of a deck."""
     lines = text.rstrip().splitlines()
     try:
         start = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
         end = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
     except StopIteration:
-        raise BenchError(f"{DECK} has no .control block") from None
+        raise BenchError(f"{name} has no .control block") from None
     circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
     return lines[0], circuit, "\n".join(lines[start:end + 1])
 
@@ -85,24 +93,24 @@ def ramped(circuit):
     """The circuit lines with the fixture's supply ramp switched on."""
     lines = [".param ramp_on = 1" if RAMP.match(line) else line for line in circuit]
     if lines == list(circuit):
-        raise BenchError(f"{DECK.name} sets no ramp_on for the fixture's supply ramp")
+        raise BenchError("the deck sets no ramp_on for the fixture's supply ramp")
     return lines
 
 
 def seed_point(folder, title, circuit):
     """The node voltages at the deck's own codes, from which Newton solves every code set."""
     seed = folder / "seed.raw"
-    attempts = (("psrr_seed", ramped(circuit), SEED_TRANSIENT, False),
-                ("psrr_seed_configured", circuit, SEED_CONFIGURED, True))
+    attempts = (("seed", ramped(circuit), SEED_TRANSIENT, False),
+                ("seed_configured", circuit, SEED_CONFIGURED, True))
     for name, lines, control, last in attempts:
         seed.unlink(missing_ok=True)
         deck = compose(folder / f"{name}.spice", title, lines, control)
         if simulate(deck, show=last) and seed.is_file():
             return operating_point(seed)
         if not last:
-            print(f"psrr bench: the power-up transient failed, see {name}.log; solved again as configured",
+            print(f"seeded bench: the power-up transient failed, see {name}.log; solved again as configured",
                   file=sys.stderr, flush=True)
-    raise BenchError(f"no operating point at the codes of {DECK.name}")
+    raise BenchError("no operating point at the deck's own codes")
 
 
 def operating_point(path):
@@ -125,25 +133,29 @@ def nodesets(voltages):
             if "#" not in node and not TRIM_NODE.match(node.rsplit(".", 1)[-1])]
 
 
-def main():
+def main(argv):
     try:
+        if len(argv) != 2:
+            raise BenchError("give the deck, as in python3 tb/seeded_bench.py tb/psrr.spice")
+        deck = ROOT / argv[1]
         folder = Path(environment("SIGNOFF_DIR"))
-        title, circuit, control = split(DECK.read_text())
+        title, circuit, control = split(deck.read_text(), deck.name)
 
         # The first run solves the operating point at the deck's own codes. Newton cannot start from that
         # solution within one run, because its first iteration from a converged state returns nan on this
-        # circuit and every ac run overwrites the solution. A nodeset is part of the circuit, so the second
-        # run holds the nodes at the first run's solution and each code set converges by Newton.
+        # circuit and every analysis overwrites the solution. A nodeset is part of the circuit, and survives
+        # a reset, so the second run holds the nodes at the first run's solution and each code set converges
+        # by Newton.
         held = nodesets(seed_point(folder, title, circuit))
         if not held:
             raise BenchError("the first run gives no node to hold")
-        if not simulate(compose(folder / "psrr.spice", title, circuit, control, held)):
-            raise BenchError("the run of the code sets failed")
+        if not simulate(compose(folder / deck.name, title, circuit, control, held)):
+            raise BenchError(f"the run of {deck.name} failed")
     except (BenchError, OSError, ValueError) as error:
-        print(f"psrr bench: {error}", file=sys.stderr)
+        print(f"seeded bench: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
