@@ -501,6 +501,7 @@ class SpiceTester:
         self.dc_seed = None
         self.retries = []
         self.fallbacks = []
+        self.last_solved = None
 
     def simulator(self):
         index = len(self.transients) + (self.dc is not None)
@@ -601,10 +602,19 @@ class SpiceTester:
         return self.solve(temp_c, vdd, slope, mag, where)[self.design.output_node] * 1e3
 
     def solve(self, temp_c, vdd, slope, mag, where):
-        """The checked node voltages at a point, from the dc copy, or settled in the transient where that fails."""
+        """The checked node voltages at a point, from the dc copy, or settled in the transient where that fails.
+
+        The procedure reads every point twice in a row. An operating point solved again from the same
+        nodesets is the same, so the second reading takes the first one's solution.
+        """
+        point = (temp_c, vdd, slope, mag)
+        if self.last_solved is not None and self.last_solved[0] == point:
+            return dict(self.last_solved[1])
+        self.last_solved = None
         try:
             state = self.operating_point(temp_c, vdd, slope, mag)
             self.check(state, where)
+            self.last_solved = (point, dict(state))
             return state
         except SimulationError as error:
             circuit, _ = self.settle_at(temp_c, vdd, slope, mag, where)
@@ -639,6 +649,7 @@ class SpiceTester:
         deck = self.seeded_deck("dc", state)
         self.dc = Circuit(self.dc.spice if self.dc else self.simulator(), deck, self.design)
         self.dc_seed = (temp_c, slope, mag)
+        self.last_solved = None
 
     def seed_dc(self, temp_c, slope, mag):
         """Load the deck for dc sweeps, with nodesets from the part settled at temp_c, the trim supply and the codes.

@@ -400,3 +400,11 @@ def test_the_dc_seed_is_the_dc_copy_own_point_once_it_exists(seeded):
     part.seed_dc(27.0, 10, 3)
     assert spice.solved == ["op"] and part.dc_seed == (27.0, 10, 3)
     assert len(FakeTransient.made) == 1
+
+
+def test_a_repeated_reading_takes_the_solution_before_it(seeded):
+    part, spice = seeded
+    spice.outcomes = [0.46, 0.47]
+    assert part.read(27.0, 1.2, 12, 13) == part.read(27.0, 1.2, 12, 13) == pytest.approx(460.0)
+    assert part.read(27.0, 1.2, 8, 13) == pytest.approx(470.0)
+    assert spice.solved == ["op", "op"]
