@@ -158,8 +158,8 @@ Electrical characteristics
 Minimum and maximum run over the three corners, the supplies and temperatures of each bench, the
 code sets that the bench applies (the nominal codes and the four pairs of end codes, SLOPE 0 or 15
 with MAG 0 or 31) and the mismatch samples. The trim bench runs on 40 mismatch samples at each
-corner, and the psrr bench on 10 samples at tt beside its nominal runs. The typical value is that
-of the tt run at the nominal codes, at 1.2 V where the bench sweeps the supply and at -40 C for the
+corner, and the psrr bench on 10 samples at each of the three corners beside its nominal runs. The
+typical value is that of the tt run at the nominal codes, at 1.2 V where the bench sweeps the supply and at -40 C for the
 start-up. The trim bench runs on mismatch samples only, so its typical value is the median of the
 40 tt samples at 1.2 V.
 
@@ -187,24 +187,24 @@ The rows are printed by ``make datasheet-plots`` from the sign-off run.
      - SLOPE 8, MAG 13
      - 420.1
      - 448.1
-     - 486.5
+     - 486.4
      - mV
      - at least 441, at most 459 at tt
      - whole, 3 runs
      - extracted core
    * - VREF untrimmed, mismatch samples
      - 27 C, 1.2 V, SLOPE 8, MAG 13
-     - 401.2
-     - 446.2
-     - 497.2
+     - 396.2
+     - 449.2
+     - 497.1
      - mV
      -
      - trim, 120 runs
      - extracted core
    * - VREF trimmed
      - 27 C, 1.0 to 1.3 V
-     - 447.3
-     - 450
+     - 447.4
+     - 450.3
      - 452.7
      - mV
      - at least 445.5, at most 454.5
@@ -212,88 +212,88 @@ The rows are printed by ``make datasheet-plots`` from the sign-off run.
      - extracted core
    * - Temperature coefficient, trimmed
      - box, -40 to 85 C, 1.0, 1.2 and 1.3 V
-     - 23.97
-     - 47.84
-     - 72.85
+     - 23.44
+     - 47.94
+     - 74.25
      - ppm/C
      - at most 150
      - trim, 120 runs
      - extracted core
    * - PSRR at DC
      - 1.0, 1.2 and 1.3 V, every code set
-     - 56.39
-     - 82.77
-     - 110
+     - 59.62
+     - 84.85
+     - 112.2
      - dB
      - at least 55
-     - psrr, 39 runs
+     - psrr, 99 runs
      - extracted core
    * - PSRR at 100 kHz
      - 1.0, 1.2 and 1.3 V, every code set
-     - 9.866
-     - 12.31
-     - 20.81
+     - 10.08
+     - 13.89
+     - 20.63
      - dB
      - at least 20 (stretch)
-     - psrr, 39 runs
+     - psrr, 99 runs
      - extracted core
    * - Ripple on VREF, peak to peak
      - 20 mV peak to peak at 100 kHz behind 500 Ohm, MAG 13, 0 and 31
-     - 1.753
-     - 4.585
-     - 5.65
+     - 1.866
+     - 3.821
+     - 5.213
      - mV
      -
      - whole, 3 runs
      - extracted core
    * - Supply current
      - 27 C, 1.2 V, settled
-     - 11.51
-     - 11.51
-     - 11.51
+     - 11.62
+     - 11.62
+     - 11.62
      - uA
      - at most 20 at tt
      - supply, 1 run
      - extracted core
    * - Phase margin, core loop
      - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
-     - 63.46
-     - 75.99
-     - 85.95
+     - 61.82
+     - 74.47
+     - 84.83
      - deg
      - at least 50
      - loops, 9 runs
      - extracted core
    * - Phase margin, regulated-cascode loop
      - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
-     - 71.25
-     - 77.36
-     - 85.37
+     - 71.2
+     - 77.33
+     - 85.32
      - deg
      - at least 50
      - loops, 9 runs
      - extracted core
    * - Start-up time to 1% of final
      - 10 us ramp to 1.0 V, -40 and 85 C, every code set
-     - 29.68
-     - 48.41
-     - 80.71
+     - 31.35
+     - 50
+     - 79.94
      - us
      - at most 100
      - startup, 6 runs
      - extracted core
    * - Model against transistors, largest VREF difference
      - -40 to 85 C, 1.2 V, SLOPE 8, MAG 16
-     - 0.02835
-     - 0.0946
-     - 0.2227
+     - 0.02833
+     - 0.09441
+     - 0.2149
      - mV
      - at most 2
      - model, 3 runs
      - extracted core
 
-Sign-off run: the ``.ci/run`` of commit f4f4f53 on a clean clone on 2026-12-25, SIGNOFF PASS (input
-digest 344e2d13).
+Sign-off run: the ``.ci/run`` of commit f7fd174 on a clean clone on 2026-12-26, SIGNOFF PASS (input
+digest 3e8ea2d7).
 
 The untrimmed output at tt is centred by the nominal codes. At the other corners it is held only
 by the trim range. The supply current is specified at tt alone. A stretch limit is printed by the
@@ -319,30 +319,30 @@ the mirror.
      - Max (mV)
    * - tt
      - 40
-     - 446.7
-     - 7.689
-     - 1.721
-     - 432.9
-     - 462.9
+     - 448.3
+     - 9.736
+     - 2.172
+     - 427.6
+     - 463.2
    * - ss_cold
      - 40
-     - 480.3
-     - 7.921
-     - 1.649
-     - 467.1
-     - 497.2
+     - 482
+     - 9.934
+     - 2.061
+     - 461.5
+     - 497.1
    * - ff_hot
      - 40
-     - 415.5
-     - 7.48
-     - 1.8
-     - 401.2
-     - 431.2
+     - 417
+     - 9.568
+     - 2.295
+     - 396.2
+     - 431.8
 
 .. figure:: datasheet_untrimmed.png
 
    Untrimmed VREF at 27 C and 1.2 V at the nominal codes on every mismatch sample (trim bench,
-   sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
+   sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by doc/plots.py).
 
 Trimmed results
 ---------------
@@ -358,20 +358,23 @@ middle of the range, and widens the box.
 .. figure:: datasheet_temperature.png
 
    Trimmed VREF against temperature at 1.2 V on every mismatch sample of tt, ss_cold and ff_hot
-   (trim bench, sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
+   (trim bench, sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by doc/plots.py).
 
 Supply rejection
 ----------------
 
 The supply rejection is VREF against the VDD pin, not against the source behind the rectifier
 model, from an AC run at the operating point of each code set. At DC it is set by the gain of loop 1
-and by the output resistance of the regulated-cascode mirror. It falls as the gain of loop 1 rolls
-off, and near 100 kHz the output filter sets it.
+and by the output resistance of the regulated-cascode mirror, and on mismatch samples by the
+amplifiers' bias, which follows the supply through the output conductance of MP4 and of the NMOS
+sinks and moves the amplifiers' offsets with it (the worst, 59.6 dB, is at ss_cold, 1.0 V). It falls
+as the gain of loop 1 rolls off, and near 100 kHz the output filter sets it.
 
 .. figure:: datasheet_psrr.png
 
    Supply rejection at the nominal codes, runs ``tt_vdd_1.2``, ``ss_cold_vdd_1.0`` and
-   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
+   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by
+   doc/plots.py).
 
 Supply current
 --------------
@@ -402,7 +405,7 @@ started.
 .. figure:: datasheet_startup.png
 
    Start-up from a 10 us supply ramp at SLOPE 8, MAG 13, run ``ss_cold_temp_-40_vdd_1.0`` (startup
-   bench, sign-off run 344e2d13 in the ``.ci/run`` of f4f4f53, plotted by doc/plots.py).
+   bench, sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by doc/plots.py).
 
 Trim
 ----
@@ -495,45 +498,45 @@ Trim results
      - Netlist
    * - VREF at MAG 0
      - SLOPE 8
-     - 358.9
+     - 358.7
      - 382.6
-     - 415.2
+     - 415.1
      - mV
      -
      - whole, 3 runs
      - extracted core
    * - VREF at MAG 31
      - SLOPE 8
-     - 505
+     - 505.1
      - 538.9
-     - 584.8
+     - 584.7
      - mV
      -
      - whole, 3 runs
      - extracted core
    * - Margin of the MAG range around 450 mV
      - SLOPE 8
-     - 34.82
-     - 67.37
-     - 67.37
+     - 34.85
+     - 67.38
+     - 67.38
      - mV
      - at least 4.5
      - whole, 3 runs
      - extracted core
    * - 27 C VREF change per SLOPE code
      - 1.2 V, at 450 mV
-     - 5.226
-     - 5.972
-     - 6.88
+     - 5.193
+     - 5.918
+     - 6.96
      - mV
      -
      - trim, 120 runs
      - extracted core
    * - 27 to 85 C chord change per SLOPE code
      - 1.2 V, at 450 mV
-     - 1.491
-     - 1.74
-     - 2.134
+     - 1.466
+     - 1.735
+     - 2.126
      - mV
      -
      - trim, 120 runs
@@ -541,7 +544,7 @@ Trim results
    * - Chord target
      - 27 to 85 C, 1.2 V
      - 0.636
-     - 2.277
+     - 2.396
      - 2.399
      - mV
      -
@@ -560,7 +563,7 @@ Trim results
      -
      - 3
      - 14
-     - 26
+     - 27
      -
      -
      - trim, 120 runs
@@ -621,11 +624,11 @@ filter stay schematic.
      - LVS
      - Run
    * - vref_core
-     - 34,898
+     - 36,145
      - 0 errors
-     - match, 525 devices and 19 ports
-     - ``signoff run signoff/vref_core.toml`` in the ``.ci/run`` of commit f4f4f53, SIGNOFF PASS (input
-       digest 645a0a7c)
+     - match, 545 devices and 20 ports
+     - ``signoff run signoff/vref_core.toml`` in the ``.ci/run`` of commit f7fd174, SIGNOFF PASS (input
+       digest 2e34b38c)
 
 .. figure:: vref_core_layout.png
 

@@ -245,9 +245,11 @@ A later reading of the work orders that follow added cases 19 to 22.
      - The trim bench took 18 to 70 s a sample, because every code pair needed an operating point
        from scratch.
      - moderate
-     - One transient a temperature, halted, the trim pins altered and resumed, so that each code
-       pair settles in simulated time; the sweeps after the trim start from nodesets of the
-       settled state.
+     - The first reading powers the part up and settles in a transient; every later reading is an
+       operating point by Newton from nodesets of that settled state, at the new codes, and a dc
+       sweep of temp for 85 C; a reading that Newton cannot reach settles in a transient (Design
+       failures, Trim readings held at the seed's codes). The sweeps after the trim start from
+       nodesets of the trimmed state.
      - the CPU table in the README; the CI time of each landing
    * - 17
      - At the crossing of ff transistors with wcs passives at 85 C the untrimmed output lay at the
@@ -333,12 +335,14 @@ A later reading of the work orders that follow added cases 19 to 22.
      - MINJ is 10 um long instead of 20 um, which lifted the samples that stayed there (3 and 4 of
        the ten at ss_cold, and sample 4 before the trim rail). No bench of CI ramps the supply that
        slowly; copies of the ``psrr`` deck with a 1 ms ramp at ss_cold are the only run of it.
-     - the transient operating points of ``psrr`` at ss_cold on 10 samples
+     - the power-up transients of the ``psrr`` bench at ss_cold on 10 samples
    * - 28
      - psrr_dc_mismatch at three corners adds 60 runs of the psrr bench to a CI that already took
        202 CPU minutes.
      - serious
-     - The psrr bench solves one transient operating point a run and the code sets by Newton from
-       its nodesets. The CI still takes more than its 30 minutes and 200 CPU minutes, listed in
-       ``signoff/pending`` (ci_time) with the figures of the README's CPU table.
+     - The psrr, loops and steps benches power the part up once a run and solve every code set by
+       Newton from nodesets at that point (tb/seeded_bench.py); the trim bench settles only its
+       first reading in a transient and takes the others as operating points. The ``.ci/run`` of
+       f7fd174 took 29.0 minutes on 8 cores and 196.3 CPU minutes, against 30 and 200, with the
+       figures of every row as before (the README's CPU table).
      - the CI time of each landing

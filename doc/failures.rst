@@ -388,6 +388,17 @@ closes the loops again from zero offsets when the first closing fails. Under the
 reads 76.1, 82.1 and 70.9 mV at tt, ss_cold and ff_hot, and 0.095 mV at tt without it (``signoff
 sim signoff/vref.toml model`` on a copy with the patch applied and on the product, 2026-12-25).
 
+With the trim gate rail the fault stopped the bench again, in the ``.ci/run`` of dd44b90: the sweep
+that takes the first offset to zero failed its first operating point ("Transient op failed,
+timestep too small"), and the closing from zero offsets then let loop 1 go (tap 2.9 mV from a).
+ngspice starts every dc sweep with an operating point from the deck's nodesets, which still held the
+faulted whole circuit's state at MAG 1, while the loops were already closed at MAG 16 by the sweep
+of their gain. Leaving the bit inverters' outputs out of those nodesets did not help. The bench now
+loads the block again with nodesets from its own closed state before it sweeps the offsets, as it
+already did after each offset. Under the fault it then prints 76.1 mV at tt, in 47 s where the
+stopped run had taken 5 minutes, and 0.094 mV without it (``signoff sim signoff/vref.toml model
+--corner tt`` on a copy with the patch applied and on the product).
+
 Trim switch gates followed the supply
 -------------------------------------
 
@@ -459,13 +470,20 @@ on that sample at ss_cold. The thinnest case is ff_hot, 1.0 V, sample 10, whose 
 amplifiers' bias through MP4: 60.6 to 60.9 dB in copies of the deck for MPB from 10 to 13 um. The
 results of the whole bench are in the README.
 
+A further try lengthened the bias diode of vref_ota_p, MNB, from 1 um by 4 um to 2 um by 8 um, for
+half its gds at the same current density. At ss_cold, 1.0 V the nominal part fell from 71.5 to
+67.6 dB and sample 10 from 59.62 to 59.42 dB (``signoff sim signoff/vref.toml psrr --corner ss_cold
+--samples 10 --at vdd=1.0``), so it was taken out. After the cascodes, the self-cascodes, the
+longer MPB and this, sample 10 at ss_cold, 1.0 V stays 0.4 dB under the design's 60 dB target,
+4.6 dB over the specification's 55 dB; signoff/pending keeps the target as a row of the project.
+
 Two settled operating points in the psrr bench
 ----------------------------------------------
 
 The psrr bench took 130 to 140 CPU seconds a run at tt and ss_cold, because Newton and source
 stepping failed there and each of the five code sets ran the 300 us transient operating point. It
 now solves that transient once, at the nominal codes, and runs the code sets by Newton from a
-nodeset on every node but the trim nodes (tb/psrr_bench.py), about 18 CPU seconds a run. The
+nodeset on every node but the trim nodes (tb/seeded_bench.py), about 18 CPU seconds a run. The
 first run keeps source stepping: without it, the transient alone took 7 to 11 minutes a run at
 ff_hot on the core with the trim gate rail, where source stepping converges at once. Newton
 cannot start from a converged point within one ngspice run on this circuit (its first iteration
@@ -478,3 +496,42 @@ The DC rejection at 1 mHz reads up to 3.1 dB apart between the two points (ss_co
 sample), the rejection at 100 kHz and the core current within 0.01 dB and 0.013%. What holds the
 old point was not found; the start-up cell's node s moves most between the two. The bench reports
 the Newton solution, the circuit's DC solution.
+
+A later change of the first run: it is now a 100 us transient from zero with the fixture's 10 us
+supply ramp, at the configured tolerances and without KLU, whose last point gives the nodesets
+(tb/seeded_bench.py). Its cost is the power-up itself: at ss_cold, 1.0 V, sample 1 the transient
+took 2,570 iterations whether it stopped at 40, 60 or 100 us, and 20 s against 38 s for the 150 us
+transient operating point with KLU that it replaced. The same transient with KLU took 7,290
+iterations, and a looser reltol (1e-3) or trtol (7) made the transient operating point four times
+slower. Newton then reached the same point from either seed: the five code sets read within 0.03 dB,
+except the nominal codes of that sample, whose rejection is near a null (86.7 to 108.4 dB as the
+seed moved). Runs at ss_cold, 1.0 V and ff_hot, 1.2 V on ten samples each repeated the worst values
+of the old bench to 0.001 dB (59.6185 and 62.336 dB), and at ff_hot, 1.2 V, sample 7, where the old
+first run had crawled for 23 minutes in the ``.ci/run`` of b3753f4, the new one took under a minute.
+
+KLU was also tried for the second run, which took the operating points four times faster, but its
+ac solution read the DC rejection of SLOPE 15, MAG 31 at ss_cold, 1.0 V, sample 1 at 77.6 dB, where
+the default solver reads 76.6 dB. A central difference of two operating points 10 mV either side of
+1.0 V gives 76.2 dB with either solver, so the default solver's ac run, 0.3 dB over it, is kept for
+the second run. The two one-sided differences give 75.0 and 77.6 dB: the rejection there changes
+quickly with the supply.
+
+Trim readings held at the seed's codes
+--------------------------------------
+
+The trim bench took a reading by settling its transient: a code step, then 10 us windows until two
+agreed within 0.01 mV. At ss_cold a part took about 95 s, 24 s of it in the power-up and 35 s in the
+first window after each of the eight code steps, where trtol=1 steps through the bit inverters'
+edges. Only the first reading now settles in the transient. Every later one is an operating point of
+a copy of the deck with nodesets from that settled state, by Newton at the new codes and supply, and
+a dc sweep of temp carries it to 85 C (tb/spice_tester.py). The first copy held a nodeset on every
+node, the trim pins and the bit inverters' outputs as well, and Newton, held at the seed's codes,
+failed at every other code pair: each reading fell back to a 300 us transient operating point of 40
+to 55 s. With those nodes left out each reading converges in about 20 iterations. The copy solves
+with KLU, whose iterations loaded in 21 ms against 85 ms with the default solver, to the same VREF
+within 1 nV. On ss_cold samples 1 and 2 (``signoff sim signoff/vref.toml trim --corner ss_cold``
+before and after) the codes were the same, the trimmed readings within 0.0001 mV, the coefficients
+within 0.0003 ppm/C and the untrimmed reading and per-code steps within 0.0005 mV, and a part took
+about 39 s alone. A reading that Newton cannot reach, or whose core current or loops the check
+refuses, is settled in the transient as before, and the bench lists it.
+

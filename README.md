@@ -53,27 +53,27 @@ VDD while it injects.
 | trim_reach | ≥ 4.5 | mV | 67.38 | 34.85 | 55.13 | 30.35 | met |
 | vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.7 to 452.7 | 447.4 to 452.6 | 447.6 to 452.3 | 1.757 | met |
 | tc_trimmed | ≤ 150 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 75.75 | met |
-| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 5.749 | met (stretch) |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 5.748 | met (stretch) |
 | psrr_dc ² | ≥ 55 | dB | 77.66 to 87.6 | 71.53 to 89.29 | 68.07 to 74.6 | 13.07 | met |
-| psrr_dc_mismatch ² | ≥ 55 | dB | 61.67 to 102.5 | 59.62 to 112.2 | 60.64 to 81.89 | 4.619 | met |
+| psrr_dc_mismatch ² | ≥ 55 | dB | 61.67 to 102.5 | 59.62 to 112.2 | 60.64 to 81.89 | 4.618 | met |
 | psrr_100k_stretch ¹ | ≥ 20 | dB | 12.36 to 14.81 | 14.35 to 20.14 | 10.45 to 12.46 | -9.552 | missed (stretch) |
 | supply_current | ≤ 20 | uA | 11.62 | - | - | 8.38 | met |
-| pm_core_loop | ≥ 50 | deg | 69.64 to 80.64 | 61.79 to 73.8 | 71.94 to 84.83 | 11.79 | met |
-| pm_cascode_loop | ≥ 50 | deg | 76.16 to 78.37 | 82.61 to 85.32 | 71.2 to 74.51 | 21.2 | met |
+| pm_core_loop | ≥ 50 | deg | 69.65 to 80.65 | 61.82 to 73.83 | 71.94 to 84.83 | 11.82 | met |
+| pm_cascode_loop | ≥ 50 | deg | 76.15 to 78.37 | 82.61 to 85.32 | 71.2 to 74.51 | 21.2 | met |
 | startup | ≤ 100 | us | 40.11 to 69.58 | 49.66 to 79.94 | 31.35 to 58.48 | 20.06 | met |
-| model_agreement | ≤ 2 | mV | 0.0944 | 0.02768 | 0.2153 | 1.785 | met |
+| model_agreement | ≤ 2 | mV | 0.09441 | 0.02833 | 0.2149 | 1.785 | met |
 | start_released | ≥ 1 |  | 1 | 1 | 1 | 0 | met |
 | start_op_released | ≥ 1 |  | 1 | 1 | 1 | 0 | met |
 | start_op_error | ≤ 1 | % | 0.02882 to 0.07145 | 0.03611 to 0.08484 | 0.02116 to 0.06748 | 0.9152 | met |
 | core_conducts_whole | ≥ 0.535 | uA | 0.9844 | 1.076 | 0.9163 | 0.3813 | met |
 | core_conducts_psrr | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9987 | 0.2938 | met |
-| core_conducts_loops | ≥ 0.535 | uA | 0.9218 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9986 | 0.2938 | met |
+| core_conducts_loops | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9987 | 0.2938 | met |
 | core_conducts_trim | ≥ 0.535 | uA | 0.9443 to 1.015 | 1.028 to 1.103 | 0.8661 to 0.9313 | 0.3311 | met |
-| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 5.6 | 0.001 to 0.003 | 12.4 | met |
-| step_cascode_ring | ≤ 18 | % | 4.702 to 7.315 | 7.032 to 10.13 | 3.797 to 6.363 | 7.866 | met |
+| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 5.575 | 0.001 to 0.003 | 12.43 | met |
+| step_cascode_ring | ≤ 18 | % | 4.702 to 7.313 | 7.031 to 10.13 | 3.798 to 6.362 | 7.868 | met |
 | step_core_settle | ≤ 10 | us | 1.07 to 1.53 | 0.81 to 0.99 | 1.31 to 2.15 | 7.85 | met |
 | step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.33 | 0.13 to 0.15 | 9.67 | met |
-| core_conducts_steps | ≥ 0.535 | uA | 0.9218 to 1.043 | 1.032 to 1.117 | 0.8289 to 0.9987 | 0.2939 | met |
+| core_conducts_steps | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9986 | 0.2938 | met |
 | core_dvgs ³ | ≥ 89.6, ≤ 102.4 | mV | 94.34 to 97.61 over the three corners | | | 4.74 | met |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
@@ -81,18 +81,16 @@ samples of each corner; psrr_dc_mismatch runs on 10 samples at each of tt, ss_co
 worst margin is the worst figure's distance from its limit, in the row's unit. ¹ A stretch row,
 printed but gating nothing. ² The design's own target for the DC rejection is 60 dB, 5 dB over the
 specification's 55 dB. psrr_dc keeps 8.1 dB over that target. psrr_dc_mismatch keeps it at tt and
-ff_hot (61.7 and 60.6 dB at worst) and misses it by 0.4 dB at ss_cold, 1.0 V, sample 10 (59.6 dB).
-³ From `signoff run signoff/vref_core.toml` on the netlists of b3753f4, run on its own after the CI,
-which gives the range over the three corners. A dash is a corner the row does not name. Every other
-figure comes from the `.ci/run` of commit b3753f4
-on a clean clone on 2026-12-26. Its `signoff run signoff/vref.toml` passed every row (23 of 23),
-but ended SIGNOFF FAIL, because the planted fault that reverses the MAG bus in vref_top no longer
-applied once vref_core had its VTRIM port, and `make check` stopped there, so the core's own
-configuration (DRC, LVS, extraction and core_dvgs) did not run in it. The patch is refreshed since
-and applies to vref_top again (checked with `patch`); the faults check itself, which runs the whole
-specification once more, was not run to its end. `signoff run signoff/vref_core.toml` on the same
-netlists ended SIGNOFF PASS: 545 devices and 20 ports match, no DRC error, 36,145 um2, core_dvgs
-94.34 to 97.61 mV. model_agreement compares the Verilog-A model with
+ff_hot (61.7 and 60.6 dB at worst) and misses it by 0.4 dB at ss_cold, 1.0 V, sample 10 (59.6 dB),
+which signoff/pending lists. ³ From `signoff run signoff/vref_core.toml` in the same `.ci/run`, over
+the three corners. A dash is a corner the row does not name.
+
+Every figure comes from the `.ci/run` of commit f7fd174 on a clean clone on 2026-12-26, which ended
+SIGNOFF PASS for both configurations: `signoff/vref.toml` passed every row (23 of 23) and both
+planted faults, and `signoff/vref_core.toml` passed DRC, LVS (545 devices and 20 ports), the
+extraction, core_dvgs and its planted fault, with an area of 36,145 um2. The netlists are those of
+b3753f4, whose `.ci/run` gave the same figures; what changed since is how the benches solve their
+operating points (CPU time of the benches, below). model_agreement compares the Verilog-A model with
 the transistors; every other row comes from transistor netlists. In every run vref_core was
 simulated from its extraction and vref_ota_p, vref_ota_n, vref_start and vref_cap from their
 schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic.
@@ -101,27 +99,49 @@ schematics, which is why the sign-off tool words the whole circuit's rows as met
 
 | Bench | Runs | CPU minutes | Longest run (min) | Rows |
 |---|---|---|---|---|
-| trim | 120 | 122.6 | 1.4 | vref_trimmed, tc_trimmed, core_conducts_trim |
-| psrr | 117 | 143.5 | 23.1 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
-| steps | 9 | 30.1 | 4.6 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
-| startup | 6 | 20.5 | 5.2 | startup, start_released, start_op_released, start_op_error |
-| loops | 9 | 16.0 | 2.8 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
-| whole | 3 | 6.9 | 2.5 | vref_typical, trim_reach, core_conducts_whole |
-| model | 3 | 1.9 | 0.6 | model_agreement |
-| supply | 1 | 0.6 | 0.6 | supply_current |
+| trim | 120 | 65.1 | 0.7 | vref_trimmed, tc_trimmed, core_conducts_trim |
+| psrr | 99 | 42.4 | 1.9 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
+| startup | 6 | 33.5 | 8.0 | startup, start_released, start_op_released, start_op_error |
+| steps | 9 | 30.0 | 3.7 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
+| whole | 3 | 9.6 | 3.7 | vref_typical, trim_reach, core_conducts_whole |
+| loops | 9 | 4.9 | 0.8 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
+| model | 3 | 2.8 | 1.0 | model_agreement |
+| supply | 1 | 0.9 | 0.9 | supply_current |
+| all | 250 | 189.2 | | |
 
-The minutes are the wall time of each run of the same `.ci/run`, added up, 342 CPU minutes in
-all, against the project's budget of 200. The whole `.ci/run` took 48.7 minutes on 8 cores (340 CPU minutes of user time), against
-the 30 minutes it should keep, so both are over. Every run shared the 8 cores with seven others, and
-a run of the psrr bench that takes about 18 CPU seconds alone took 35 to 60 s there. One run
-(ff_hot, 1.2 V, sample 7) took 23 minutes: source stepping failed there and its transient
-operating point at ff_hot crawled, as the first run of every ff_hot point did before source stepping
-was kept (Design failures, Two settled operating points in the psrr bench). The trim bench
-grew most: its transients now run at the configuration's trtol and power up at their own codes (see
-Design failures, Trim bench stalls on the extracted core), which cured its stalls. The psrr bench
-(tb/psrr_bench.py) solves a transient operating point once, at the nominal codes, and then runs
-tb/psrr.spice with a nodeset on every node of it but the trim nodes, so that each code set converges
-by Newton in about a dozen iterations. The loops bench takes one S-parameter analysis a code set.
+The minutes are the wall time of each run of the `.ci/run` of f7fd174, from its first file to its
+last, added up. The whole `.ci/run` took 29.0 minutes on 8 cores and 196.3 CPU minutes of user time
+(1.3 of system time), with the planted faults (2.6 minutes), the core's configuration, the build and
+the unit tests, against the project's 30 minutes and 200 CPU minutes: 1.0 and 2.4 minutes of margin,
+thin enough that a slower machine can pass either. On 2 cores the same work would take about 100
+minutes of its 120. Every run shared the 8 cores with seven others; the psrr runs took 26 s on
+average there.
+
+Three changes took the CI from 342 CPU minutes (the `.ci/run` of b3753f4) to this. Every figure
+stayed within a few units of its last printed digit; the largest moves were the core loop's phase
+margin at ss_cold (61.79 to 61.82 deg), the core loop's ring there (5.6 to 5.575%) and
+model_agreement at ss_cold (0.0277 to 0.0283 mV).
+
+- The trim bench settles only its first reading in a transient, the power-up. Every later reading
+  is an operating point of a copy of the deck with nodesets at that settled state, by Newton at the
+  new codes and supply and by a dc sweep of temp to 85 C, and a repeated reading takes the solution
+  before it (tb/spice_tester.py; Design failures, Trim readings held at the seed's codes). A part
+  takes about 33 s, of which the power-up took 15 to 27 s; no reading of the 120 parts fell back to
+  a transient.
+- tb/seeded_bench.py runs the psrr, loops and steps decks twice: a 100 us power-up transient at the
+  nominal codes with the fixture's supply ramp, and then the deck itself with a nodeset on every node
+  of its last point but the trim nodes, so that every code set converges by Newton where it took a
+  300 us transient operating point before (Design failures, Two settled operating points in the
+  psrr bench). The psrr run that took 23 minutes in the run of b3753f4 (ff_hot, 1.2 V, sample 7)
+  took 18 s with it (`signoff sim signoff/vref.toml psrr --corner ff_hot --samples 10 --at vdd=1.2`).
+- The model bench loads its core block again from the block's own closed state before it sweeps the
+  offsets, which also let the planted MAG-bus fault reach model_agreement again (Design failures,
+  Model bench stopped under its planted fault).
+
+The start-up bench still solves each of its five operating points as configured, because its rows
+judge that operating point, and the steps bench spends its time in the 42 us transients of its code
+sets at a 20 ns step. A 40 ns step moved the cascode ring by up to 4.4 points (3.8 to 8.2% at
+ff_hot, 1.0 V), so it was not taken.
 
 ## Status
 
