@@ -37,8 +37,8 @@ so only the process and the passives of a crossing act on it.
      - 1.0
      - 85
 
-Every figure comes from ``make crossings``, run on 2026-12-25 on the extracted netlists of vref_core
-and the schematic netlists of the other cells. The runs took 63 minutes in all with ``-j 1``, and
+Every figure comes from ``make crossings``, run on 2026-12-26 on the extracted netlists of vref_core
+and the schematic netlists of the other cells. The runs took 103 minutes in all with ``-j 1``, and
 their folders are in ``build/records/crossings``.
 
 Figures
@@ -62,80 +62,80 @@ that holds at those corners only, and gets no verdict here.
    * - core_tc
      - idd_ua
      -  
-     - 3.9461
-     - 4.2453
-     - 5.0468
-     - 3.2574
+     - 4.0074
+     - 4.3859
+     - 5.0985
+     - 3.3629
    * - core_tc
      - vgs2_hot_mv
      -  
      - 151.99
-     - 99.99
+     - 100.04
      - 163.54
-     - 89.15
+     - 89.159
    * - core_tc
      - vgs1_mv
      -  
      - 288.13
-     - 236.47
+     - 236.59
      - 303.04
-     - 222.3
+     - 222.33
    * - core_tc
      - dvgs_mv
      -  
-     - 94.359
-     - 97.522
+     - 94.361
+     - 97.617
      - 100.09
-     - 92.293
+     - 92.308
    * - core_tc
      - vgs1_slope_mv_per_k
      -  
-     - -0.32234
-     - -0.27734
-     - -0.25214
-     - -0.34734
+     - -0.3225
+     - -0.27623
+     - -0.25225
+     - -0.34717
    * - core_tc
      - dvgs_slope_mv_per_k
      -  
-     - 0.37471
-     - 0.37914
-     - 0.40752
-     - 0.34227
+     - 0.37457
+     - 0.37998
+     - 0.40742
+     - 0.34241
    * - core_tc
      - r1_over_r2_best
      -  
-     - 0.86026
-     - 0.7315
-     - 0.61871
-     - 1.0148
+     - 0.86099
+     - 0.72697
+     - 0.61914
+     - 1.0139
    * - core_tc
      - vref_cold_mv
      -  
-     - 488.12
-     - 418.83
-     - 505.38
-     - 402.48
+     - 487.49
+     - 418.29
+     - 504.75
+     - 401.93
    * - core_tc
      - vref_room_mv
      -  
-     - 483.09
-     - 419.2
-     - 507.69
-     - 395.57
+     - 482.53
+     - 418.74
+     - 507.12
+     - 395.07
    * - core_tc
      - vref_hot_mv
      -  
-     - 483.5
-     - 422.14
-     - 516.63
-     - 388.77
+     - 482.98
+     - 421.77
+     - 516.1
+     - 388.27
    * - core_tc
      - box_ppm
      -  
-     - 83.322
-     - 63.318
-     - 177.17
-     - 277.41
+     - 82.159
+     - 66.381
+     - 179.2
+     - 276.63
    * - ota_p
      - inp_v
      -  
@@ -244,24 +244,24 @@ that holds at those corners only, and gets no verdict here.
    * - trim
      - vref_untrimmed_mv
      -  
-     - 481.92
-     - 417.14
-     - 508
-     - 392.47
+     - 481.91
+     - 417.08
+     - 507.99
+     - 392.37
    * - trim
      - chord_per_code_mv
      -  
-     - 1.5269
-     - 1.9933
-     - 1.6466
-     - 1.8854
+     - 1.5268
+     - 1.9958
+     - 1.6464
+     - 1.8898
    * - trim
      - room_per_code_mv
      -  
-     - 5.3689
-     - 6.5557
-     - 5.614
-     - 6.3448
+     - 5.3696
+     - 6.5613
+     - 5.6144
+     - 6.3529
    * - trim
      - slope_code
      -  
@@ -286,213 +286,213 @@ that holds at those corners only, and gets no verdict here.
    * - trim
      - vref_mv
      - ≥ 445.5, ≤ 454.5 (at tt, ss_cold, ff_hot)
-     - 449.34 to 449.37
-     - 448.1 to 448.12
+     - 449.34 to 449.36
+     - 448.08 to 448.11
      - 450.99 to 451.02
-     - 448.18 to 448.21
+     - 448.15 to 448.18
    * - trim
      - core_ua
      - ≥ 0.535 (at tt, ss_cold, ff_hot)
      - 1.0685
-     - 0.9056
+     - 0.9059
      - 1.0828
-     - 0.8906
+     - 0.8909
    * - trim
      - tc_ppm
      - ≤ 150 (at tt, ss_cold, ff_hot); ≤ 80 (stretch) (at tt, ss_cold, ff_hot)
-     - 48.422 to 48.608
-     - 40.419 to 41.164
-     - 58.561 to 58.763
-     - 38.308 to 39.01
+     - 48.564 to 48.657
+     - 40.88 to 41.64
+     - 58.709 to 58.799
+     - 38.624 to 39.26
    * - trim
      - chord_best_mv
      -  
-     - 2.3874
-     - 0.8157
-     - 2.5681
-     - -0.4117
+     - 2.3871
+     - 0.8282
+     - 2.5677
+     - -0.4068
    * - whole
      - vref_mv
      - ≥ 441, ≤ 459 (at tt)
-     - 482.23
-     - 416.01
-     - 505.04
-     - 385.57
+     - 482.22
+     - 415.97
+     - 505
+     - 385.47
    * - whole
      - vref_low_mv
      -  
-     - 411.85
-     - 355.14
-     - 430.9
-     - 329.39
+     - 411.86
+     - 355.04
+     - 430.88
+     - 329.27
    * - whole
      - vref_high_mv
      -  
-     - 579.68
-     - 500.37
+     - 579.67
+     - 500.38
      - 607.44
-     - 463.38
+     - 463.33
    * - whole
      - reach_mv
      - ≥ 4.5
-     - 38.151 (met)
-     - 50.366 (met)
-     - 19.096 (met)
-     - 13.385 (met)
+     - 38.145 (met)
+     - 50.379 (met)
+     - 19.124 (met)
+     - 13.332 (met)
    * - whole
      - ripple_mv
      -  
-     - 4.3131 to 4.7445
-     - 4.0528 to 4.2366
-     - 2.0617 to 3.945
-     - 4.946 to 5.0923
+     - 3.732 to 4.6879
+     - 3.1077 to 3.6919
+     - 2.2345 to 3.9496
+     - 4.1841 to 4.8297
    * - whole
      - e_minus_f_mv
      -  
-     - 0.19755 to 0.19959
-     - 0.073655 to 0.073866
-     - 0.1193 to 0.12003
-     - 0.14599 to 0.14652
+     - 0.19481 to 0.19736
+     - 0.075925 to 0.076078
+     - 0.11897 to 0.11975
+     - 0.14808 to 0.14868
    * - whole
      - core_ua
      - ≥ 0.535
-     - 1.0563 (met)
-     - 0.91675 (met)
-     - 1.1161 to 1.1162 (met)
-     - 0.84079 to 0.84079 (met)
+     - 1.0563 to 1.0563 (met)
+     - 0.91703 to 0.91704 (met)
+     - 1.1161 (met)
+     - 0.84092 to 0.84093 (met)
    * - psrr
      - psrr_dc_db
-     - ≥ 55
-     - 74.183 to 99.134 (met)
-     - 64.218 to 89.29 (met)
-     - 63.02 to 87.314 (met)
-     - 55.066 to 76.114 (met)
+     - ≥ 55; ≥ 55 (at tt, ss_cold, ff_hot)
+     - 72.943 to 85.034 (met)
+     - 77.989 to 87.98 (met)
+     - 66.938 to 87.282 (met)
+     - 66.205 to 72.849 (met)
    * - psrr
      - psrr_100k_db
      - ≥ 20 (stretch)
-     - 11.634 to 13.437
-     - 12.491 to 13.715
-     - 13.186 to 23.225
-     - 11.105 to 12.024
+     - 12.085 to 14.284
+     - 13.439 to 16.164
+     - 13.588 to 20.353
+     - 11.753 to 13.63
    * - psrr
      - core_ua
      - ≥ 0.535
-     - 0.97736 to 1.1313 (met)
-     - 0.86981 to 0.96101 (met)
-     - 1.0672 to 1.1624 (met)
-     - 0.76125 to 0.91451 (met)
+     - 0.9773 to 1.1312 (met)
+     - 0.87007 to 0.96098 (met)
+     - 1.0671 to 1.1623 (met)
+     - 0.76265 to 0.91471 (met)
    * - supply
      - idd_ua
      - ≤ 20 (at tt)
-     - 10.566
-     - 12.462
-     - 13.397
-     - 8.9534
+     - 10.625
+     - 12.586
+     - 13.381
+     - 9.0349
    * - supply
      - core_ua
      -  
      - 1.0563
-     - 0.91675
+     - 0.91703
      - 1.1161
-     - 0.84079
+     - 0.84093
    * - loops
      - core_ua
      - ≥ 0.535
-     - 0.97738 to 1.1313 (met)
-     - 0.86981 to 0.96081 (met)
-     - 1.0672 to 1.1623 (met)
-     - 0.76245 to 0.91451 (met)
+     - 0.9773 to 1.1312 (met)
+     - 0.87007 to 0.96098 (met)
+     - 1.0671 to 1.1623 (met)
+     - 0.76265 to 0.91471 (met)
    * - loops
      - gain_core_db
      -  
-     - 93.305 to 94.34
-     - 96.437 to 97.716
-     - 98.697 to 99.125
-     - 81.149 to 85.085
+     - 93.291 to 95.939
+     - 96.394 to 98.59
+     - 98.696 to 101.2
+     - 77.471 to 84.923
    * - loops
      - f_core_hz
      -  
-     - 4.6879e+05 to 6.0223e+05
-     - 9.337e+05 to 1.0819e+06
-     - 9.9925e+05 to 1.1496e+06
-     - 3.7506e+05 to 5.1372e+05
+     - 4.6824e+05 to 6.5049e+05
+     - 8.6199e+05 to 1.0967e+06
+     - 9.9329e+05 to 1.2434e+06
+     - 3.7913e+05 to 5.5629e+05
    * - loops
      - pm_core_deg
      - ≥ 50
-     - 79.082 to 88.798 (met)
-     - 62.239 to 71.823 (met)
-     - 57.562 to 68.448 (met)
-     - 83.505 to 94.795 (met)
+     - 76.961 to 88.036 (met)
+     - 59.353 to 70.999 (met)
+     - 56.73 to 68.297 (met)
+     - 80.677 to 93.722 (met)
    * - loops
      - gain_cascode_db
      -  
-     - 55.852 to 59.856
-     - 66.749 to 66.925
-     - 62.983 to 63.403
-     - 61.303 to 61.549
+     - 52.881 to 62.716
+     - 64.812 to 66.931
+     - 62.72 to 65.986
+     - 61.461 to 63.658
    * - loops
      - f_cascode_hz
      -  
-     - 1.8015e+06 to 2.7552e+06
-     - 5.3644e+06 to 6.068e+06
-     - 5.3826e+06 to 6.0154e+06
-     - 2.0186e+06 to 2.5068e+06
+     - 1.3991e+06 to 2.9709e+06
+     - 4.9174e+06 to 6.058e+06
+     - 5.3785e+06 to 6.5896e+06
+     - 2.0196e+06 to 2.6915e+06
    * - loops
      - pm_cascode_deg
      - ≥ 50
-     - 77.424 to 82.96 (met)
-     - 74.548 to 75.733 (met)
-     - 75.901 to 77.571 (met)
-     - 75.867 to 77.938 (met)
+     - 77.391 to 84.333 (met)
+     - 74.066 to 75.686 (met)
+     - 75.819 to 78.019 (met)
+     - 75.847 to 78.406 (met)
    * - steps
      - core_ua
      - ≥ 0.535
-     - 0.97738 to 1.1313 (met)
-     - 0.86981 to 0.96081 (met)
-     - 1.0672 to 1.1623 (met)
-     - 0.76251 to 0.91457 (met)
+     - 0.9773 to 1.1312 (met)
+     - 0.87007 to 0.96098 (met)
+     - 1.0671 to 1.1623 (met)
+     - 0.76265 to 0.91471 (met)
    * - steps
      - core_ring_pct
      - ≤ 18
      - 0 to 0.003 (met)
-     - 0 to 2.878 (met)
-     - 0 to 8.001 (met)
-     - 0.001 to 0.021 (met)
+     - 0 to 5.82 (met)
+     - 0 to 8.613 (met)
+     - 0.001 to 0.023 (met)
    * - steps
      - core_peak_mv
      -  
-     - 1.8204 to 2.0327
-     - 1.1404 to 1.2174
-     - 1.1568 to 1.2164
-     - 1.9181 to 2.2001
+     - 1.7368 to 2.0206
+     - 1.1372 to 1.2784
+     - 1.0761 to 1.2057
+     - 1.8387 to 2.1988
    * - steps
      - core_settle_us
      - ≤ 10
-     - 1.59 to 2.27 (met)
-     - 0.79 to 0.87 (met)
-     - 0.79 to 0.81 (met)
-     - 1.97 to 3.05 (met)
+     - 1.51 to 2.27 (met)
+     - 0.81 to 0.95 (met)
+     - 0.73 to 0.83 (met)
+     - 1.87 to 3.07 (met)
    * - steps
      - cascode_ring_pct
      - ≤ 18
-     - 0.285 to 4.013 (met)
-     - 10.739 to 13.44 (met)
-     - 10.874 to 13.172 (met)
-     - 2.389 to 3.396 (met)
+     - 0.469 to 4.741 (met)
+     - 9.003 to 13.607 (met)
+     - 10.781 to 15.974 (met)
+     - 2.414 to 3.963 (met)
    * - steps
      - cascode_peak_mv
      -  
-     - 0.6743 to 0.9206
-     - 0.2133 to 0.2726
-     - 0.2126 to 0.2639
-     - 0.8069 to 1.1686
+     - 0.597 to 0.9497
+     - 0.2146 to 0.3228
+     - 0.1796 to 0.2659
+     - 0.7237 to 1.1759
    * - steps
      - cascode_settle_us
      - ≤ 10
-     - 0.17 to 0.27 (met)
-     - 0.37 to 0.43 (met)
-     - 0.37 to 0.41 (met)
-     - 0.19 to 0.21 (met)
+     - 0.17 to 0.37 (met)
+     - 0.13 to 0.45 (met)
+     - 0.37 to 0.47 (met)
+     - 0.17 to 0.21 (met)
    * - startup
      - start_released
      - ≥ 1
@@ -503,10 +503,10 @@ that holds at those corners only, and gets no verdict here.
    * - startup
      - core_ua
      -  
-     - 0.97663 to 1.1308
-     - 0.86945 to 0.9606
+     - 0.97659 to 1.1308
+     - 0.86978 to 0.96083
      - 1.0668 to 1.1621
-     - 0.76158 to 0.91404
+     - 0.76175 to 0.91417
    * - startup
      - op_released
      - ≥ 1
@@ -517,58 +517,58 @@ that holds at those corners only, and gets no verdict here.
    * - startup
      - start_op_error_pct
      - ≤ 1
-     - 0.03601 to 0.080386 (met)
-     - 0.022295 to 0.040353 (met)
-     - 0.0027324 to 0.037051 (met)
-     - 0.05512 to 0.12781 (met)
+     - 0.037054 to 0.084837 (met)
+     - 0.01894 to 0.039898 (met)
+     - 0.0085933 to 0.038495 (met)
+     - 0.054895 to 0.13044 (met)
    * - startup
      - settle_us
      - ≤ 100
-     - 49.226 to 60.426 (met)
-     - 28.636 to 38.737 (met)
-     - 39.133 to 60.8 (met)
-     - 40.095 to 59.257 (met)
+     - 61.088 to 79.936 (met)
+     - 30.272 to 40.559 (met)
+     - 39.281 to 59.42 (met)
+     - 50.89 to 70.242 (met)
    * - model
      - error_mv
      - ≤ 2
-     - 0.02839 (met)
-     - 0.22992 (met)
-     - 0.017874 (met)
-     - 0.21315 (met)
+     - 0.02833 (met)
+     - 0.21486 (met)
+     - 0.015327 (met)
+     - 0.22102 (met)
    * - model
      - dvgs_residual_uv
      -  
-     - 6.6506
-     - 94.639
-     - 3.2278
-     - 105.39
+     - 6.6498
+     - 94.367
+     - 3.227
+     - 105.32
    * - model
      - mirror_residual_uv
      -  
-     - 4.9994
-     - 2.0032
-     - 3.992
-     - 4.12
+     - 5.2237
+     - 4.6808
+     - 4.19
+     - 6.1881
    * - model
      - r_out_kohm
      -  
-     - 646.25
-     - 419.97
-     - 514.54
-     - 523.94
+     - 649.29
+     - 458.63
+     - 513.47
+     - 565.15
    * - model
      - vgs1_residual_uv
      -  
-     - 5.4854
-     - 60.243
-     - 4.221
-     - 62.387
+     - 5.4843
+     - 59.867
+     - 4.2198
+     - 62.293
    * - model
      - worst_temp_c
      -  
-     - -13.2
-     - 85
-     - -13.2
+     - 73.4
+     - 27
+     - 73.4
      - 27
    * - model
      - c_out
@@ -580,199 +580,269 @@ that holds at those corners only, and gets no verdict here.
    * - model
      - core_supply_gain
      -  
-     - -1.9585e-05
-     - -0.00027482
-     - -3.9382e-05
-     - 0.00020077
+     - -2.2889e-05
+     - -1.0939e-05
+     - -3.5441e-05
+     - -1.2849e-05
    * - model
      - dvgs_0
      -  
-     - 0.094339
-     - 0.097608
+     - 0.09434
+     - 0.0977
      - 0.10009
-     - 0.092377
+     - 0.092391
    * - model
      - dvgs_1
      -  
      - 0.00037798
-     - 0.00039632
+     - 0.00039711
      - 0.00041142
-     - 0.000363
+     - 0.00036313
    * - model
      - dvgs_2
      -  
-     - 4.5589e-07
-     - 2.1931e-07
-     - 5.4738e-07
-     - 3.6536e-09
+     - 4.559e-07
+     - 2.2273e-07
+     - 5.4739e-07
+     - 4.4935e-09
    * - model
      - dvgs_3
      -  
-     - 1.5036e-10
-     - -3.7954e-09
-     - 2.5768e-10
-     - -5.239e-09
+     - 1.5039e-10
+     - -3.7781e-09
+     - 2.577e-10
+     - -5.2342e-09
    * - model
      - i_inject
      -  
-     - 6.0566e-07
-     - 1.5094e-06
-     - 5.926e-07
-     - 8.9982e-07
+     - 1.1721e-06
+     - 2.9896e-06
+     - 1.1483e-06
+     - 1.7745e-06
    * - model
      - i_start
      -  
-     - 6.1492e-08
-     - 1.1782e-07
-     - 7.3825e-08
-     - 7.7137e-08
+     - 6.1453e-08
+     - 1.1809e-07
+     - 7.3774e-08
+     - 7.7325e-08
    * - model
      - idd_0
      -  
-     - 1.0555e-05
-     - 1.2201e-05
-     - 1.3374e-05
-     - 9.0902e-06
+     - 1.0587e-05
+     - 1.2326e-05
+     - 1.3387e-05
+     - 9.1778e-06
    * - model
      - idd_1
      -  
-     - -1.1394e-09
-     - -9.1682e-10
-     - 1.6747e-09
-     - -2.2683e-09
+     - -6.886e-10
+     - -8.7802e-10
+     - 2.0679e-09
+     - -2.3144e-09
    * - model
      - idd_2
      -  
-     - 1.2026e-11
-     - 8.4722e-12
-     - 2.06e-11
-     - -4.327e-12
+     - 1.097e-11
+     - 7.9486e-12
+     - 1.9569e-11
+     - -5.0574e-12
    * - model
      - idd_3
      -  
-     - 4.728e-15
-     - -1.8569e-13
-     - 9.6344e-15
-     - -2.0297e-13
+     - 1.3902e-15
+     - -1.9332e-13
+     - 3.3914e-15
+     - -2.1059e-13
    * - model
      - idd_supply
      -  
-     - 2.4573e-06
-     - 1.8683e-06
-     - 3.0281e-06
-     - 1.9387e-06
+     - 3.0413e-06
+     - 1.8958e-06
+     - 3.6919e-06
+     - 1.9629e-06
+   * - model
+     - k_m1_0
+     -  
+     - 0.33533
+     - 0.36451
+     - 0.38675
+     - 0.31594
+   * - model
+     - k_m1_1
+     -  
+     - 0.00061949
+     - 0.00070409
+     - 0.00074909
+     - 0.00056739
+   * - model
+     - k_m1_2
+     -  
+     - 2.5303e-06
+     - 1.3391e-06
+     - 1.7842e-06
+     - 1.8941e-06
+   * - model
+     - k_m2_0
+     -  
+     - 0.070825
+     - 0.090239
+     - 0.094657
+     - 0.07151
+   * - model
+     - k_m2_1
+     -  
+     - 0.00030856
+     - 0.00075583
+     - 0.00035961
+     - 0.00072505
+   * - model
+     - k_m2_2
+     -  
+     - 3.5296e-06
+     - 4.2586e-06
+     - -1.0766e-06
+     - 8.5319e-06
    * - model
      - mirror_0
      -  
-     - 0.99956
-     - 1.0001
-     - 0.99963
-     - 0.99954
+     - 0.99955
+     - 0.9994
+     - 0.99962
+     - 0.99932
    * - model
      - mirror_1
      -  
-     - -7.5355e-07
-     - 1.5175e-06
-     - -6.8277e-07
-     - -8.4099e-07
+     - -7.9414e-07
+     - -2.9164e-06
+     - -7.0279e-07
+     - -3.0144e-06
    * - model
      - mirror_2
      -  
-     - -8.2753e-09
-     - -9.0037e-09
-     - -6.8281e-09
-     - -6.1246e-09
+     - -9.067e-09
+     - -1.6688e-08
+     - -7.3737e-09
+     - -1.7905e-08
    * - model
      - mirror_3
      -  
-     - -1.0513e-10
-     - -4.7568e-11
-     - -8.4151e-11
-     - -6.0052e-11
+     - -1.1288e-10
+     - -1.1216e-10
+     - -9.0327e-11
+     - -1.3339e-10
    * - model
      - mirror_cascode
      -  
-     - -0.098783
-     - -0.072551
-     - -0.085016
-     - -0.10284
+     - -0.080919
+     - -0.06205
+     - -0.069962
+     - -0.084793
    * - model
-     - n_m1
+     - n_m1_0
      -  
-     - 2.2181
-     - 2.3281
-     - 2.4073
-     - 2.1499
+     - 2.1638
+     - 2.2686
+     - 2.347
+     - 2.0981
    * - model
-     - n_m2
+     - n_m1_1
      -  
-     - 1.3729
-     - 1.3996
-     - 1.4189
-     - 1.3568
+     - 0.0020337
+     - 0.0022132
+     - 0.0024328
+     - 0.0017986
+   * - model
+     - n_m1_2
+     -  
+     - 7.6042e-06
+     - 6.8844e-06
+     - 8.9334e-06
+     - 5.0088e-06
+   * - model
+     - n_m2_0
+     -  
+     - 1.3646
+     - 1.3903
+     - 1.4093
+     - 1.3466
+   * - model
+     - n_m2_1
+     -  
+     - 0.00041702
+     - -9.2963e-05
+     - 0.00055012
+     - -0.00044288
+   * - model
+     - n_m2_2
+     -  
+     - 2.296e-06
+     - -7.7369e-06
+     - 2.8313e-06
+     - -1.1157e-05
    * - model
      - offset_n_0
      -  
-     - 0.00016386
-     - 9.9944e-05
-     - 0.00016248
-     - 0.00011326
+     - 0.00015573
+     - 0.00010257
+     - 0.00016431
+     - 0.0001146
    * - model
      - offset_n_1
      -  
-     - 5.3878e-07
-     - 4.306e-07
-     - 6.8215e-07
-     - 5.2356e-07
+     - 6.4872e-07
+     - 4.3693e-07
+     - 7.2686e-07
+     - 5.3422e-07
    * - model
      - offset_n_2
      -  
-     - -4.0148e-13
-     - 7.2698e-10
-     - 5.0594e-10
-     - 5.4926e-10
+     - 1.7981e-10
+     - 7.3454e-10
+     - 8.1482e-10
+     - 6.6449e-10
    * - model
      - offset_n_3
      -  
-     - 8.0624e-12
-     - 1.6777e-12
-     - 3.5076e-12
-     - 1.9292e-12
+     - 2.4636e-12
+     - 1.7493e-12
+     - 3.8493e-12
+     - 1.8076e-12
    * - model
      - offset_p_0
      -  
-     - -1.5532e-05
-     - -1.9629e-05
-     - -1.743e-05
-     - -2.3305e-05
+     - -1.5524e-05
+     - -1.9624e-05
+     - -1.742e-05
+     - -2.3299e-05
    * - model
      - offset_p_1
      -  
-     - -3.9186e-08
-     - -9.3609e-08
-     - -4.7591e-08
-     - -1.5763e-07
+     - -3.916e-08
+     - -9.3613e-08
+     - -4.7579e-08
+     - -1.577e-07
    * - model
      - offset_p_2
      -  
      - -1.5365e-10
-     - -1.9139e-09
-     - -1.5047e-10
-     - -3.3859e-09
+     - -1.913e-09
+     - -1.5026e-10
+     - -3.3875e-09
    * - model
      - offset_p_3
      -  
-     - -2.6116e-12
-     - -1.8482e-11
-     - -2.0507e-12
-     - -3.1516e-11
+     - -2.6172e-12
+     - -1.8466e-11
+     - -2.0489e-12
+     - -3.1525e-11
    * - model
      - offset_p_supply
      -  
-     - 2.0432e-05
-     - 1.7585e-05
-     - 2.9926e-05
-     - 1.7623e-05
+     - 2.0409e-05
+     - 1.7584e-05
+     - 2.9873e-05
+     - 1.7625e-05
    * - model
      - r1_0
      -  
@@ -881,52 +951,52 @@ that holds at those corners only, and gets no verdict here.
    * - model
      - r_sense
      -  
-     - 1.4022e+05
-     - 4499.9
-     - 99076
-     - 17914
+     - 1.4327e+05
+     - 43158
+     - 97996
+     - 59133
    * - model
      - release_a
      -  
-     - 0.21448
-     - 0.17541
-     - 0.22051
-     - 0.15918
+     - 0.21445
+     - 0.17545
+     - 0.2205
+     - 0.15919
    * - model
      - vdd_min
      -  
-     - 0.81817
-     - 0.66978
-     - 0.85583
-     - 0.63453
+     - 0.81807
+     - 0.6699
+     - 0.85572
+     - 0.63447
    * - model
      - vgs1_0
      -  
      - 0.28811
-     - 0.23652
+     - 0.23665
      - 0.30304
-     - 0.22236
+     - 0.22237
    * - model
      - vgs1_1
      -  
-     - -0.00032239
-     - -0.00026848
+     - -0.00032238
+     - -0.00026741
      - -0.00025099
-     - -0.00033715
+     - -0.00033696
    * - model
      - vgs1_2
      -  
-     - 1.0909e-07
-     - 1.1934e-08
+     - 1.0911e-07
+     - 1.6129e-08
      - 2.5202e-07
-     - -1.9537e-07
+     - -1.9431e-07
    * - model
      - vgs1_3
      -  
-     - 1.8791e-10
-     - -2.2062e-09
-     - 2.6672e-10
-     - -3.0352e-09
+     - 1.8795e-10
+     - -2.1869e-09
+     - 2.6674e-10
+     - -3.0295e-09
 
 Failures
 --------

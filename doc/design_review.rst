@@ -239,7 +239,7 @@ A later reading of the work orders that follow added cases 19 to 22.
        row.
      - minor (stretch)
      - Not raised: a larger filter or more loop-1 bandwidth would take the start-up margin at
-       ss_cold, -40 C, where the worst mismatch sample settles in 89.0 us of the 100 us.
+       ss_cold, -40 C, where the worst mismatch sample settles in 79.6 us of the 100 us
      - ``psrr_100k_stretch``, printed
    * - 16
      - The trim bench took 18 to 70 s a sample, because every code pair needed an operating point

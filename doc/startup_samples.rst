@@ -9,7 +9,7 @@ until VREF stays within 1% of its final value, start_released is 1 once the inje
 start_op_error_pct compares the final VREF with the released DC operating point.
 
 Every figure comes from ``make startup-samples``, run on 2026-12-26 on the extracted netlists of
-vref_core and the schematic netlists of the other cells. The runs took 21 minutes in all with ``-j
+vref_core and the schematic netlists of the other cells. The runs took 28 minutes in all with ``-j
 4``, and their folders are in ``build/records/startup-samples``.
 
 Worst samples
@@ -26,12 +26,12 @@ Worst samples
    * - settle_us
      - -40
      - ≤ 100
-     - 79.715 (sample 14)
+     - 79.593 (sample 34)
      - none
    * - settle_us
      - 85
      - ≤ 100
-     - 71.318 (sample 13)
+     - 71.181 (sample 27)
      - none
    * - start_released
      - -40
@@ -46,12 +46,12 @@ Worst samples
    * - start_op_error_pct
      - -40
      - ≤ 1
-     - 0.094169 (sample 13)
+     - 0.094888 (sample 18)
      - none
    * - start_op_error_pct
      - 85
      - ≤ 1
-     - 0.068146 (sample 13)
+     - 0.068749 (sample 18)
      - none
 
 Every sample
@@ -68,292 +68,292 @@ Every sample
      - start_released at 85 C
      - start_op_error_pct at 85 C
    * - 0
-     - 71.934
+     - 71.941
      - 1
-     - 0.044711
-     - 70.235
+     - 0.044608
+     - 70.28
      - 1
-     - 0.050782
+     - 0.050098
    * - 1
-     - 72.159
+     - 72.126
      - 1
-     - 0.026249
-     - 69.933
+     - 0.037363
+     - 70.134
      - 1
-     - 0.044796
+     - 0.052161
    * - 2
-     - 79.051
+     - 79.556
      - 1
-     - 0.043661
-     - 70.315
+     - 0.053397
+     - 70.486
      - 1
-     - 0.056269
+     - 0.056576
    * - 3
-     - 70.186
+     - 71.76
      - 1
-     - 0.049769
-     - 70.354
+     - 0.032788
+     - 70.159
      - 1
-     - 0.060027
+     - 0.051543
    * - 4
-     - 71.695
+     - 71.461
      - 1
-     - 0.041423
-     - 70.331
+     - 0.061152
+     - 70.446
      - 1
-     - 0.057476
+     - 0.054265
    * - 5
-     - 78.88
+     - 70.493
      - 1
-     - 0.040225
-     - 70.347
+     - 0.089531
+     - 70.678
      - 1
-     - 0.055371
+     - 0.062069
    * - 6
-     - 78.374
+     - 71.652
      - 1
-     - 0.03604
-     - 70.106
+     - 0.026792
+     - 69.878
      - 1
-     - 0.052183
+     - 0.047102
    * - 7
-     - 70.288
+     - 70.93
      - 1
-     - 0.065236
-     - 70.497
+     - 0.04316
+     - 70.339
      - 1
-     - 0.057635
+     - 0.059824
    * - 8
-     - 71.671
+     - 78.55
      - 1
-     - 0.054392
-     - 70.585
+     - 0.042821
+     - 70.36
      - 1
-     - 0.058763
+     - 0.053251
    * - 9
-     - 71.829
+     - 72.002
      - 1
-     - 0.029243
-     - 69.988
+     - 0.05926
+     - 70.413
      - 1
-     - 0.046883
+     - 0.05266
    * - 10
      - 78.706
      - 1
-     - 0.043649
-     - 70.283
+     - 0.065321
+     - 70.511
      - 1
-     - 0.05608
+     - 0.059102
    * - 11
-     - 77.974
+     - 72.143
      - 1
-     - 0.022773
-     - 69.703
+     - 0.030803
+     - 69.959
      - 1
-     - 0.039852
+     - 0.049281
    * - 12
-     - 71.234
+     - 71.798
      - 1
-     - 0.082271
-     - 70.719
+     - 0.0593
+     - 70.448
      - 1
-     - 0.061242
+     - 0.060574
    * - 13
-     - 69.387
+     - 70.667
      - 1
-     - 0.094169
-     - 71.318
+     - 0.064856
+     - 70.988
      - 1
-     - 0.068146
+     - 0.059352
    * - 14
-     - 79.715
+     - 72.06
      - 1
-     - 0.033
-     - 70.005
+     - 0.050855
+     - 70.175
      - 1
-     - 0.049397
+     - 0.053977
    * - 15
-     - 70.803
+     - 70.367
      - 1
-     - 0.030222
-     - 69.953
+     - 0.052937
+     - 70.328
      - 1
-     - 0.053353
+     - 0.059408
    * - 16
-     - 71.015
+     - 71.826
      - 1
-     - 0.029736
-     - 69.815
+     - 0.02782
+     - 69.887
      - 1
-     - 0.045068
+     - 0.046782
    * - 17
-     - 71.864
+     - 70.547
      - 1
-     - 0.062838
-     - 70.528
+     - 0.07469
+     - 70.607
      - 1
-     - 0.058776
+     - 0.064791
    * - 18
-     - 71.75
+     - 69.803
      - 1
-     - 0.063617
-     - 70.764
+     - 0.094888
+     - 70.846
      - 1
-     - 0.059
+     - 0.068749
    * - 19
-     - 72.337
+     - 71.748
      - 1
-     - 0.032988
-     - 70.143
-     - 1
-     - 0.047906
-   * - 20
-     - 78.468
-     - 1
-     - 0.035856
-     - 69.869
-     - 1
-     - 0.046513
-   * - 21
-     - 70.983
-     - 1
-     - 0.048426
-     - 70.393
-     - 1
-     - 0.05582
-   * - 22
-     - 78.834
-     - 1
-     - 0.026289
-     - 69.634
-     - 1
-     - 0.040878
-   * - 23
-     - 78.735
-     - 1
-     - 0.031446
-     - 70.007
-     - 1
-     - 0.046726
-   * - 24
-     - 79.1
-     - 1
-     - 0.06809
-     - 70.392
-     - 1
-     - 0.050547
-   * - 25
-     - 70.227
-     - 1
-     - 0.058886
-     - 70.439
-     - 1
-     - 0.056391
-   * - 26
-     - 72.08
-     - 1
-     - 0.052743
-     - 70.241
-     - 1
-     - 0.055315
-   * - 27
-     - 70.238
-     - 1
-     - 0.08566
-     - 71.281
-     - 1
-     - 0.067271
-   * - 28
-     - 71.899
-     - 1
-     - 0.035905
-     - 70.146
-     - 1
-     - 0.050647
-   * - 29
-     - 72.001
-     - 1
-     - 0.046483
-     - 70.275
-     - 1
-     - 0.052351
-   * - 30
-     - 71.611
-     - 1
-     - 0.082176
-     - 70.958
-     - 1
-     - 0.057803
-   * - 31
-     - 71.665
-     - 1
-     - 0.035068
-     - 70.132
-     - 1
-     - 0.046533
-   * - 32
-     - 71.476
-     - 1
-     - 0.047161
-     - 70.442
-     - 1
-     - 0.053805
-   * - 33
-     - 71.717
-     - 1
-     - 0.02828
-     - 70.057
-     - 1
-     - 0.04782
-   * - 34
-     - 71.747
-     - 1
-     - 0.041775
-     - 70.21
-     - 1
-     - 0.049104
-   * - 35
-     - 70.691
-     - 1
-     - 0.064243
-     - 70.797
-     - 1
-     - 0.061912
-   * - 36
-     - 72.105
-     - 1
-     - 0.051612
+     - 0.045398
      - 70.271
      - 1
-     - 0.052588
+     - 0.051245
+   * - 20
+     - 78.394
+     - 1
+     - 0.029585
+     - 69.815
+     - 1
+     - 0.046136
+   * - 21
+     - 70.934
+     - 1
+     - 0.054032
+     - 70.393
+     - 1
+     - 0.0603
+   * - 22
+     - 71.722
+     - 1
+     - 0.021455
+     - 69.471
+     - 1
+     - 0.039273
+   * - 23
+     - 79.354
+     - 1
+     - 0.05146
+     - 70.292
+     - 1
+     - 0.052783
+   * - 24
+     - 78.939
+     - 1
+     - 0.04408
+     - 70.171
+     - 1
+     - 0.04686
+   * - 25
+     - 71.215
+     - 1
+     - 0.024459
+     - 69.943
+     - 1
+     - 0.046665
+   * - 26
+     - 69.9
+     - 1
+     - 0.085596
+     - 70.53
+     - 1
+     - 0.063785
+   * - 27
+     - 70.749
+     - 1
+     - 0.073809
+     - 71.181
+     - 1
+     - 0.060023
+   * - 28
+     - 72.117
+     - 1
+     - 0.034081
+     - 70.132
+     - 1
+     - 0.049219
+   * - 29
+     - 71.634
+     - 1
+     - 0.046032
+     - 70.321
+     - 1
+     - 0.052949
+   * - 30
+     - 78.886
+     - 1
+     - 0.049481
+     - 70.499
+     - 1
+     - 0.047471
+   * - 31
+     - 72.145
+     - 1
+     - 0.036477
+     - 70.171
+     - 1
+     - 0.04563
+   * - 32
+     - 71.143
+     - 1
+     - 0.039352
+     - 70.254
+     - 1
+     - 0.050384
+   * - 33
+     - 71.614
+     - 1
+     - 0.04504
+     - 70.382
+     - 1
+     - 0.054061
+   * - 34
+     - 79.593
+     - 1
+     - 0.049107
+     - 70.425
+     - 1
+     - 0.055649
+   * - 35
+     - 71.095
+     - 1
+     - 0.060017
+     - 70.881
+     - 1
+     - 0.059026
+   * - 36
+     - 78.971
+     - 1
+     - 0.033066
+     - 70.136
+     - 1
+     - 0.047609
    * - 37
-     - 72.252
+     - 78.801
      - 1
-     - 0.037946
-     - 70.225
+     - 0.053682
+     - 70.469
      - 1
-     - 0.04939
+     - 0.052763
    * - 38
-     - 78.914
+     - 79.219
      - 1
-     - 0.042684
-     - 70.127
+     - 0.033948
+     - 69.96
      - 1
-     - 0.048243
+     - 0.043454
    * - 39
-     - 71.245
+     - 72.059
      - 1
-     - 0.039333
-     - 70.022
+     - 0.027892
+     - 69.725
      - 1
-     - 0.048152
+     - 0.040019
    * - 40
-     - 72.194
+     - 71.74
      - 1
-     - 0.027584
-     - 70.066
+     - 0.030289
+     - 70.096
      - 1
-     - 0.047621
+     - 0.046365
 
 Failures
 --------

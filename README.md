@@ -147,22 +147,21 @@ ff_hot, 1.0 V), so it was not taken.
 
 Every row of the specification is built and run at tt, ss_cold and ff_hot, the trim rows on 40
 mismatch samples a corner and the DC rejection on 10 samples at each of the three corners, with
-vref_core simulated from its extraction. In the `.ci/run` of b3753f4 every row was met, 23 of 23,
-but the run ended SIGNOFF FAIL on a planted fault whose patch no longer applied, as described under
-Results. That patch is refreshed and the core's configuration was then run on its own; no whole
-`.ci/run` has been made since, so the state is not signed off. The DC
-rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB). At the
-four crossings of tb/crossings.toml the psrr bench alone, on the nominal part at 1.0, 1.2 and 1.3 V
-and every code set, gives 72.9 to 85.0 dB (ss_hot), 78.0 to 88.0 dB (ff_cold), 66.9 to 87.3 dB
-(ss_cold_bcs) and 66.2 to 72.8 dB (ff_hot_wcs) (`signoff sim tb/crossings.toml psrr --corner NAME
---samples 0` on the netlists of b3753f4, 2026-12-26). The
-stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the rejection at
-100 kHz (20 dB) is not, at 10.4 to 20.1 dB: the output pole of R3 with the 15 pF filter and the
-loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3. `signoff/pending` lists that
-row and the CI time, which is over its budget (see the CPU table). doc/failures.rst keeps the design
-failures met so far with their causes and fixes, and doc/design_review.rst the review cases with the
-runs that cover them. doc/datasheet.rst is the reference manual of the macro; its tables and plots
-still come from the `.ci/run` of f4f4f53, before the trim gate rail, and were not made again.
+vref_core simulated from its extraction. The `.ci/run` of f7fd174 on a clean clone ended SIGNOFF
+PASS for both configurations, every row met, both planted faults of the whole reference caught and
+the core's DRC, LVS and extraction clean, in 29.0 minutes on 8 cores and 196.3 CPU minutes. The DC
+rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB, 4.6 dB
+over the limit), which `signoff/pending` lists as a target of the project. At the four crossings of
+tb/crossings.toml the psrr bench on the nominal part at 1.0, 1.2 and 1.3 V and every code set gives
+72.9 to 85.0 dB (ss_hot), 78.0 to 88.0 dB (ff_cold), 66.9 to 87.3 dB (ss_cold_bcs) and 66.2 to
+72.8 dB (ff_hot_wcs), and every other figure there is within its row (doc/crossings.rst, `make
+crossings` on 2026-12-26). The stretch row on the trimmed coefficient (80 ppm/C) is met. The
+stretch row on the rejection at 100 kHz (20 dB) is not, at 10.4 to 20.1 dB: the output pole of R3
+with the 15 pF filter and the loop-1 gain left at 100 kHz fall short of the gm3 R3 path through
+MP3; `signoff/pending` lists it. doc/failures.rst keeps the design failures met so far with their
+causes and fixes, and doc/design_review.rst the review cases with the runs that cover them.
+doc/datasheet.rst is the reference manual of the macro; its tables and plots come from the
+`.ci/run` of f7fd174 (`make datasheet-plots` on that run's folder).
 
 The core is drawn by layout/vref_core.py from the sizes and string makeups in
 cells/vref_core_gen.py, so a resize redraws it. Its configuration, signoff/vref_core.toml, holds the
@@ -183,13 +182,13 @@ operating point that ramps the supplies over its first 20 us, because no DC oper
 converges at -40 C without them. doc/shunt.rst gives the shunt's effect at ss_cold and ff_hot.
 
 Records too long for CI are make targets whose results are written to doc/: `make crossings`
-(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst, 40 of 40 samples settle at
-both temperature ends, within 79.7 us at -40 C), `make shunt` (doc/shunt.rst), `make code-map`
-(doc/code_map.rst) and `make trim-population` (doc/trim_population.rst). Only the start-up record
-was made again after the trim gate rail, the 2 um sense switches and the stronger injector went in,
-on netlists whose MPB was 13 um long instead of the final 11 um; the others still hold the runs of
-the circuit before them, as their dates say, and were not run on the current netlists. The psrr
-bench alone was run at the four crossings on the current netlists (see Status).
+(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst), `make shunt`
+(doc/shunt.rst), `make code-map` (doc/code_map.rst) and `make trim-population`
+(doc/trim_population.rst). The crossings and the
+start-up record were made again on the current netlists on 2026-12-26 (40 of 40 samples settle at
+both temperature ends, within 79.6 us at -40 C). The shunt, code-map and trim-population records
+still hold the runs of the circuit before the trim gate rail, as their dates say, and were not run
+on the current netlists.
 
 ## Sign-off
 
