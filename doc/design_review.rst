@@ -334,8 +334,11 @@ A later reading of the work orders that follow added cases 19 to 22.
      - serious
      - MINJ is 10 um long instead of 20 um, which lifted the samples that stayed there (3 and 4 of
        the ten at ss_cold, and sample 4 before the trim rail). No bench of CI ramps the supply that
-       slowly; copies of the ``psrr`` deck with a 1 ms ramp at ss_cold are the only run of it.
-     - the power-up transients of the ``psrr`` bench at ss_cold on 10 samples
+       slowly; the slow_ramp bench (tb/slow_ramp.spice, outside CI) settles all ten samples at
+       ss_cold, 1.0 V, and it kept MPB at 11 um, since at 12 um it left sample 5 in the
+       high-current state.
+     - ``signoff sim signoff/vref.toml slow_ramp --corner ss_cold --samples 10 --at vdd=1.0``,
+       outside CI
    * - 28
      - psrr_dc_mismatch at three corners adds 60 runs of the psrr bench to a CI that already took
        202 CPU minutes.

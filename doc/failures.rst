@@ -473,9 +473,20 @@ results of the whole bench are in the README.
 A further try lengthened the bias diode of vref_ota_p, MNB, from 1 um by 4 um to 2 um by 8 um, for
 half its gds at the same current density. At ss_cold, 1.0 V the nominal part fell from 71.5 to
 67.6 dB and sample 10 from 59.62 to 59.42 dB (``signoff sim signoff/vref.toml psrr --corner ss_cold
---samples 10 --at vdd=1.0``), so it was taken out. After the cascodes, the self-cascodes, the
-longer MPB and this, sample 10 at ss_cold, 1.0 V stays 0.4 dB under the design's 60 dB target,
-4.6 dB over the specification's 55 dB; signoff/pending keeps the target as a row of the project.
+--samples 10 --at vdd=1.0``), so it was taken out.
+
+MPB at 12 um, between the 11 um that left sample 10 at 59.6 dB and the 13 um that crushed loop 2 at
+the ss_hot crossing, lifted every sample over 60 dB: 62.5, 60.9 and 61.0 dB at worst at tt,
+ss_cold and ff_hot, and 66.2 dB at worst at the four crossings, and its ``.ci/run`` (6378002)
+passed every row. But a 1 ms supply ramp at ss_cold, 1.0 V (a deck outside CI, ``signoff sim`` on
+10 samples) left sample 5 in the high-current state of the note below, VREF at 925 mV and the core
+at 2.54 uA after 1.3 ms, where the same ramp with MPB at 11 um settles it at 468 mV and 1.04 uA, as
+it does the other nine samples at 12 um. A start-up state is worse than 0.4 dB under a target, so
+MPB went back to 11 um, where the ramp settles all ten samples at 1.04 to 1.10 uA (tb/slow_ramp.spice,
+``signoff sim signoff/vref.toml slow_ramp --corner ss_cold --samples 10 --at vdd=1.0``; no row uses
+the bench, so CI does not run it). After the cascodes, the self-cascodes, the longer MPB at 12 and 13 um and
+the longer MNB, sample 10 at ss_cold, 1.0 V stays 0.4 dB under the design's 60 dB target, 4.6 dB
+over the specification's 55 dB; signoff/pending keeps the target as a row of the project.
 
 Two settled operating points in the psrr bench
 ----------------------------------------------

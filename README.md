@@ -188,7 +188,10 @@ Records too long for CI are make targets whose results are written to doc/: `mak
 start-up record were made again on the current netlists on 2026-12-26 (40 of 40 samples settle at
 both temperature ends, within 79.6 us at -40 C). The shunt, code-map and trim-population records
 still hold the runs of the circuit before the trim gate rail, as their dates say, and were not run
-on the current netlists.
+on the current netlists. The slow_ramp bench, which no row uses, ramps the supply over 1 ms at
+ss_cold, 1.0 V, for start-up states that the 10 us ramp of the startup bench does not reach; on the
+ten samples it settled every one at 1.04 to 1.10 uA (`signoff sim signoff/vref.toml slow_ramp
+--corner ss_cold --samples 10 --at vdd=1.0`, 2026-12-26).
 
 ## Sign-off
 
