@@ -113,7 +113,10 @@ The minutes are the wall time of each run of the `.ci/run` of f7fd174, from its 
 last, added up. The whole `.ci/run` took 29.0 minutes on 8 cores and 196.3 CPU minutes of user time
 (1.3 of system time), with the planted faults (2.6 minutes), the core's configuration, the build and
 the unit tests, against the project's 30 minutes and 200 CPU minutes: 1.0 and 2.4 minutes of margin,
-thin enough that a slower machine can pass either. On 2 cores the same work would take about 100
+thin enough that a slower machine can pass either. The `.ci/run` of a06ba03, on the same netlists
+and benches with the slow_ramp bench added outside CI, gave the same figures on every row and took
+25.6 minutes and 172.4 CPU minutes (166.4 added up as in the table), so the cost moves by about a
+tenth from one run to the next. On 2 cores the same work would take about 100
 minutes of its 120. Every run shared the 8 cores with seven others; the psrr runs took 26 s on
 average there.
 
