@@ -229,18 +229,23 @@ class Ngspice:
             raise SimulationError(f"ngspice '{command}': {steps[-1]}")
         self.transient_ops += sum("transient op finished" in line.lower() for line in steps)
 
-    def sweep(self, command, nodes, count):
-        """Run a dc sweep and return each node's values, which must number count."""
+    def analysis(self, command, kind, plots):
+        """Run an analysis whose time counts as kind and return the new plot, whose name starts with one of plots."""
         before = self.plot()
         start = time.monotonic()
         try:
             output = self.command(command, allow=STEPPING)
         finally:
-            self.seconds["sweeps"] += time.monotonic() - start
+            self.seconds[kind] += time.monotonic() - start
         self.stepped(command, output)
         after = self.plot()
-        if after == before or not after.startswith("dc"):
+        if after == before or not after.startswith(plots):
             raise SimulationError(f"ngspice '{command}' produced no result")
+        return after
+
+    def sweep(self, command, nodes, count):
+        """Run a dc sweep and return each node's values, which must number count."""
+        after = self.analysis(command, "sweeps", "dc")
         self.sweeps += 1
         self.sweep_points += count
         values = {node: self.vectors(node, count) for node in nodes}
@@ -249,16 +254,7 @@ class Ngspice:
 
     def final(self, command, scale=None):
         """Every node voltage at the last point of an operating point or a dc sweep, and the sweep's last value."""
-        before = self.plot()
-        start = time.monotonic()
-        try:
-            output = self.command(command, allow=STEPPING)
-        finally:
-            self.seconds["readings"] += time.monotonic() - start
-        self.stepped(command, output)
-        after = self.plot()
-        if after == before or not after.startswith(("op", "dc")):
-            raise SimulationError(f"ngspice '{command}' produced no result")
+        after = self.analysis(command, "readings", ("op", "dc"))
         names = self.names()
         state = {name: self.tail(name, 0)[-1] for name in names if "#" not in name and not name.endswith("-sweep")}
         last = self.tail(scale, 0)[-1] if scale else None
