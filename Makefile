@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RECORD_JOBS ?= 2
 
-.PHONY: all netlists layouts models plot schematics whole check signoff rules test core-tc crossings startup-samples shunt code-map trim-population datasheet-plots clean
+.PHONY: all netlists layouts models plot schematics whole check signoff rules test core-tc crossings startup-samples slow-ramp-samples shunt code-map trim-population datasheet-plots clean
 
 all: netlists layouts models whole
 
@@ -59,6 +59,9 @@ crossings: netlists layouts models
 
 startup-samples: netlists layouts
 	$(PYTHON) tb/records.py startup-samples -j $(RECORD_JOBS)
+
+slow-ramp-samples: netlists layouts
+	$(PYTHON) tb/records.py slow-ramp-samples -j $(RECORD_JOBS)
 
 shunt: netlists layouts
 	$(PYTHON) tb/records.py shunt -j $(RECORD_JOBS)

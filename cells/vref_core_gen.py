@@ -38,6 +38,7 @@ SIZES = {
     "inverter_n": ("0.3u", "0.13u"),
     "inverter_p": ("0.3u", "0.13u"),
     "slope_switch": ("0.5u", "0.13u"),
+    "slope_switch_p": ("0.3u", "0.13u"),
     "force_n": ("0.3u", "0.13u"),
     "force_p": ("8u", "0.13u"),
     "sense_n": ("2u", "0.13u"),
@@ -148,9 +149,11 @@ def build():
     sheet.next_column()
 
     def slope_switch(name, child, parent, bit, value):
-        gate = f"slope{bit}_b" if value else f"slope{bit}_t"
-        nmos(sheet, f"MS{name}", parent, gate, child, *SIZES["slope_switch"],
-             "nmos only, taps sit below 0.35 V" if name.endswith("0_0") else None)
+        high, low = (f"slope{bit}_b", f"slope{bit}_t") if value else (f"slope{bit}_t", f"slope{bit}_b")
+        transmission_gate(sheet, f"MS{name}", parent, child, high, low, SIZES["slope_switch"], SIZES["slope_switch_p"],
+                          "nmos carries at the operating point, where the taps sit below 0.35 V; the pmos passes "
+                          "taps above VTRIM - VTH, where an nmos-only tree clipped TAP below node A at high "
+                          "current and held the core there; wells on VTRIM" if name.endswith("0_0") else None, well="VTRIM")
 
     tree(sheet, "s", slope_taps, "TAP", range(4), slope_switch)
 

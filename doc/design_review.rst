@@ -292,14 +292,12 @@ A later reading of the work orders that follow added cases 19 to 22.
        strip, built from coordinates at test time.
      - tests/test_rules.py
    * - 23
-     - At ss_cold, -40 C, 1.0 V a third equilibrium holds at about 2.4 uA and above: node B rises
-       with the current while M1 holds node A, so MP2 and MPC2 lose their headroom first, the tap
-       falls below A and the starved p-input pair of vref_ota_p keeps PG low (sample 27, 58.8 uA
-       from the pin).
+     - At ss_cold, -40 C, 1.0 V a third equilibrium holds at about 2.4 uA and above: TAP falls
+       below node A and vref_ota_p keeps PG low (sample 27, 58.8 uA from the pin).
      - serious
      - Matched 15 nA pull-downs from NBIAS on both first-stage outputs of vref_ota_p, so that the
        driver lets PG rise once the pair starves (Design failures, High-current state at ss_cold,
-       -40 C on three samples).
+       -40 C on three samples). The state itself ended with row 29.
      - ``make startup-samples``, recorded in doc/startup_samples.rst; ``start_op_released`` and
        ``start_op_error`` at five code sets
    * - 24
@@ -333,12 +331,9 @@ A later reading of the work orders that follow added cases 19 to 22.
        resistors alone. The start-up bench ramps in 10 us and does not reach it.
      - serious
      - MINJ is 10 um long instead of 20 um, which lifted the samples that stayed there (3 and 4 of
-       the ten at ss_cold, and sample 4 before the trim rail). No bench of CI ramps the supply that
-       slowly; the slow_ramp bench (tb/slow_ramp.spice, outside CI) settles all ten samples at
-       ss_cold, 1.0 V, and it kept MPB at 11 um, since at 12 um it left sample 5 in the
-       high-current state.
-     - ``signoff sim signoff/vref.toml slow_ramp --corner ss_cold --samples 10 --at vdd=1.0``,
-       outside CI
+       the ten at ss_cold, and sample 4 before the trim rail). MPB stayed at 11 um, since at 12 um a
+       1 ms ramp left sample 5 in the high-current state of row 29.
+     - ``slow_ramp_op_error``; ``make slow-ramp-samples``, recorded in doc/slow_ramp_samples.rst
    * - 28
      - psrr_dc_mismatch at three corners adds 60 runs of the psrr bench to a CI that already took
        202 CPU minutes.
@@ -349,3 +344,9 @@ A later reading of the work orders that follow added cases 19 to 22.
        f7fd174 took 29.0 minutes on 8 cores and 196.3 CPU minutes, against 30 and 200, with the
        figures of every row as before (the README's CPU table).
      - the CI time of each landing
+   * - 29
+     - A 1 ms ramp to 1.05 V at ss_cold left sample 23 at 966 mV: the NMOS-only slope tree
+       clipped TAP under node A.
+     - serious
+     - PMOS halves in every slope switch, wells on VTRIM.
+     - ``slow_ramp_op_error``, ``tap_over_a``; ``make slow-ramp-samples``

@@ -546,3 +546,43 @@ within 0.0003 ppm/C and the untrimmed reading and per-code steps within 0.0005 m
 about 39 s alone. A reading that Newton cannot reach, or whose core current or loops the check
 refuses, is settled in the transient as before, and the bench lists it.
 
+
+High-current state after a slow supply ramp at ss_cold
+------------------------------------------------------
+
+After a 1 ms ramp of the source to 1.05 V at ss_cold, mismatch sample 23 stayed with VREF at
+966 mV against its operating point of 434 mV (SLOPE 10, MAG 3, VREF unloaded, no ripple), with
+46 uA from the source, PG at 0.22 V, node A at 0.633 V, TAP at 0.622 V and the injector released
+(tb/slow_ramp.spice at seed 23 on the extracted core, before the repair). The nominal sample went
+into the same state on the way up, near 0.75 V on the pin, and left it once the pin passed 0.95 V.
+The 10 us ramp of the startup bench goes past that window before the core starts.
+
+Cause. The slope sense tree was built of NMOS switches alone, their gates on VTRIM. Such a tree
+passes a tap only up to VTRIM less the threshold of its switches, about 0.62 V with the pin at
+1.025 V at ss_cold. In the state, node B sat at 0.925 V and the selected tap of the R2 string at
+0.870 V, 0.24 V over node A, so the core itself asked for less current, while TAP, the output of
+the tree, was clipped under A and loop 1 held PG at the bottom of the ota_p output. With loop 1
+cut and PG held (nominal sample, ss_cold, pin at 1.025 V, extracted core) the string's tap stood
+170 to 300 mV over A from the operating point down to PG = 0 V, while TAP stayed at 0.635 V and
+fell under A below PG = 0.22 V. The note High-current state at ss_cold, -40 C on three samples read
+TAP for the tap and put the reversal down to the headroom of MP2 and MPC2. Node B does reach the
+top of its headroom, but the taps of the string stay over A all the way.
+
+Fix. Every slope switch is a transmission gate: a 0.3 um by 0.13 um PMOS half beside the 0.5 um
+NMOS, its gate on the complementary bit and its well on VTRIM. At the operating point the taps sit
+under 0.35 V and the NMOS halves carry, as before; above VTRIM less a threshold the PMOS halves
+pass the tap. The core was drawn again by its script, with the same area and no DRC or LVS error.
+With the loop cut, TAP now stands 103 to 109 mV over A at ss_cold (1.0 and 1.3 V, SLOPE 8 and 15)
+and 74 to 80 mV at tt; the ``tap_over_a`` row holds it at ss_cold. Sample 23 after both ramps now
+settles within 0.006% of its operating point.
+
+The slow_ramp bench runs a transient of 3.3 to 4.2 ms a ramp, and at ss_cold a transient often
+stopped with "timestep too small" 44 us into a 100 us ramp, near 0.45 V on the pin, at the same
+time point whatever the largest step (10, 4 and 2 us), the iteration limit, gmin or reltol. A copy
+with the four series devices of the keeper in vref_start replaced by one device of the same length
+ran through, so the nan comes from the inner nodes of that stack, which float while the pin is
+under the PMOS threshold. The fixture now ramps the source in 20 equal pieces, whose corners keep
+the step short there, and tb/ramp_bench.py runs a ramp that still stops once more at a smaller
+largest step, in a run of its own. The keeper itself was left as it is. The pg_sweep bench stops in
+the same way at ff_hot near the onset of the core current, at a largest step of 10 and 2 us, so its
+row runs at ss_cold only.

@@ -262,7 +262,8 @@ class Tree:
     """a binary switch tree, one row a level with the leaves below; a switch is one device of each
     half of every group, source on the child, drain on the parent. Each row has, from the bottom, the
     nmos gate tracks (VSS, hi, lo), the nmos, the parent tracks, the pmos and the pmos gate tracks
-    (rail, hi, lo), where the rail is VTRIM under the bit inverters and X under a tree with a well.
+    (rail, hi, lo), where the rail is VTRIM under the bit inverters and the well's net under a tree with
+    a well. A well on X is tied to the force root; a well on VTRIM takes the inverters' rail across.
     hi carries the bit and lo its inverse. Children come up on metal3 lanes, two a group in every
     column by level parity."""
 
@@ -382,7 +383,8 @@ class Tree:
                 drawing.via(x + 0.8, base + self.b_y["rail"], "m1", "m2", bare=("m2",))
         drawing.wire("m2", self.x0, base + self.a_y["VSS"], self.right - 0.4, base + self.a_y["VSS"])
         if well:
-            drawing.wire("m2", self.left, base + self.b_y["rail"], self.right - 0.4, base + self.b_y["rail"])
+            start = self.x0 if well == "VTRIM" else self.left
+            drawing.wire("m2", start, base + self.b_y["rail"], self.right - 0.4, base + self.b_y["rail"])
 
     def _inverters(self):
         """the pin drives the first inverter onto lo, which drives the second onto hi"""
@@ -450,8 +452,9 @@ class Tree:
         drawing.wire("m3", x, self.rows[0] + self.b_y["rail"], x, self.rows[-1] + self.b_y["rail"])
         for base in self.rows:
             drawing.via(x, base + self.b_y["rail"], "m2", "m3", bare=("m2",))
-        root = self.roots[self.groups[0][0]]
-        drawing.via(root[0], self.rows[-1] + self.b_y["rail"], "m2", "m3", bare=("m2",))
+        if self.well != "VTRIM":
+            root = self.roots[self.groups[0][0]]
+            drawing.via(root[0], self.rows[-1] + self.b_y["rail"], "m2", "m3", bare=("m2",))
 
     def exit(self, group):
         """the root's lane, run up past the top row; returns its end"""
@@ -777,7 +780,8 @@ def build():
     # switch trees over their taps
     tap_y = 25.0
     tree_y = tap_y + max(microns(LENGTH[kind]) for kind in TAP_KIND.values()) + 4.0
-    slope = Tree(drawing, 0.0, tree_y, [("s", [("nmos", SIZES["slope_switch"])])], slope_bits, lambda value: value == 0)
+    slope = Tree(drawing, 0.0, tree_y, [("s", [("nmos", SIZES["slope_switch"]), ("pmos", SIZES["slope_switch_p"])])],
+                 slope_bits, lambda value: value == 0, well="VTRIM")
     mag = Tree(drawing, slope.right + 3.0, tree_y, [("f", [("nmos", SIZES["force_n"]), ("pmos", SIZES["force_p"])]),
                                                     ("k", [("nmos", SIZES["sense_n"]), ("pmos", SIZES["sense_p"])])],
                mag_bits, lambda value: value == 1, well="X")

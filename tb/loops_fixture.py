@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Types out tb/loops_fixture.spice, two copies of cells/vref_top.spice with a loop probe
-at the output of each amplifier, so the loops and steps benches can break a loop without
+"""Types out tb/loops_fixture.spice, copies of cells/vref_top.spice with a loop probe at the
+output of each amplifier, so the loops, steps and pg_sweep benches can break a loop without
 touching the product netlist. Run it after any change to vref_top: python3 tb/loops_fixture.py
 """
 
@@ -14,6 +14,7 @@ TARGET = ROOT / "tb" / "loops_fixture.spice"
 TOP = "vref_top"
 COPY = "vref_top_loops"
 PORTS = "vref_top_ports"
+OPEN = "vref_top_open"
 
 # amplifier cell, loop name; OUT is the fifth port of both amplifiers
 PROBES = {"vref_ota_p": "core", "vref_ota_n": "cascode"}
@@ -39,7 +40,13 @@ def port_lines(loop, driver, load):
     ]
 
 
-def copy(lines, name, probes):
+def open_lines(loop, driver, load):
+    # loop 1 cut, its amplifier output left on its own net and pg held from the copy's extra port;
+    # loop 2 closed through a plain source
+    return [] if loop == "core" else [f"vprobe_{loop} {driver} {load} dc 0"]
+
+
+def copy(lines, name, probes, extra_ports=()):
     out = []
     found = {cell: 0 for cell in PROBES}
     subckts = 0
@@ -48,7 +55,7 @@ def copy(lines, name, probes):
         words = line.split()
         if words[:2] == [".subckt", TOP]:
             subckts += 1
-            out.append(" ".join([".subckt", name] + words[2:]))
+            out.append(" ".join([".subckt", name] + words[2:] + list(extra_ports)))
             continue
         if words[:2] == [".ends", TOP]:
             out.append(f".ends {name}")
@@ -83,6 +90,8 @@ def generate(text):
     out += lines[:start] + copy(lines[start:], COPY, probe_lines)
     out += ["", "* s-parameter ports in place of the probes, for the loops bench"]
     out += copy(lines[start:], PORTS, port_lines)
+    out += ["", "* loop 1 cut and pg a port, for the pg_sweep bench"]
+    out += copy(lines[start:], OPEN, open_lines, ["pg"])
     return "\n".join(out) + "\n"
 
 

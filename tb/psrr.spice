@@ -9,6 +9,7 @@ supply rejection from the vdd pin to vref at the nominal and the corner trim cod
 
 .include cells/vref_top.spice
 .include tb/fixture.spice
+.include tb/trim_pins.spice
 
 xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top
 
@@ -27,7 +28,7 @@ while index lt 5
   let slope_code = slope_codes[index]
   let mag_code = mag_codes[index]
 
-  * trim pins of tb/fixture.spice, 1k to the pin for a one and 1k to ground for a zero
+  * trim pins of tb/trim_pins.spice, 1k to the pin for a one and 1k to ground for a zero
   * alter sets them in place, where alterparam needs a reset that parses the whole circuit again
   let bit = 0
   while bit lt 4

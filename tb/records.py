@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import ramp_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/vref.toml"
 CROSSINGS = "tb/crossings.toml"
@@ -25,6 +27,9 @@ STARTUP_VDD = 1.0
 STARTUP_TEMPS = (-40, 85)
 STARTUP_SAMPLES = 40
 STARTUP_DECK = "tb/startup.spice"
+RAMP_CORNER = "ss_cold"
+RAMP_SUPPLIES = (1.0, 1.05)
+RAMP_SAMPLES = 40
 
 # figures as the benches echo them; ngspice prints its own measures padded ('name    =  value'), and
 # those intermediate results are left out of the records
@@ -586,6 +591,95 @@ def startup_document(config, runs, entries):
     return lines
 
 
+# slow supply ramps on the mismatch samples
+
+def case_text(case):
+    slope, mag, ramp = case
+    return f"SLOPE {slope}, MAG {mag}, {ramp.replace('u', ' us').replace('m', ' ms')} ramp"
+
+
+def ramp_samples(simulating, jobs):
+    config = configuration(CONFIG)
+    folder = RUNS / "slow-ramp-samples"
+    outs = [folder / "nominal", folder / "samples"]
+    if simulating:
+        at = (("vdd", RAMP_SUPPLIES),)
+        for out, samples in zip(outs, (0, RAMP_SAMPLES)):
+            simulate(CONFIG, "slow_ramp", RAMP_CORNER, out, "slow-ramp-samples", at, samples, jobs)
+    runs = [read_run(out, config) for out in outs]
+    cases = ramp_bench.cases()
+    entries = ramp_entries(runs, len(cases))
+    write("doc/slow_ramp_samples.rst", ramp_document(config, runs, cases, entries))
+    return runs
+
+
+def ramp_entries(runs, count):
+    """One entry a sample and supply, with a value or None for each case."""
+    entries = []
+    for point in (point for run in runs for point in run.points):
+        entry = {"sample": point.sample, "vdd": point.vdd, "messages": point.messages}
+        for name in ("op_error_pct", "vref_end_mv"):
+            values = point.values.get(name, [])
+            if len(values) > count:
+                raise RecordError(f"{point.folder}: {name} printed {len(values)} times, for {count} cases")
+            entry[name] = values + [None] * (count - len(values))
+        entries.append(entry)
+    samples = {entry["sample"] for entry in entries if entry["sample"]}
+    if len(samples) != RAMP_SAMPLES:
+        raise RecordError(f"{', '.join(str(run.folder) for run in runs)}: {len(samples)} samples read, not {RAMP_SAMPLES}")
+    return entries
+
+
+def ramp_document(config, runs, cases, entries):
+    supplies = sorted({entry["vdd"] for entry in entries})
+    lines = section("Slow supply ramps on the mismatch samples", "=")
+    lines += paragraph(
+        f"The slow_ramp bench ({ramp_bench.DECK}) ramps the rectifier's source linearly from 0 V in 1 ms and in 100 us",
+        f"at {RAMP_CORNER}, with VREF unloaded and no ripple, and reads VREF averaged",
+        "from 3.0 to 3.2 ms after the end of the ramp against the released DC operating point at the same codes.",
+        f"It runs here at sources of {' and '.join(f'{vdd:g} V' for vdd in supplies)} on the {RAMP_SAMPLES} mismatch samples",
+        f"that signoff draws for a row with samples (seeds 1 to {RAMP_SAMPLES}) and on the nominal sample (0).",
+        "op_error_pct is the distance of VREF from that operating point, and a part left in another state reads",
+        "tens of percent.")
+    lines += paragraph(provenance("slow-ramp-samples", runs, config.get("library", {}).get("cells", [])))
+    bounds = "; ".join(dict.fromkeys(limit_text(row) for row in limits(config).get("slow_ramp.op_error_pct", [])))
+    lines += section("Worst samples")
+    rows = []
+    for vdd in supplies:
+        for index, case in enumerate(cases):
+            chosen = [{"sample": entry["sample"], "value": entry["op_error_pct"][index]}
+                      for entry in entries if entry["vdd"] == vdd and entry["sample"]]
+            found, missing = worst(chosen, "value", largest=True)
+            text = "none" if found is None else f"{number(found['value'])} (sample {found['sample']})"
+            gaps = ", ".join(str(entry["sample"]) for entry in missing)
+            rows.append([f"{vdd:g}", case_text(case), bounds, text, gaps or "none"])
+    lines += table(["Source (V)", "Case", "Limit (%)", "Worst op_error_pct", "Samples with no value"], rows)
+
+    lines += section("Every sample")
+    lines += paragraph("op_error_pct in % for each case, in the order "
+                       + ", ".join(f"({number + 1}) {case_text(case)}" for number, case in enumerate(cases)) + ".")
+    header = ["Sample"] + [f"{vdd:g} V, ({number + 1})" for vdd in supplies for number in range(len(cases))]
+    rows = []
+    for sample in sorted({entry["sample"] for entry in entries}):
+        row = [str(sample)]
+        for vdd in supplies:
+            match = [entry for entry in entries if entry["sample"] == sample and entry["vdd"] == vdd]
+            row += [number(value) for value in match[0]["op_error_pct"]] if match else ["not run"] * len(cases)
+        rows.append(row)
+    lines += table(header, rows)
+
+    lines += section("Failures")
+    failed = [entry for entry in entries if None in entry["op_error_pct"] or entry["messages"]]
+    if not failed and not any(run.failed for run in runs):
+        lines += ["Every run completed with all its figures.", ""]
+    else:
+        rows = [[str(entry["sample"]), f"{entry['vdd']:g}", " ".join(f"``{text}``" for text in entry["messages"])
+                 or "a figure is missing"] for entry in failed]
+        rows += [["", "", f"``{fault}``"] for run in runs for fault in run.faults + run.misses]
+        lines += table(["Sample", "Source (V)", "Message"], rows)
+    return lines
+
+
 # the node shunt
 
 SHUNT_BENCHES = ("whole", "psrr", "trim")
@@ -674,7 +768,8 @@ def shunt_document(config, runs):
 
 # command line
 
-RECORDS = {"crossings": crossings, "startup-samples": startup_samples, "shunt": shunt}
+RECORDS = {"crossings": crossings, "startup-samples": startup_samples, "shunt": shunt,
+           "slow-ramp-samples": ramp_samples}
 
 
 def main(argv=None):

@@ -12,6 +12,7 @@ start-up of the whole reference from a 10 us supply ramp with the ripple on, at 
 
 .include cells/vref_top.spice
 .include tb/fixture.spice
+.include tb/trim_pins.spice
 
 xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top
 

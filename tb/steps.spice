@@ -13,6 +13,7 @@ closed loops on the rectifier model: small current steps into the core and casco
 
 .include tb/loops_fixture.spice
 .include tb/fixture.spice
+.include tb/trim_pins.spice
 
 xdut dut_vdd 0 vref slope0 slope1 slope2 slope3 mag0 mag1 mag2 mag3 mag4 vref_top_loops
 

@@ -52,7 +52,18 @@ def test_ports_sit_at_the_breaks():
     assert "vdrive_core core_amp_out 0 dc 0 portnum 2 z0 {drive_z0}" in lines
     assert "vprobe_cascode cascode_amp_out ng dc 0 portnum 3 z0 {probe_z0}" in lines
     assert "vdrive_cascode cascode_amp_out 0 dc 0 portnum 4 z0 {drive_z0}" in lines
-    assert lines.count("xotap VDD VSS tap a core_amp_out nbias vref_ota_p") == 2
+    assert lines.count("xotap VDD VSS tap a core_amp_out nbias vref_ota_p") == 3
+
+
+def test_open_copy_holds_pg_from_a_port():
+    text = loops_fixture.generate(TOP)
+    copy = text[text.index(".subckt vref_top_open"):]
+    copy = copy[:copy.index(".ends")]
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt vref_top_open VDD VSS VREF SLOPE0 SLOPE1 SLOPE2 SLOPE3 MAG0 MAG1 MAG2 MAG3 MAG4 pg"
+    assert "xotap VDD VSS tap a core_amp_out nbias vref_ota_p" in lines
+    assert "vprobe_cascode cascode_amp_out ng dc 0" in lines
+    assert not any("core_amp_out pg" in line or line.startswith("iprobe") for line in lines)
 
 
 # two linear loops that also close through a pin on 500 ohm

@@ -2,11 +2,13 @@ import csv
 import importlib.util
 import json
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
 CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("records", ROOT / "tb" / "records.py")
 records = importlib.util.module_from_spec(SPEC)
@@ -185,6 +187,43 @@ def test_too_few_samples_fail(tmp_path):
     run = records.read_run(run_folder(tmp_path))
     with pytest.raises(records.RecordError, match="1 samples read, not 40"):
         records.startup_entries([run])
+
+
+def ramp_entry(sample, vdd, values):
+    return {"sample": sample, "vdd": vdd, "messages": [], "op_error_pct": values, "vref_end_mv": [None] * len(values)}
+
+
+def test_ramp_document_names_the_worst_sample_of_each_case(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    cases = [(10, 3, "1m"), (8, 13, "100u")]
+    entries = [ramp_entry(1, 1.05, [0.01, 114.5]), ramp_entry(2, 1.05, [2.3, 0.02]), ramp_entry(3, 1.05, [0.5, None])]
+    lines = records.ramp_document({"library": {"cells": ["vref_core"]}, "spec": []}, [run], cases, entries)
+    text = "\n".join(lines)
+    assert "     - SLOPE 10, MAG 3, 1 ms ramp\n     -  \n     - 2.3 (sample 2)\n     - none" in text
+    assert "     - SLOPE 8, MAG 13, 100 us ramp\n     -  \n     - 114.5 (sample 1)\n     - 3" in text
+    assert "make slow-ramp-samples``, run on 2026-12-25" in text
+
+
+def test_ramp_worst_is_the_same_in_either_order(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    entries = [ramp_entry(1, 1.0, [0.4]), ramp_entry(2, 1.0, [96.0])]
+    for order in (1, -1):
+        lines = records.ramp_document({"library": {"cells": ["vref_core"]}, "spec": []}, [run], [(8, 13, "1m")], entries[::order])
+        assert "96 (sample 2)" in "\n".join(lines)
+
+
+def test_ramp_entries_refuse_extra_figures(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    run.points[0].values["op_error_pct"] = [0.1, 0.2, 0.3]
+    with pytest.raises(records.RecordError, match="printed 3 times, for 2 cases"):
+        records.ramp_entries([run], 2)
+
+
+def test_ramp_entries_need_every_sample(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    run.points[0].values["op_error_pct"] = [0.1]
+    with pytest.raises(records.RecordError, match="1 samples read, not 40"):
+        records.ramp_entries([run], 1)
 
 
 # configuration without the shunt
