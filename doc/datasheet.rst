@@ -39,7 +39,11 @@ where VGS1 is the gate-source voltage of M1 and dVGS the difference of the gate-
 the 1:8 pair. Loop 1 holds the selected tap of the R2 string at node A. Loop 2 holds E at F, so that
 MP3 sees the bias of MP1 and the output resistance of the mirror is multiplied by the gain of
 vref_ota_n. The amplifiers take their bias from the core mirror (NBIAS), so the macro has a single
-zero-current state, which the start-up injector leaves.
+zero-current state, which the start-up injector leaves. Above its operating current the selected tap
+of the R2 string stays over node A for any PG down to 0 V, and the slope switches, NMOS and PMOS
+halves, pass it to vref_ota_p over the whole range, so loop 1 brings the core back down from any
+higher current. This is shown with loop 1 cut at ss_cold and tt; at ff_hot the transient of that
+bench stalls and it was not shown there.
 
 .. list-table::
    :header-rows: 1

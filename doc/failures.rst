@@ -550,12 +550,14 @@ refuses, is settled in the transient as before, and the bench lists it.
 High-current state after a slow supply ramp at ss_cold
 ------------------------------------------------------
 
-After a 1 ms ramp of the source to 1.05 V at ss_cold, mismatch sample 23 stayed with VREF at
-966 mV against its operating point of 434 mV (SLOPE 10, MAG 3, VREF unloaded, no ripple), with
-46 uA from the source, PG at 0.22 V, node A at 0.633 V, TAP at 0.622 V and the injector released
-(tb/slow_ramp.spice at seed 23 on the extracted core, before the repair). The nominal sample went
-into the same state on the way up, near 0.75 V on the pin, and left it once the pin passed 0.95 V.
-The 10 us ramp of the startup bench goes past that window before the core starts.
+After a 1 ms or a 100 us ramp of the source to 1.05 V at ss_cold, mismatch sample 23 stayed with
+VREF at 966.1 mV against its operating point of 450.0 mV at SLOPE 10, MAG 3, and at 973.9 mV
+against 498.4 mV at the nominal codes, VREF unloaded and no ripple (tb/ramp_bench.py run by hand
+with the sign-off header of sample 23 on the extracted core before the repair). In that state 46 uA
+flowed from the source, PG sat at 0.22 V, node A at 0.633 V and TAP at 0.622 V, and the injector
+had released. The nominal sample went into the same state on the way up, near 0.75 V on the pin,
+and left it once the pin passed 0.95 V. The 10 us ramp of the startup bench goes past that window
+before the core starts.
 
 Cause. The slope sense tree was built of NMOS switches alone, their gates on VTRIM. Such a tree
 passes a tap only up to VTRIM less the threshold of its switches, about 0.62 V with the pin at
@@ -572,9 +574,12 @@ Fix. Every slope switch is a transmission gate: a 0.3 um by 0.13 um PMOS half be
 NMOS, its gate on the complementary bit and its well on VTRIM. At the operating point the taps sit
 under 0.35 V and the NMOS halves carry, as before; above VTRIM less a threshold the PMOS halves
 pass the tap. The core was drawn again by its script, with the same area and no DRC or LVS error.
-With the loop cut, TAP now stands 103 to 109 mV over A at ss_cold (1.0 and 1.3 V, SLOPE 8 and 15)
-and 74 to 80 mV at tt; the ``tap_over_a`` row holds it at ss_cold. Sample 23 after both ramps now
-settles within 0.006% of its operating point.
+With the loop cut, TAP now stands 99 to 109 mV over A at ss_cold (1.0 and 1.3 V, SLOPE 8 and 15)
+and 74 to 80 mV at tt, where before it fell 110 mV under A at 1.0 V and 44 mV at 1.3 V at ss_cold;
+the ``tap_over_a`` row holds it at ss_cold. The mismatch of each device is drawn in netlist order,
+and the core now has 30 more devices, so sample 23 of the repaired core is another draw; it settles
+within 0.007% of its operating point after both ramps at both code sets, and every sample does in
+the record Slow supply ramps on the mismatch samples.
 
 The slow_ramp bench runs a transient of 3.3 to 4.2 ms a ramp, and at ss_cold a transient often
 stopped with "timestep too small" 44 us into a 100 us ramp, near 0.45 V on the pin, at the same

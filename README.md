@@ -185,16 +185,13 @@ operating point that ramps the supplies over its first 20 us, because no DC oper
 converges at -40 C without them. doc/shunt.rst gives the shunt's effect at ss_cold and ff_hot.
 
 Records too long for CI are make targets whose results are written to doc/: `make crossings`
-(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst), `make shunt`
-(doc/shunt.rst), `make code-map` (doc/code_map.rst) and `make trim-population`
-(doc/trim_population.rst). The crossings and the
-start-up record were made again on the current netlists on 2026-12-26 (40 of 40 samples settle at
-both temperature ends, within 79.6 us at -40 C). The shunt, code-map and trim-population records
-still hold the runs of the circuit before the trim gate rail, as their dates say, and were not run
-on the current netlists. The slow_ramp bench, which no row uses, ramps the supply over 1 ms at
-ss_cold, 1.0 V, for start-up states that the 10 us ramp of the startup bench does not reach; on the
-ten samples it settled every one at 1.04 to 1.10 uA (`signoff sim signoff/vref.toml slow_ramp
---corner ss_cold --samples 10 --at vdd=1.0`, 2026-12-26).
+(doc/crossings.rst), `make startup-samples` (doc/startup_samples.rst), `make slow-ramp-samples`
+(doc/slow_ramp_samples.rst), `make shunt` (doc/shunt.rst), `make code-map` (doc/code_map.rst) and
+`make trim-population` (doc/trim_population.rst). The slow-ramp record was made on the current
+netlists. The crossings and the start-up record were made on 2026-12-26 on the netlists before the
+slope switches gained their PMOS halves, and the shunt, code-map and trim-population records hold
+the runs of the circuit before the trim gate rail, as their dates say; none of them was run again
+on the current netlists.
 
 ## Sign-off
 
@@ -246,13 +243,14 @@ configurations judge transistor netlists, the drawn core and the Verilog-A model
 | `make datasheet-plots` | the datasheet's plots in doc/ and its table rows, from the sign-off run in build/signoff |
 | `make crossings` | every bench once at the crossings of process, supply, temperature and passives in tb/crossings.toml, outside CI, written to doc/crossings.rst |
 | `make startup-samples` | the startup bench at ss_cold, 1.0 V, -40 and 85 C on the 40 mismatch samples, written to doc/startup_samples.rst |
+| `make slow-ramp-samples` | the slow_ramp bench at ss_cold, 1.0 and 1.05 V on the nominal part and the 40 mismatch samples, written to doc/slow_ramp_samples.rst |
 | `make shunt` | the whole, psrr and trim benches at ss_cold and ff_hot with and without the 100 GOhm node shunt, written to doc/shunt.rst |
 | `make code-map` | Vref at 27 C and its temperature coefficient for all 16 by 32 codes at each corner from the model, with the model's error against the transistors at the nominal and corner codes, written to doc/code_map.rst |
 | `make trim-population` | the trim procedure on 10,000 model parts a corner, drawn from the spreads of the model's parameters fitted on the 40 mismatch samples, written to doc/trim_population.rst |
 | `make models` | build/osdi/vref_model.osdi from model/vref_model.va with OpenVAF |
 | `bash .ci/run` | installs what the checks use, then `make check` |
 
-The five records run outside CI. `python3 tb/records.py NAME --from-runs` writes a record's document
+The six records run outside CI. `python3 tb/records.py NAME --from-runs` writes a record's document
 again from the runs left in build/records. `RECORD_JOBS` (default 2) is the number of runs side by side, one
 core each, the longest benches first.
 
