@@ -189,7 +189,7 @@ The rows are printed by ``make datasheet-plots`` from the sign-off run.
      - Netlist
    * - VREF untrimmed
      - SLOPE 8, MAG 13
-     - 420.1
+     - 420
      - 448.1
      - 486.4
      - mV
@@ -198,54 +198,54 @@ The rows are printed by ``make datasheet-plots`` from the sign-off run.
      - extracted core
    * - VREF untrimmed, mismatch samples
      - 27 C, 1.2 V, SLOPE 8, MAG 13
-     - 396.2
-     - 449.2
-     - 497.1
+     - 402.1
+     - 449.9
+     - 503.1
      - mV
      -
      - trim, 120 runs
      - extracted core
    * - VREF trimmed
      - 27 C, 1.0 to 1.3 V
-     - 447.4
-     - 450.3
-     - 452.7
+     - 447.2
+     - 450.4
+     - 452.5
      - mV
      - at least 445.5, at most 454.5
      - trim, 120 runs
      - extracted core
    * - Temperature coefficient, trimmed
      - box, -40 to 85 C, 1.0, 1.2 and 1.3 V
-     - 23.44
-     - 47.94
-     - 74.25
+     - 24.49
+     - 48.99
+     - 69.72
      - ppm/C
      - at most 150
      - trim, 120 runs
      - extracted core
    * - PSRR at DC
      - 1.0, 1.2 and 1.3 V, every code set
-     - 59.62
-     - 84.85
-     - 112.2
+     - 60.88
+     - 84.86
+     - 121.9
      - dB
      - at least 55
      - psrr, 99 runs
      - extracted core
    * - PSRR at 100 kHz
      - 1.0, 1.2 and 1.3 V, every code set
-     - 10.08
-     - 13.89
-     - 20.63
+     - 9.971
+     - 13.9
+     - 22.43
      - dB
      - at least 20 (stretch)
      - psrr, 99 runs
      - extracted core
    * - Ripple on VREF, peak to peak
      - 20 mV peak to peak at 100 kHz behind 500 Ohm, MAG 13, 0 and 31
-     - 1.866
-     - 3.821
-     - 5.213
+     - 1.851
+     - 3.817
+     - 5.211
      - mV
      -
      - whole, 3 runs
@@ -261,9 +261,9 @@ The rows are printed by ``make datasheet-plots`` from the sign-off run.
      - extracted core
    * - Phase margin, core loop
      - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
-     - 61.82
-     - 74.47
-     - 84.83
+     - 60.95
+     - 73.73
+     - 84.45
      - deg
      - at least 50
      - loops, 9 runs
@@ -271,33 +271,33 @@ The rows are printed by ``make datasheet-plots`` from the sign-off run.
    * - Phase margin, regulated-cascode loop
      - 1.0, 1.2 and 1.3 V, supply held stiff, every code set
      - 71.2
-     - 77.33
-     - 85.32
+     - 77.34
+     - 85.34
      - deg
      - at least 50
      - loops, 9 runs
      - extracted core
    * - Start-up time to 1% of final
      - 10 us ramp to 1.0 V, -40 and 85 C, every code set
-     - 31.35
-     - 50
-     - 79.94
+     - 31.39
+     - 49.98
+     - 79.88
      - us
      - at most 100
      - startup, 6 runs
      - extracted core
    * - Model against transistors, largest VREF difference
      - -40 to 85 C, 1.2 V, SLOPE 8, MAG 16
-     - 0.02833
-     - 0.09441
-     - 0.2149
+     - 0.0382
+     - 0.1038
+     - 0.2205
      - mV
      - at most 2
      - model, 3 runs
      - extracted core
 
-Sign-off run: the ``.ci/run`` of commit f7fd174 on a clean clone on 2026-12-26, SIGNOFF PASS (input
-digest 3e8ea2d7).
+Sign-off run: the ``.ci/run`` of commit 3e15e79 on a clean clone on 2026-12-27, SIGNOFF PASS (input
+digest bd54b35b).
 
 The untrimmed output at tt is centred by the nominal codes. At the other corners it is held only
 by the trim range. The supply current is specified at tt alone. A stretch limit is printed by the
@@ -323,30 +323,30 @@ the mirror.
      - Max (mV)
    * - tt
      - 40
-     - 448.3
-     - 9.736
-     - 2.172
-     - 427.6
-     - 463.2
+     - 448.9
+     - 9.305
+     - 2.073
+     - 433.4
+     - 469.6
    * - ss_cold
      - 40
-     - 482
-     - 9.934
-     - 2.061
-     - 461.5
-     - 497.1
+     - 482.5
+     - 9.379
+     - 1.944
+     - 466.9
+     - 503.1
    * - ff_hot
      - 40
-     - 417
-     - 9.568
-     - 2.295
-     - 396.2
-     - 431.8
+     - 417.7
+     - 9.231
+     - 2.21
+     - 402.1
+     - 438.6
 
 .. figure:: datasheet_untrimmed.png
 
    Untrimmed VREF at 27 C and 1.2 V at the nominal codes on every mismatch sample (trim bench,
-   sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by doc/plots.py).
+   sign-off run bd54b35b in the ``.ci/run`` of 3e15e79, plotted by doc/plots.py).
 
 Trimmed results
 ---------------
@@ -362,7 +362,7 @@ middle of the range, and widens the box.
 .. figure:: datasheet_temperature.png
 
    Trimmed VREF against temperature at 1.2 V on every mismatch sample of tt, ss_cold and ff_hot
-   (trim bench, sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by doc/plots.py).
+   (trim bench, sign-off run bd54b35b in the ``.ci/run`` of 3e15e79, plotted by doc/plots.py).
 
 Supply rejection
 ----------------
@@ -371,13 +371,13 @@ The supply rejection is VREF against the VDD pin, not against the source behind 
 model, from an AC run at the operating point of each code set. At DC it is set by the gain of loop 1
 and by the output resistance of the regulated-cascode mirror, and on mismatch samples by the
 amplifiers' bias, which follows the supply through the output conductance of MP4 and of the NMOS
-sinks and moves the amplifiers' offsets with it (the worst, 59.6 dB, is at ss_cold, 1.0 V). It falls
+sinks and moves the amplifiers' offsets with it (the worst, 60.9 dB, is at ff_hot, 1.0 V). It falls
 as the gain of loop 1 rolls off, and near 100 kHz the output filter sets it.
 
 .. figure:: datasheet_psrr.png
 
    Supply rejection at the nominal codes, runs ``tt_vdd_1.2``, ``ss_cold_vdd_1.0`` and
-   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by
+   ``ff_hot_vdd_1.3`` (psrr bench, sign-off run bd54b35b in the ``.ci/run`` of 3e15e79, plotted by
    doc/plots.py).
 
 Supply current
@@ -409,7 +409,16 @@ started.
 .. figure:: datasheet_startup.png
 
    Start-up from a 10 us supply ramp at SLOPE 8, MAG 13, run ``ss_cold_temp_-40_vdd_1.0`` (startup
-   bench, sign-off run 3e8ea2d7 in the ``.ci/run`` of f7fd174, plotted by doc/plots.py).
+   bench, sign-off run bd54b35b in the ``.ci/run`` of 3e15e79, plotted by doc/plots.py).
+
+A harvested rail often rises over 100 us to a few ms. The slow_ramp bench ramps the source
+linearly from 0 V in 1 ms and in 100 us at ss_cold, -40 C, with VREF unloaded and no ripple, and
+compares VREF from 3.0 to 3.2 ms after the end of the ramp with the released DC operating point, at
+SLOPE 10, MAG 3 and at SLOPE 8, MAG 13. On the nominal part with a 1.05 V source VREF lies within
+0.0057% of that point after every ramp (row slow_ramp_op_error, at most 1%), and on the 40 mismatch
+samples and the nominal part with sources of 1.0 and 1.05 V within 0.0076% (``make
+slow-ramp-samples``, recorded in doc/slow_ramp_samples.rst). Ramps slower than 1 ms, the other
+corners, ripple during a slow ramp and the LDO load on VREF were not simulated with slow ramps.
 
 Trim
 ----
@@ -502,7 +511,7 @@ Trim results
      - Netlist
    * - VREF at MAG 0
      - SLOPE 8
-     - 358.7
+     - 358.6
      - 382.6
      - 415.1
      - mV
@@ -511,9 +520,9 @@ Trim results
      - extracted core
    * - VREF at MAG 31
      - SLOPE 8
-     - 505.1
+     - 505
      - 538.9
-     - 584.7
+     - 584.8
      - mV
      -
      - whole, 3 runs
@@ -529,18 +538,18 @@ Trim results
      - extracted core
    * - 27 C VREF change per SLOPE code
      - 1.2 V, at 450 mV
-     - 5.193
-     - 5.918
-     - 6.96
+     - 5.205
+     - 5.926
+     - 6.856
      - mV
      -
      - trim, 120 runs
      - extracted core
    * - 27 to 85 C chord change per SLOPE code
      - 1.2 V, at 450 mV
-     - 1.466
-     - 1.735
-     - 2.126
+     - 1.459
+     - 1.727
+     - 2.088
      - mV
      -
      - trim, 120 runs
@@ -565,9 +574,9 @@ Trim results
      - extracted core
    * - MAG code after trim
      -
-     - 3
-     - 14
-     - 27
+     - 2
+     - 13
+     - 26
      -
      -
      - trim, 120 runs
@@ -602,7 +611,7 @@ comes from the whole circuit's VREF.
      - Netlist
    * - Model against transistors
      - -40 to 85 C, mid codes
-     - 0.2227
+     - 0.2205
      - mV
      - at most 2
      - model, 3 runs
@@ -630,9 +639,9 @@ filter stay schematic.
    * - vref_core
      - 36,145
      - 0 errors
-     - match, 545 devices and 20 ports
-     - ``signoff run signoff/vref_core.toml`` in the ``.ci/run`` of commit f7fd174, SIGNOFF PASS (input
-       digest 2e34b38c)
+     - match, 575 devices and 20 ports
+     - ``signoff run signoff/vref_core.toml`` in the ``.ci/run`` of commit 3e15e79, SIGNOFF PASS (input
+       digest a596a808)
 
 .. figure:: vref_core_layout.png
 

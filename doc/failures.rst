@@ -588,6 +588,8 @@ with the four series devices of the keeper in vref_start replaced by one device 
 ran through, so the nan comes from the inner nodes of that stack, which float while the pin is
 under the PMOS threshold. The fixture now ramps the source in 20 equal pieces, whose corners keep
 the step short there, and tb/ramp_bench.py runs a ramp that still stops once more at a smaller
-largest step, in a run of its own. The keeper itself was left as it is. The pg_sweep bench stops in
-the same way at ff_hot near the onset of the core current, at a largest step of 10 and 2 us, so its
+largest step, in a run of its own. The keeper itself was left as it is. In ``make slow-ramp-samples``
+25 of the 328 ramp transients stopped at the first largest step and ran through at a smaller one,
+and in the ``.ci/run`` of 3e15e79 none did. The pg_sweep bench stops in the same way at ff_hot near
+the onset of the core current, at a largest step of 10 and 2 us and with PG swept either way, so its
 row runs at ss_cold only.

@@ -579,16 +579,20 @@ def startup_document(config, runs, entries):
         rows.append(row)
     lines += table(header, rows)
 
-    lines += section("Failures")
     failed = [entry for entry in entries if any(entry[name] is None for name, _ in STARTUP_FIGURES) or entry["messages"]]
+    return lines + failures(runs, failed, ("temp", "Temperature (C)"), "Every sample released and settled with all three figures.")
+
+
+def failures(runs, failed, condition, clean):
+    """The failures section of a record on the samples: each failed entry with its messages, then the runs' faults."""
+    key, heading = condition
+    lines = section("Failures")
     if not failed and not any(run.failed for run in runs):
-        lines += ["Every sample released and settled with all three figures.", ""]
-    else:
-        rows = [[str(entry["sample"]), f"{entry['temp']:g}", " ".join(f"``{text}``" for text in entry["messages"])
-                 or "a figure is missing"] for entry in failed]
-        rows += [["", "", f"``{fault}``"] for run in runs for fault in run.faults + run.misses]
-        lines += table(["Sample", "Temperature (C)", "Message"], rows)
-    return lines
+        return lines + [clean, ""]
+    rows = [[str(entry["sample"]), f"{entry[key]:g}", " ".join(f"``{text}``" for text in entry["messages"])
+             or "a figure is missing"] for entry in failed]
+    rows += [["", "", f"``{fault}``"] for run in runs for fault in run.faults + run.misses]
+    return lines + table(["Sample", heading, "Message"], rows)
 
 
 # slow supply ramps on the mismatch samples
@@ -600,17 +604,29 @@ def case_text(case):
 
 def ramp_samples(simulating, jobs):
     config = configuration(CONFIG)
-    folder = RUNS / "slow-ramp-samples"
-    outs = [folder / "nominal", folder / "samples"]
+    # a run with samples also runs the nominal part
+    out = RUNS / "slow-ramp-samples" / "samples"
     if simulating:
-        at = (("vdd", RAMP_SUPPLIES),)
-        for out, samples in zip(outs, (0, RAMP_SAMPLES)):
-            simulate(CONFIG, "slow_ramp", RAMP_CORNER, out, "slow-ramp-samples", at, samples, jobs)
-    runs = [read_run(out, config) for out in outs]
+        simulate(CONFIG, "slow_ramp", RAMP_CORNER, out, "slow-ramp-samples", (("vdd", RAMP_SUPPLIES),), RAMP_SAMPLES, jobs)
+    runs = [read_run(out, config)]
     cases = ramp_bench.cases()
     entries = ramp_entries(runs, len(cases))
-    write("doc/slow_ramp_samples.rst", ramp_document(config, runs, cases, entries))
+    write("doc/slow_ramp_samples.rst", ramp_document(config, runs, cases, entries, ramp_reruns(runs)))
     return runs
+
+
+RERUN = re.compile(r"^ramp bench: (SLOPE \d+, MAG \d+, \S+ ramp) stopped at a largest step of (\S+),")
+
+
+def ramp_reruns(runs):
+    """(sample, vdd, case, step) of every ramp transient that stopped and ran again at a smaller step."""
+    found = []
+    for point in (point for run in runs for point in run.points):
+        text = (point.folder / "command.log").read_text(errors="replace") if (point.folder / "command.log").is_file() else ""
+        for line in text.splitlines():
+            if match := RERUN.match(line.strip()):
+                found.append((point.sample, point.vdd, match[1], match[2]))
+    return found
 
 
 def ramp_entries(runs, count):
@@ -630,7 +646,7 @@ def ramp_entries(runs, count):
     return entries
 
 
-def ramp_document(config, runs, cases, entries):
+def ramp_document(config, runs, cases, entries, reruns=()):
     supplies = sorted({entry["vdd"] for entry in entries})
     lines = section("Slow supply ramps on the mismatch samples", "=")
     lines += paragraph(
@@ -668,16 +684,23 @@ def ramp_document(config, runs, cases, entries):
         rows.append(row)
     lines += table(header, rows)
 
-    lines += section("Failures")
-    failed = [entry for entry in entries if None in entry["op_error_pct"] or entry["messages"]]
-    if not failed and not any(run.failed for run in runs):
-        lines += ["Every run completed with all its figures.", ""]
+    lines += section("Transients run again")
+    transients = len({(entry["sample"], entry["vdd"]) for entry in entries}) * len(cases)
+    if not reruns:
+        lines += [f"Every one of the {transients} ramp transients ran through at its first largest step.", ""]
     else:
-        rows = [[str(entry["sample"]), f"{entry['vdd']:g}", " ".join(f"``{text}``" for text in entry["messages"])
-                 or "a figure is missing"] for entry in failed]
-        rows += [["", "", f"``{fault}``"] for run in runs for fault in run.faults + run.misses]
-        lines += table(["Sample", "Source (V)", "Message"], rows)
-    return lines
+        reruns = sorted(set(reruns))
+        stopped = len({(sample, vdd, case) for sample, vdd, case, _ in reruns})
+        lines += paragraph(
+            f"{stopped} of the {transients} ramp transients stopped with \"timestep too small\" and ran again at a",
+            "smaller largest step, in a run of their own (tb/ramp_bench.py); their figures above come from the",
+            "run that completed. Each row is one stop.")
+        lines += table(["Sample", "Source (V)", "Case", "Largest step of the run that stopped"],
+                       [[str(sample), f"{vdd:g}", case.replace("100u", "100 us").replace("1m", "1 ms"), step]
+                        for sample, vdd, case, step in reruns])
+
+    failed = [entry for entry in entries if None in entry["op_error_pct"] or entry["messages"]]
+    return lines + failures(runs, failed, ("vdd", "Source (V)"), "Every run completed with all its figures.")
 
 
 # the node shunt

@@ -212,6 +212,19 @@ def test_ramp_worst_is_the_same_in_either_order(tmp_path):
         assert "96 (sample 2)" in "\n".join(lines)
 
 
+def test_ramp_reruns_are_read_from_the_log(tmp_path):
+    run = records.read_run(run_folder(tmp_path))
+    log = run.points[0].folder / "command.log"
+    log.write_text("op_vref_mv = 449.98\n"
+                   "ramp bench: SLOPE 10, MAG 3, 100u ramp stopped at a largest step of 10u, see x.log\n"
+                   "ramp bench: SLOPE 10, MAG 3, 100u ramp stopped at a largest step of 3u, see y.log\n")
+    assert records.ramp_reruns([run]) == [(7, 1.0, "SLOPE 10, MAG 3, 100u ramp", "10u"),
+                                          (7, 1.0, "SLOPE 10, MAG 3, 100u ramp", "3u")]
+    lines = records.ramp_document({"library": {"cells": ["vref_core"]}, "spec": []}, [run], [(10, 3, "100u")],
+                                  [ramp_entry(7, 1.0, [0.01])], records.ramp_reruns([run]))
+    assert "1 of the 1 ramp transients stopped" in "\n".join(lines)
+
+
 def test_ramp_entries_refuse_extra_figures(tmp_path):
     run = records.read_run(run_folder(tmp_path))
     run.points[0].values["op_error_pct"] = [0.1, 0.2, 0.3]

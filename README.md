@@ -49,122 +49,127 @@ VDD while it injects.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst margin | Verdict of the run |
 |---|---|---|---|---|---|---|---|
-| vref_typical | ≥ 441, ≤ 459 | mV | 448.1 | - | - | 7.122 | met |
-| trim_reach | ≥ 4.5 | mV | 67.38 | 34.85 | 55.13 | 30.35 | met |
-| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.7 to 452.7 | 447.4 to 452.6 | 447.6 to 452.3 | 1.757 | met |
-| tc_trimmed | ≤ 150 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 75.75 | met |
-| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 35.88 to 74.25 | 40.14 to 61.85 | 23.44 to 49.54 | 5.748 | met (stretch) |
-| psrr_dc ² | ≥ 55 | dB | 77.66 to 87.6 | 71.53 to 89.29 | 68.07 to 74.6 | 13.07 | met |
-| psrr_dc_mismatch ² | ≥ 55 | dB | 61.67 to 102.5 | 59.62 to 112.2 | 60.64 to 81.89 | 4.618 | met |
-| psrr_100k_stretch ¹ | ≥ 20 | dB | 12.36 to 14.81 | 14.35 to 20.14 | 10.45 to 12.46 | -9.552 | missed (stretch) |
+| vref_typical | ≥ 441, ≤ 459 | mV | 448.1 | - | - | 7.12 | met |
+| trim_reach | ≥ 4.5 | mV | 67.38 | 34.85 | 55.02 | 30.35 | met |
+| vref_trimmed | ≥ 445.5, ≤ 454.5 | mV | 447.4 to 452.5 | 447.2 to 452.5 | 447.5 to 452.3 | 1.739 | met |
+| tc_trimmed | ≤ 150 | ppm/C | 39.22 to 69.72 | 37.18 to 59 | 24.49 to 53.72 | 80.28 | met |
+| tc_trimmed_stretch ¹ | ≤ 80 | ppm/C | 39.22 to 69.72 | 37.18 to 59 | 24.49 to 53.72 | 10.28 | met (stretch) |
+| psrr_dc ² | ≥ 55 | dB | 77.78 to 87.6 | 71.53 to 89.29 | 68.23 to 74.61 | 13.23 | met |
+| psrr_dc_mismatch ² | ≥ 55 | dB | 62.54 to 105.1 | 61.15 to 121.9 | 60.88 to 86.81 | 5.876 | met |
+| psrr_100k_stretch ¹ | ≥ 20 | dB | 12.38 to 14.81 | 14.45 to 20.21 | 10.45 to 12.47 | -9.548 | missed (stretch) |
 | supply_current | ≤ 20 | uA | 11.62 | - | - | 8.38 | met |
-| pm_core_loop | ≥ 50 | deg | 69.65 to 80.65 | 61.82 to 73.83 | 71.94 to 84.83 | 11.82 | met |
-| pm_cascode_loop | ≥ 50 | deg | 76.15 to 78.37 | 82.61 to 85.32 | 71.2 to 74.51 | 21.2 | met |
-| startup | ≤ 100 | us | 40.11 to 69.58 | 49.66 to 79.94 | 31.35 to 58.48 | 20.06 | met |
-| model_agreement | ≤ 2 | mV | 0.09441 | 0.02833 | 0.2149 | 1.785 | met |
+| pm_core_loop | ≥ 50 | deg | 68.85 to 80.15 | 60.95 to 73.5 | 71.35 to 84.45 | 10.95 | met |
+| pm_cascode_loop | ≥ 50 | deg | 76.16 to 78.39 | 82.61 to 85.34 | 71.2 to 74.5 | 21.2 | met |
+| startup | ≤ 100 | us | 40.06 to 68.88 | 49.73 to 79.88 | 31.39 to 49.53 | 20.12 | met |
+| model_agreement | ≤ 2 | mV | 0.1038 | 0.0382 | 0.2205 | 1.779 | met |
 | start_released | ≥ 1 |  | 1 | 1 | 1 | 0 | met |
 | start_op_released | ≥ 1 |  | 1 | 1 | 1 | 0 | met |
-| start_op_error | ≤ 1 | % | 0.02882 to 0.07145 | 0.03611 to 0.08484 | 0.02116 to 0.06748 | 0.9152 | met |
-| core_conducts_whole | ≥ 0.535 | uA | 0.9844 | 1.076 | 0.9163 | 0.3813 | met |
-| core_conducts_psrr | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9987 | 0.2938 | met |
-| core_conducts_loops | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9987 | 0.2938 | met |
-| core_conducts_trim | ≥ 0.535 | uA | 0.9443 to 1.015 | 1.028 to 1.103 | 0.8661 to 0.9313 | 0.3311 | met |
-| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 5.575 | 0.001 to 0.003 | 12.43 | met |
-| step_cascode_ring | ≤ 18 | % | 4.702 to 7.313 | 7.031 to 10.13 | 3.798 to 6.362 | 7.868 | met |
-| step_core_settle | ≤ 10 | us | 1.07 to 1.53 | 0.81 to 0.99 | 1.31 to 2.15 | 7.85 | met |
+| start_op_error | ≤ 1 | % | 0.02884 to 0.07185 | 0.03509 to 0.08431 | 0.02131 to 0.06858 | 0.9157 | met |
+| core_conducts_whole | ≥ 0.535 | uA | 0.9844 | 1.076 | 0.9162 | 0.3812 | met |
+| core_conducts_psrr | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8287 to 0.9986 | 0.2937 | met |
+| core_conducts_loops | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8287 to 0.9986 | 0.2937 | met |
+| core_conducts_trim | ≥ 0.535 | uA | 0.9546 to 1.015 | 1.04 to 1.103 | 0.8788 to 0.9376 | 0.3438 | met |
+| step_core_ring | ≤ 18 | % | 0 to 0.001 | 0 to 6.353 | 0.001 to 0.004 | 11.65 | met |
+| step_cascode_ring | ≤ 18 | % | 4.698 to 7.333 | 7.052 to 10.19 | 3.786 to 6.365 | 7.81 | met |
+| step_core_settle | ≤ 10 | us | 1.07 to 1.51 | 0.83 to 0.99 | 1.31 to 2.13 | 7.87 | met |
 | step_cascode_settle | ≤ 10 | us | 0.15 | 0.15 to 0.33 | 0.13 to 0.15 | 9.67 | met |
-| core_conducts_steps | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8288 to 0.9986 | 0.2938 | met |
-| core_dvgs ³ | ≥ 89.6, ≤ 102.4 | mV | 94.34 to 97.61 over the three corners | | | 4.74 | met |
+| core_conducts_steps | ≥ 0.535 | uA | 0.9217 to 1.043 | 1.032 to 1.117 | 0.8287 to 0.9985 | 0.2937 | met |
+| slow_ramp_op_error ⁴ | ≤ 1 | % | - | 0.005345 to 0.005689 | - | 0.9943 | met |
+| tap_over_a ⁴ | ≥ 10 | mV | - | 98.88 to 109.4 | - | 88.88 | met |
+| core_dvgs ³ | ≥ 89.6, ≤ 102.4 | mV | 94.34 to 97.6 over the three corners | | | 4.74 | met |
 
 Each range runs over the supplies, temperatures, code sets and, for the trim rows, the 40 mismatch
 samples of each corner; psrr_dc_mismatch runs on 10 samples at each of tt, ss_cold and ff_hot. The
 worst margin is the worst figure's distance from its limit, in the row's unit. ¹ A stretch row,
 printed but gating nothing. ² The design's own target for the DC rejection is 60 dB, 5 dB over the
-specification's 55 dB. psrr_dc keeps 8.1 dB over that target. psrr_dc_mismatch keeps it at tt and
-ff_hot (61.7 and 60.6 dB at worst) and misses it by 0.4 dB at ss_cold, 1.0 V, sample 10 (59.6 dB),
-which signoff/pending lists. ³ From `signoff run signoff/vref_core.toml` in the same `.ci/run`, over
-the three corners. A dash is a corner the row does not name.
+specification's 55 dB, and every sample keeps it in this run (60.9 dB at worst, ff_hot, 1.0 V,
+sample 3). The mismatch of each device is drawn in netlist order, so the 30 devices added to the
+core give every sample another draw; in the draw before, sample 10 at ss_cold, 1.0 V read 59.6 dB,
+and the margin over the target is no larger than the spread between draws. ³ From `signoff run
+signoff/vref_core.toml` in the same `.ci/run`, over the three corners. ⁴ Rows of the project at
+ss_cold only, on the nominal part: slow_ramp_op_error holds VREF 3 ms after a 1 ms and a 100 us
+ramp of the source to 1.05 V against the released operating point, and tap_over_a the tap of the R2
+string over node A with loop 1 cut and PG held from 0 V up to the operating point, at 1.0 and 1.3 V
+(Status, below). A dash is a corner the row does not name.
 
-Every figure comes from the `.ci/run` of commit f7fd174 on a clean clone on 2026-12-26, which ended
-SIGNOFF PASS for both configurations: `signoff/vref.toml` passed every row (23 of 23) and both
-planted faults, and `signoff/vref_core.toml` passed DRC, LVS (545 devices and 20 ports), the
-extraction, core_dvgs and its planted fault, with an area of 36,145 um2. The netlists are those of
-b3753f4, whose `.ci/run` gave the same figures; what changed since is how the benches solve their
-operating points (CPU time of the benches, below). model_agreement compares the Verilog-A model with
+Every figure comes from the `.ci/run` of commit 3e15e79 on a clean clone on 2026-12-27, which ended
+SIGNOFF PASS for both configurations: `signoff/vref.toml` passed every row (25 of 25) and both
+planted faults (the MAG bus reversed read 71.1 to 82.1 mV against model_agreement's 2 mV), and
+`signoff/vref_core.toml` passed DRC, LVS (575 devices and 20 ports), the extraction, core_dvgs and
+its planted fault, with an area of 36,145 um2. model_agreement compares the Verilog-A model with
 the transistors; every other row comes from transistor netlists. In every run vref_core was
 simulated from its extraction and vref_ota_p, vref_ota_n, vref_start and vref_cap from their
 schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic.
 
 ### CPU time of the benches
 
-| Bench | Runs | CPU minutes | Longest run (min) | Rows |
+| Bench | Runs | Minutes | Longest run (min) | Rows |
 |---|---|---|---|---|
-| trim | 120 | 65.1 | 0.7 | vref_trimmed, tc_trimmed, core_conducts_trim |
-| psrr | 99 | 42.4 | 1.9 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
-| startup | 6 | 33.5 | 8.0 | startup, start_released, start_op_released, start_op_error |
-| steps | 9 | 30.0 | 3.7 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
-| whole | 3 | 9.6 | 3.7 | vref_typical, trim_reach, core_conducts_whole |
-| loops | 9 | 4.9 | 0.8 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
-| model | 3 | 2.8 | 1.0 | model_agreement |
-| supply | 1 | 0.9 | 0.9 | supply_current |
-| all | 250 | 189.2 | | |
+| trim | 120 | 112.9 | 1.3 | vref_trimmed, tc_trimmed, core_conducts_trim |
+| psrr | 99 | 76.5 | 2.3 | psrr_dc, psrr_dc_mismatch, psrr_100k_stretch, core_conducts_psrr |
+| startup | 6 | 53.3 | 12.0 | startup, start_released, start_op_released, start_op_error |
+| steps | 9 | 47.8 | 5.8 | step_core_ring, step_cascode_ring, step_core_settle, step_cascode_settle, core_conducts_steps |
+| whole | 3 | 14.4 | 5.5 | vref_typical, trim_reach, core_conducts_whole |
+| loops | 9 | 9.5 | 1.3 | pm_core_loop, pm_cascode_loop, core_conducts_loops |
+| slow_ramp | 1 | 6.5 | 6.5 | slow_ramp_op_error |
+| model | 3 | 5.4 | 1.9 | model_agreement |
+| pg_sweep | 2 | 3.7 | 2.0 | tap_over_a |
+| supply | 1 | 1.6 | 1.6 | supply_current |
+| all | 253 | 331.5 | | |
 
-The minutes are the wall time of each run of the `.ci/run` of f7fd174, from its first file to its
-last, added up. The whole `.ci/run` took 29.0 minutes on 8 cores and 196.3 CPU minutes of user time
-(1.3 of system time), with the planted faults (2.6 minutes), the core's configuration, the build and
-the unit tests, against the project's 30 minutes and 200 CPU minutes: 1.0 and 2.4 minutes of margin,
-thin enough that a slower machine can pass either. The `.ci/run` of a06ba03, on the same netlists
-and benches with the slow_ramp bench added outside CI, gave the same figures on every row and took
-25.6 minutes and 172.4 CPU minutes (166.4 added up as in the table), so the cost moves by about a
-tenth from one run to the next. On 2 cores the same work would take about 100
-minutes of its 120. Every run shared the 8 cores with seven others; the psrr runs took 26 s on
-average there.
+The minutes are the wall time of each run of the `.ci/run` of 3e15e79, from its first file to its
+last, added up; every run shared the 8 cores with seven others. The whole `.ci/run` took 49.6
+minutes on 8 cores and 340.7 CPU minutes of user time (2.3 of system time), with the planted faults
+(4.0 minutes), the core's configuration, the build and the unit tests. That is over the project's
+30 minutes on 8 cores and 200 CPU minutes, which `signoff/pending` lists. Every bench took about 1.7
+times its minutes in the `.ci/run` of f7fd174 (196.3 CPU minutes), the benches this change leaves
+alone as much as the others, while the same decks on the netlists before and after the change took
+the same time on this machine: the psrr bench at tt, 1.2 V in 41.2 and 42.1 s, and the trim bench on
+two samples at tt in 107.6 and 118.0 CPU seconds (`signoff sim` of each tree side by side,
+2026-12-27). The two new benches add 10.2 of the 331.5 minutes. On 2 cores this run would take
+about 170 minutes, over the 120 allowed.
 
-Three changes took the CI from 342 CPU minutes (the `.ci/run` of b3753f4) to this. Every figure
-stayed within a few units of its last printed digit; the largest moves were the core loop's phase
-margin at ss_cold (61.79 to 61.82 deg), the core loop's ring there (5.6 to 5.575%) and
-model_agreement at ss_cold (0.0277 to 0.0283 mV).
-
-- The trim bench settles only its first reading in a transient, the power-up. Every later reading
-  is an operating point of a copy of the deck with nodesets at that settled state, by Newton at the
-  new codes and supply and by a dc sweep of temp to 85 C, and a repeated reading takes the solution
-  before it (tb/spice_tester.py; Design failures, Trim readings held at the seed's codes). A part
-  takes about 33 s, of which the power-up took 15 to 27 s; no reading of the 120 parts fell back to
-  a transient.
-- tb/seeded_bench.py runs the psrr, loops and steps decks twice: a 100 us power-up transient at the
-  nominal codes with the fixture's supply ramp, and then the deck itself with a nodeset on every node
-  of its last point but the trim nodes, so that every code set converges by Newton where it took a
-  300 us transient operating point before (Design failures, Two settled operating points in the
-  psrr bench). The psrr run that took 23 minutes in the run of b3753f4 (ff_hot, 1.2 V, sample 7)
-  took 18 s with it (`signoff sim signoff/vref.toml psrr --corner ff_hot --samples 10 --at vdd=1.2`).
-- The model bench loads its core block again from the block's own closed state before it sweeps the
-  offsets, which also let the planted MAG-bus fault reach model_agreement again (Design failures,
-  Model bench stopped under its planted fault).
-
-The start-up bench still solves each of its five operating points as configured, because its rows
-judge that operating point, and the steps bench spends its time in the 42 us transients of its code
-sets at a 20 ns step. A 40 ns step moved the cascode ring by up to 4.4 points (3.8 to 8.2% at
-ff_hot, 1.0 V), so it was not taken.
+The trim bench settles only its first reading in a transient and takes the others as operating
+points from nodesets at that settled state (tb/spice_tester.py). tb/seeded_bench.py runs the psrr,
+loops and steps decks twice, a 100 us power-up transient and then every code set by Newton from
+nodesets at its last point. The start-up bench solves each of its five operating points as
+configured, because its rows judge that operating point, and the steps bench spends its time in the
+42 us transients of its code sets at a 20 ns step; a 40 ns step moved the cascode ring by up to 4.4
+points. tb/ramp_bench.py runs the slow ramps each in a run of its own and runs one again at a smaller
+largest step where the transient stalls (none did in this run).
 
 ## Status
 
 Every row of the specification is built and run at tt, ss_cold and ff_hot, the trim rows on 40
 mismatch samples a corner and the DC rejection on 10 samples at each of the three corners, with
-vref_core simulated from its extraction. The `.ci/run` of f7fd174 on a clean clone ended SIGNOFF
+vref_core simulated from its extraction. The `.ci/run` of 3e15e79 on a clean clone ended SIGNOFF
 PASS for both configurations, every row met, both planted faults of the whole reference caught and
-the core's DRC, LVS and extraction clean, in 29.0 minutes on 8 cores and 196.3 CPU minutes. The DC
-rejection keeps the design's 60 dB everywhere but at ss_cold, 1.0 V, sample 10 (59.6 dB, 4.6 dB
-over the limit), which `signoff/pending` lists as a target of the project. At the four crossings of
-tb/crossings.toml the psrr bench on the nominal part at 1.0, 1.2 and 1.3 V and every code set gives
-72.9 to 85.0 dB (ss_hot), 78.0 to 88.0 dB (ff_cold), 66.9 to 87.3 dB (ss_cold_bcs) and 66.2 to
-72.8 dB (ff_hot_wcs), and every other figure there is within its row (doc/crossings.rst, `make
-crossings` on 2026-12-26). The stretch row on the trimmed coefficient (80 ppm/C) is met. The
-stretch row on the rejection at 100 kHz (20 dB) is not, at 10.4 to 20.1 dB: the output pole of R3
-with the 15 pF filter and the loop-1 gain left at 100 kHz fall short of the gm3 R3 path through
-MP3; `signoff/pending` lists it. doc/failures.rst keeps the design failures met so far with their
-causes and fixes, and doc/design_review.rst the review cases with the runs that cover them.
+the core's DRC, LVS and extraction clean. It took 49.6 minutes on 8 cores and 340.7 CPU minutes,
+over the 30 minutes and 200 CPU minutes that the project allows, on a machine on which every bench
+ran about 1.7 times as long as in the run before (CPU time of the benches, above); `signoff/pending`
+lists it. The stretch row on the trimmed coefficient (80 ppm/C) is met. The stretch row on the
+rejection at 100 kHz (20 dB) is not, at 10.5 to 20.2 dB: the output pole of R3 with the 15 pF
+filter and the loop-1 gain left at 100 kHz fall short of the gm3 R3 path through MP3;
+`signoff/pending` lists it. doc/failures.rst keeps the design failures met so far with their causes
+and fixes, and doc/design_review.rst the review cases with the runs that cover them.
 doc/datasheet.rst is the reference manual of the macro; its tables and plots come from the
-`.ci/run` of f7fd174 (`make datasheet-plots` on that run's folder).
+`.ci/run` of 3e15e79 (`make datasheet-plots` on that run's folder).
+
+The slope switches are transmission gates, an NMOS half for the taps at the operating point and a
+PMOS half, its well on VTRIM, for taps above VTRIM less a threshold. With NMOS halves alone TAP
+clipped there, and after a slow supply ramp at ss_cold a part could hold a second state with the
+string's tap over node A but TAP under it (Design failures, High-current state after a slow supply
+ramp at ss_cold). Two rows of the project hold the repair at ss_cold on the nominal part:
+tap_over_a, which cuts loop 1 and holds PG from the supply to 0 V, and slow_ramp_op_error, which
+ramps the source to 1.05 V in 1 ms and in 100 us at two code sets. On the netlists before the
+repair, tap_over_a read -110.7 and -44.2 mV at 1.0 and 1.3 V, while slow_ramp_op_error passed on the
+nominal part (0.0057%); the slow-ramp state was on mismatch sample 23, which read 114.7% at SLOPE
+10, MAG 3 and 95.4% at the nominal codes (tb/ramp_bench.py run by hand with that sample's header). A
+row with samples would run samples 1 to 23 at about 6 minutes each, so `make slow-ramp-samples`
+runs the bench on the 40 samples at 1.0 and 1.05 V instead: every sample settles within 0.0076% of
+its operating point (doc/slow_ramp_samples.rst). With the PMOS halves the core loop's margin, taken
+on the nominal part, moved from 69.65 to 68.85 degrees at tt and from 61.82 to 60.95 degrees at
+ss_cold. Sample 23 of the repaired netlists is another draw than the one that failed.
 
 The core is drawn by layout/vref_core.py from the sizes and string makeups in
 cells/vref_core_gen.py, so a resize redraws it. Its configuration, signoff/vref_core.toml, holds the
