@@ -122,12 +122,12 @@ last, added up; every run shared the 8 cores with seven others. The whole `.ci/r
 minutes on 8 cores and 340.7 CPU minutes of user time (2.3 of system time), with the planted faults
 (4.0 minutes), the core's configuration, the build and the unit tests. That is over the project's
 30 minutes on 8 cores and 200 CPU minutes, which `signoff/pending` lists. Every bench took about 1.7
-times its minutes in the `.ci/run` of f7fd174 (196.3 CPU minutes), the benches this change leaves
-alone as much as the others, while the same decks on the netlists before and after the change took
-the same time on this machine: the psrr bench at tt, 1.2 V in 41.2 and 42.1 s, and the trim bench on
-two samples at tt in 107.6 and 118.0 CPU seconds (`signoff sim` of each tree side by side,
-2026-12-27). The two new benches add 10.2 of the 331.5 minutes. On 2 cores this run would take
-about 170 minutes, over the 120 allowed.
+times its minutes in the `.ci/run` of f7fd174 (196.3 CPU minutes), whether or not the slope switches
+bear on it, while the netlists with the NMOS-only slope switches and the current ones took the same
+time side by side on this machine: the psrr bench at tt, 1.2 V in 41.2 and 42.1 s, and the trim
+bench on two samples at tt in 107.6 and 118.0 CPU seconds (`signoff sim` of 05d5547 and of the
+current tree, 2026-12-27). The slow_ramp and pg_sweep benches add 10.2 of the 331.5 minutes. On 2
+cores this run would take about 170 minutes, over the 120 allowed.
 
 The trim bench settles only its first reading in a transient and takes the others as operating
 points from nodesets at that settled state (tb/spice_tester.py). tb/seeded_bench.py runs the psrr,
