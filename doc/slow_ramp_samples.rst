@@ -468,14 +468,6 @@ completed. Each row is one stop.
      - Largest step of the run that stopped
    * - 3
      - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 10u
-   * - 3
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 3u
-   * - 3
-     - 1
      - SLOPE 8, MAG 13, 100 us ramp
      - 10u
    * - 3
@@ -483,28 +475,36 @@ completed. Each row is one stop.
      - SLOPE 8, MAG 13, 100 us ramp
      - 3u
    * - 3
-     - 1.05
-     - SLOPE 10, MAG 3, 1 ms ramp
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
      - 10u
+   * - 3
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
+     - 3u
    * - 3
      - 1.05
      - SLOPE 8, MAG 13, 1 ms ramp
      - 10u
-   * - 13
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
+   * - 3
+     - 1.05
+     - SLOPE 10, MAG 3, 1 ms ramp
      - 10u
    * - 13
      - 1
-     - SLOPE 10, MAG 3, 100 us ramp
+     - SLOPE 8, MAG 13, 100 us ramp
+     - 10u
+   * - 13
+     - 1
+     - SLOPE 8, MAG 13, 100 us ramp
      - 3u
    * - 13
      - 1
-     - SLOPE 8, MAG 13, 100 us ramp
+     - SLOPE 10, MAG 3, 100 us ramp
      - 10u
    * - 13
      - 1
-     - SLOPE 8, MAG 13, 100 us ramp
+     - SLOPE 10, MAG 3, 100 us ramp
      - 3u
    * - 15
      - 1
@@ -516,25 +516,17 @@ completed. Each row is one stop.
      - 3u
    * - 17
      - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 10u
-   * - 17
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 3u
-   * - 17
-     - 1
      - SLOPE 8, MAG 13, 100 us ramp
      - 10u
    * - 17
      - 1
      - SLOPE 8, MAG 13, 100 us ramp
      - 3u
-   * - 18
+   * - 17
      - 1
      - SLOPE 10, MAG 3, 100 us ramp
      - 10u
-   * - 18
+   * - 17
      - 1
      - SLOPE 10, MAG 3, 100 us ramp
      - 3u
@@ -543,6 +535,22 @@ completed. Each row is one stop.
      - SLOPE 8, MAG 13, 100 us ramp
      - 10u
    * - 18
+     - 1
+     - SLOPE 8, MAG 13, 100 us ramp
+     - 3u
+   * - 18
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
+     - 10u
+   * - 18
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
+     - 3u
+   * - 22
+     - 1
+     - SLOPE 8, MAG 13, 100 us ramp
+     - 10u
+   * - 22
      - 1
      - SLOPE 8, MAG 13, 100 us ramp
      - 3u
@@ -554,62 +562,46 @@ completed. Each row is one stop.
      - 1
      - SLOPE 10, MAG 3, 100 us ramp
      - 3u
-   * - 22
-     - 1
-     - SLOPE 8, MAG 13, 100 us ramp
-     - 10u
-   * - 22
-     - 1
-     - SLOPE 8, MAG 13, 100 us ramp
-     - 3u
-   * - 27
-     - 1.05
-     - SLOPE 10, MAG 3, 1 ms ramp
-     - 10u
    * - 27
      - 1.05
      - SLOPE 8, MAG 13, 1 ms ramp
      - 10u
-   * - 28
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 10u
-   * - 28
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 3u
-   * - 28
-     - 1
-     - SLOPE 8, MAG 13, 100 us ramp
-     - 10u
-   * - 28
-     - 1
-     - SLOPE 8, MAG 13, 100 us ramp
-     - 3u
-   * - 30
+   * - 27
      - 1.05
      - SLOPE 10, MAG 3, 1 ms ramp
      - 10u
+   * - 28
+     - 1
+     - SLOPE 8, MAG 13, 100 us ramp
+     - 10u
+   * - 28
+     - 1
+     - SLOPE 8, MAG 13, 100 us ramp
+     - 3u
+   * - 28
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
+     - 10u
+   * - 28
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
+     - 3u
    * - 30
      - 1.05
      - SLOPE 8, MAG 13, 1 ms ramp
      - 10u
-   * - 31
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
+   * - 30
+     - 1.05
+     - SLOPE 10, MAG 3, 1 ms ramp
      - 10u
    * - 31
      - 1
      - SLOPE 8, MAG 13, 100 us ramp
      - 10u
-   * - 34
+   * - 31
      - 1
      - SLOPE 10, MAG 3, 100 us ramp
      - 10u
-   * - 34
-     - 1
-     - SLOPE 10, MAG 3, 100 us ramp
-     - 3u
    * - 34
      - 1
      - SLOPE 8, MAG 13, 100 us ramp
@@ -618,13 +610,21 @@ completed. Each row is one stop.
      - 1
      - SLOPE 8, MAG 13, 100 us ramp
      - 3u
-   * - 39
+   * - 34
      - 1
      - SLOPE 10, MAG 3, 100 us ramp
      - 10u
+   * - 34
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
+     - 3u
    * - 39
      - 1
      - SLOPE 8, MAG 13, 100 us ramp
+     - 10u
+   * - 39
+     - 1
+     - SLOPE 10, MAG 3, 100 us ramp
      - 10u
 
 Failures

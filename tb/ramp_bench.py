@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from seeded_bench import ROOT, compose, simulate, split
+from seeded_bench import ROOT, compose, simulate, split, with_values
 from trim_bench import BenchError, environment
 
 DECK = "tb/slow_ramp.spice"
@@ -24,23 +24,7 @@ RAMPS = ["100u", "1m"]
 # that still stops runs again with a smaller largest step, which takes it along other time points.
 STEPS = ["10u", "3u", "1u"]
 
-PARAMETER = re.compile(r"(?i)^\s*\.(param|csparam)\s+(\w+)\s*=")
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
-
-
-def with_values(circuit, **values):
-    """The circuit lines with the given parameters in place of the deck's."""
-    lines, seen = [], set()
-    for line in circuit:
-        match = PARAMETER.match(line)
-        if match and match[2].lower() in values:
-            name = match[2].lower()
-            seen.add(name)
-            line = f".{match[1].lower()} {name} = {values[name]}"
-        lines.append(line)
-    if seen != set(values):
-        raise BenchError(f"{DECK} sets no {', '.join(sorted(set(values) - seen))}")
-    return lines
 
 
 def figure(log, name):

@@ -615,7 +615,7 @@ def ramp_samples(simulating, jobs):
     return runs
 
 
-RERUN = re.compile(r"^ramp bench: (SLOPE \d+, MAG \d+, \S+ ramp) stopped at a largest step of (\S+),")
+RERUN = re.compile(r"^ramp bench: SLOPE (\d+), MAG (\d+), (\S+) ramp stopped at a largest step of (\S+),")
 
 
 def ramp_reruns(runs):
@@ -625,7 +625,7 @@ def ramp_reruns(runs):
         text = (point.folder / "command.log").read_text(errors="replace") if (point.folder / "command.log").is_file() else ""
         for line in text.splitlines():
             if match := RERUN.match(line.strip()):
-                found.append((point.sample, point.vdd, match[1], match[2]))
+                found.append((point.sample, point.vdd, (int(match[1]), int(match[2]), match[3]), match[4]))
     return found
 
 
@@ -696,7 +696,7 @@ def ramp_document(config, runs, cases, entries, reruns=()):
             "smaller largest step, in a run of their own (tb/ramp_bench.py); their figures above come from the",
             "run that completed. Each row is one stop.")
         lines += table(["Sample", "Source (V)", "Case", "Largest step of the run that stopped"],
-                       [[str(sample), f"{vdd:g}", case.replace("100u", "100 us").replace("1m", "1 ms"), step]
+                       [[str(sample), f"{vdd:g}", case_text(case), step]
                         for sample, vdd, case, step in reruns])
 
     failed = [entry for entry in entries if None in entry["op_error_pct"] or entry["messages"]]

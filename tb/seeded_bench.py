@@ -48,7 +48,7 @@ op
 write seed.raw
 .endc"""
 
-RAMP = re.compile(r"(?i)^\s*\.param\s+ramp_on\s*=")
+PARAMETER = re.compile(r"(?i)^\s*\.(param|csparam)\s+(\w+)\s*=")
 
 
 def split(text, name="the deck"):
@@ -89,12 +89,24 @@ def simulate(deck, show=True):
     return passed
 
 
+def with_values(circuit, **values):
+    """The circuit lines with the given parameters in place of the deck's."""
+    lines, seen = [], set()
+    for line in circuit:
+        match = PARAMETER.match(line)
+        if match and match[2].lower() in values:
+            name = match[2].lower()
+            seen.add(name)
+            line = f".{match[1].lower()} {name} = {values[name]}"
+        lines.append(line)
+    if seen != set(values):
+        raise BenchError(f"the deck sets no {', '.join(sorted(set(values) - seen))}")
+    return lines
+
+
 def ramped(circuit):
     """The circuit lines with the fixture's supply ramp switched on."""
-    lines = [".param ramp_on = 1" if RAMP.match(line) else line for line in circuit]
-    if lines == list(circuit):
-        raise BenchError("the deck sets no ramp_on for the fixture's supply ramp")
-    return lines
+    return with_values(circuit, ramp_on=1)
 
 
 def seed_point(folder, title, circuit):

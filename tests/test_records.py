@@ -218,8 +218,7 @@ def test_ramp_reruns_are_read_from_the_log(tmp_path):
     log.write_text("op_vref_mv = 449.98\n"
                    "ramp bench: SLOPE 10, MAG 3, 100u ramp stopped at a largest step of 10u, see x.log\n"
                    "ramp bench: SLOPE 10, MAG 3, 100u ramp stopped at a largest step of 3u, see y.log\n")
-    assert records.ramp_reruns([run]) == [(7, 1.0, "SLOPE 10, MAG 3, 100u ramp", "10u"),
-                                          (7, 1.0, "SLOPE 10, MAG 3, 100u ramp", "3u")]
+    assert records.ramp_reruns([run]) == [(7, 1.0, (10, 3, "100u"), "10u"), (7, 1.0, (10, 3, "100u"), "3u")]
     lines = records.ramp_document({"library": {"cells": ["vref_core"]}, "spec": []}, [run], [(10, 3, "100u")],
                                   [ramp_entry(7, 1.0, [0.01])], records.ramp_reruns([run]))
     assert "1 of the 1 ramp transients stopped" in "\n".join(lines)
