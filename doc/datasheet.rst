@@ -411,14 +411,15 @@ started.
    Start-up from a 10 us supply ramp at SLOPE 8, MAG 13, run ``ss_cold_temp_-40_vdd_1.0`` (startup
    bench, sign-off run bd54b35b in the ``.ci/run`` of 3e15e79, plotted by doc/plots.py).
 
-A harvested rail often rises over 100 us to a few ms. The slow_ramp bench ramps the source
-linearly from 0 V in 1 ms and in 100 us at ss_cold, -40 C, with VREF unloaded and no ripple, and
-compares VREF from 3.0 to 3.2 ms after the end of the ramp with the released DC operating point, at
-SLOPE 10, MAG 3 and at SLOPE 8, MAG 13. On the nominal part with a 1.05 V source VREF lies within
-0.0057% of that point after every ramp (row slow_ramp_op_error, at most 1%), and on the 40 mismatch
-samples and the nominal part with sources of 1.0 and 1.05 V within 0.0076% (``make
-slow-ramp-samples``, recorded in doc/slow_ramp_samples.rst). Ramps slower than 1 ms, the other
-corners, ripple during a slow ramp and the LDO load on VREF were not simulated with slow ramps.
+A harvested rail often rises over 100 us to a few ms. The slow_ramp bench ramps the source linearly
+from 0 V in 1 ms and in 100 us at ss_cold, -40 C, with VREF unloaded and no ripple, and compares
+VREF from 3.0 to 3.2 ms after the end of the ramp with the released DC operating point, at SLOPE 10,
+MAG 3 and at SLOPE 8, MAG 13. On the nominal part with a 1.05 V source VREF lies within 0.0057% of
+that point after every ramp (row slow_ramp_op_error, at most 1%, in the ``.ci/run`` of 3e15e79), and
+on the 40 mismatch samples and the nominal part with sources of 1.0 and 1.05 V within 0.0076%
+(``make slow-ramp-samples``, recorded in doc/slow_ramp_samples.rst). Ramps slower than 1 ms, the
+other corners, ripple during a slow ramp and the LDO load on VREF were not simulated with slow
+ramps.
 
 Trim
 ----

@@ -556,7 +556,8 @@ against 498.4 mV at the nominal codes, VREF unloaded and no ripple (tb/ramp_benc
 with the sign-off header of sample 23 on the extracted core before the repair). In that state 46 uA
 flowed from the source, PG sat at 0.22 V, node A at 0.633 V and TAP at 0.622 V, and the injector
 had released. The nominal sample went into the same state on the way up, near 0.75 V on the pin,
-and left it once the pin passed 0.95 V. The 10 us ramp of the startup bench goes past that window
+and left it once the pin passed 0.95 V (a deck of the same fixture with a 1.03 V source, run by hand
+on the core before the repair, 2026-12-27). The 10 us ramp of the startup bench goes past that window
 before the core starts.
 
 Cause. The slope sense tree was built of NMOS switches alone, their gates on VTRIM. Such a tree
@@ -564,7 +565,8 @@ passes a tap only up to VTRIM less the threshold of its switches, about 0.62 V w
 1.025 V at ss_cold. In the state, node B sat at 0.925 V and the selected tap of the R2 string at
 0.870 V, 0.24 V over node A, so the core itself asked for less current, while TAP, the output of
 the tree, was clipped under A and loop 1 held PG at the bottom of the ota_p output. With loop 1
-cut and PG held (nominal sample, ss_cold, pin at 1.025 V, extracted core) the string's tap stood
+cut and PG held (a dc sweep deck run by hand, nominal sample, ss_cold, pin at 1.025 V, extracted
+core before the repair) the string's tap stood
 170 to 300 mV over A from the operating point down to PG = 0 V, while TAP stayed at 0.635 V and
 fell under A below PG = 0.22 V. The note High-current state at ss_cold, -40 C on three samples read
 TAP for the tap and put the reversal down to the headroom of MP2 and MPC2. Node B does reach the
@@ -574,12 +576,13 @@ Fix. Every slope switch is a transmission gate: a 0.3 um by 0.13 um PMOS half be
 NMOS, its gate on the complementary bit and its well on VTRIM. At the operating point the taps sit
 under 0.35 V and the NMOS halves carry, as before; above VTRIM less a threshold the PMOS halves
 pass the tap. The core was drawn again by its script, with the same area and no DRC or LVS error.
-With the loop cut, TAP now stands 99 to 109 mV over A at ss_cold (1.0 and 1.3 V, SLOPE 8 and 15)
-and 74 to 80 mV at tt, where before it fell 110 mV under A at 1.0 V and 44 mV at 1.3 V at ss_cold;
-the ``tap_over_a`` row holds it at ss_cold. The mismatch of each device is drawn in netlist order,
+With the loop cut, TAP now stands 98.9 to 109.4 mV over A at ss_cold (1.0 and 1.3 V, SLOPE 8 and
+15, the ``.ci/run`` of 3e15e79) and 73.6 to 80.4 mV at tt (the pg_sweep deck run by hand at tt,
+2026-12-27), where before it fell 110.7 mV under A at 1.0 V and 44.2 mV at 1.3 V at ss_cold
+(``signoff sim`` of pg_sweep on 05d5547); the ``tap_over_a`` row holds it at ss_cold. The mismatch of each device is drawn in netlist order,
 and the core now has 30 more devices, so sample 23 of the repaired core is another draw; it settles
-within 0.007% of its operating point after both ramps at both code sets, and every sample does in
-the record Slow supply ramps on the mismatch samples.
+within 0.007% of its operating point after both ramps at both code sets (tb/ramp_bench.py by hand
+with its header), and every sample does in the record Slow supply ramps on the mismatch samples.
 
 The slow_ramp bench runs a transient of 3.3 to 4.2 ms a ramp, and at ss_cold a transient often
 stopped with "timestep too small" 44 us into a 100 us ramp, near 0.45 V on the pin, at the same

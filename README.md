@@ -162,8 +162,8 @@ string's tap over node A but TAP under it (Design failures, High-current state a
 ramp at ss_cold). Two rows of the project hold the repair at ss_cold on the nominal part:
 tap_over_a, which cuts loop 1 and holds PG from the supply to 0 V, and slow_ramp_op_error, which
 ramps the source to 1.05 V in 1 ms and in 100 us at two code sets. On the netlists before the
-repair, tap_over_a read -110.7 and -44.2 mV at 1.0 and 1.3 V, while slow_ramp_op_error passed on the
-nominal part (0.0057%); the slow-ramp state was on mismatch sample 23, which read 114.7% at SLOPE
+repair (`signoff sim` of each bench on 05d5547, 2026-12-27), tap_over_a read -110.7 and -44.2 mV at
+1.0 and 1.3 V, while slow_ramp_op_error passed on the nominal part (0.0057%); the slow-ramp state was on mismatch sample 23, which read 114.7% at SLOPE
 10, MAG 3 and 95.4% at the nominal codes (tb/ramp_bench.py run by hand with that sample's header). A
 row with samples would run samples 1 to 23 at about 6 minutes each, so `make slow-ramp-samples`
 runs the bench on the 40 samples at 1.0 and 1.05 V instead: every sample settles within 0.0076% of
