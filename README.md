@@ -100,6 +100,9 @@ its planted fault, with an area of 36,145 um2. model_agreement compares the Veri
 the transistors; every other row comes from transistor netlists. In every run vref_core was
 simulated from its extraction and vref_ota_p, vref_ota_n, vref_start and vref_cap from their
 schematics, which is why the sign-off tool words the whole circuit's rows as met on the schematic.
+The `.ci/run` of 2ce10d7 on a clean clone, after the parameter helper of the slow-ramp bench moved
+into tb/seeded_bench.py and the documents named their runs, ended SIGNOFF PASS for both
+configurations with the same figures on every row, in 49.5 minutes and 339.9 CPU minutes.
 
 ### CPU time of the benches
 
